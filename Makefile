@@ -1,0 +1,47 @@
+# lorikeet-rx build and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/lorikeet_rx.toml
+
+.PHONY: all setup rtl gmid tests signoff check startup sp noise clean
+
+all: rtl
+
+# install the Python packages the scripts import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
+	  numpy scikit-rf matplotlib pytest
+
+# compile the search for d_cosim
+rtl: build/rtl/sar_cal.vvp
+
+build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+# device tables and the M1 sizing table
+gmid:
+	$(PYTHON) tools/gmid.py
+
+# unit tests of the measurement code and the logic
+tests: rtl
+	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off, every configuration
+signoff: rtl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: tests signoff
+
+# single benches at the typical corner
+startup: rtl
+	signoff sim $(CONFIG) startup --corner tt --samples 0
+
+sp noise: rtl
+	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+clean:
+	rm -rf build

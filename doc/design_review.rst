@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand
+calculation against the kit's model files. No simulation was run for it. The
+table keeps each fault that was shown, the fix that is now built, and the test
+or run that covers it. A second reading of the plan added the cases R9 and R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R1
+     - DAC units set by (VDD - VSG)/R on rhigh. At ss_cold the unit falls to
+       0.5 to 0.6 of typical and code 63 leaves the core current 15 to 30%
+       low. At ff the current is 30 to 50% high with the code at 0.
+     - high
+     - The DAC's base and binary units are PMOS copies of IREF (through MNb),
+       so the untrimmed error is the mirror chain's ratio error only.
+     - ``startup`` at every corner prints ``code``. A final code of 0 or 63 is
+       a failure, recorded in ``doc/failures.rst``. Rows ``bias_error`` and
+       ``bias_error_precal``. ``dac_ramp`` prints the span at each corner.
+   * - R2
+     - A plain SAR truncates, so the error lies between -1 LSB and 0. At
+       ff_cold with the code near 5 that alone took 2% of the 8% budget.
+     - medium
+     - Rrep is half an LSB smaller than Rref, so the search rounds.
+     - ``sar_tb`` sweeps the target across one LSB from both sides and fails
+       on an error beyond 0.5 LSB (row ``logic_bench``). Rows ``bias_error``
+       and ``bias_error_mismatch`` cover the circuit.
+   * - R3
+     - M1 sized for noise alone (L = 0.13 um) gives sigma of M1r against M1
+       of 4.6 to 6.1%, plus 1.5% from the per-instance length draw. The worst
+       of 10 samples is then 10 to 14% against 8%.
+     - high
+     - M1, M1r and MB are repeated instances of one unit device. The length
+       comes from the sizing table in ``doc/m1_sizing.rst``.
+     - ``tools/gmid.py`` writes the table. Row ``bias_error_mismatch``
+       (``startup``, 10 fixed-seed samples at tt). The ss_cold mismatch run is
+       outside CI and not yet run.
+   * - R4
+     - A short Ls with a small M1 raises the input Q to 8.7, and Lg's loss
+       alone adds 0.87 to F. RB1 of 20 kohm against a 1.9 kohm gate node adds
+       0.1 more, and NF passes 4.5 dB at ss_hot.
+     - high
+     - M1's gate capacitance is at least 0.45 pF, so the input Q stays low.
+       C1 and C2 trim the match, and RB1 is at least 20 times the gate node's
+       parallel resistance.
+     - ``noise`` prints every contributor, Lg and RB1 apart. Rows ``nf`` and
+       ``nf_stretch``.
+   * - R5
+     - With VB2 a fixed fraction of VDD, V(S2) rises by 0.1 V from -20 to
+       85 C, and M2r keeps only 0.09 to 0.13 V at ss_hot. S2r sits 20 to
+       40 mV below S2, so the core reads 1.5 to 4% high.
+     - medium
+     - VB2 is the VGS of a diode at M2's current density plus an IREF copy
+       across rppd, so V(S2) holds near 0.35 V. M2 and M2r use a longer
+       length than M1.
+     - ``startup`` prints ``vs2_minus_vs2r_mv`` and ``m2r_vds_margin_mv`` at
+       every corner. Row ``bias_error`` at ss_hot.
+   * - R6
+     - PMOS DAC switches driven through a buffer turn a unit off for code bit
+       1, so the search walks to code 63 at the base current (-35%).
+     - high
+     - Each unit steers its current with two PMOS switches. The one towards
+       MB is driven by the inverted bit (sg13g2_inv_2), the dump switch by
+       the buffered bit (sg13g2_buf_2).
+     - ``dac_ramp`` sweeps the code from 0 to 63 and prints
+       ``dac_monotonic`` (project row ``dac_monotonic``). The ``startup``
+       rows.
+   * - R7
+     - A start-up transient whose step is limited only at edges takes about
+       20 minutes a run, and the corners and faults pass the 30-minute aim.
+     - medium
+     - ``startup`` gives ``.tran`` a maximum step near 1 ns and saves only
+       the nodes it measures. Faults aim at ``sp`` and ``noise``.
+     - The run time of ``startup`` at tt is in the results table of the
+       README, and the CI log shows the whole run time.
+   * - R8
+     - The noise bench counted the 50 ohm load's own noise, 0.1 to 0.3 dB at
+       15 dB of gain.
+     - low
+     - The load in ``noise`` is noiseless.
+     - ``tests/test_rfmeas.py`` runs the noise method on a 3 dB pad.
+   * - R9
+     - The source resistor of ``.noise`` follows the corner temperature. At
+       ss_hot it is at 358 K, F - 1 reads 1.235 times too low, and a true
+       5.1 dB passes as 4.5 dB.
+     - high
+     - The source resistor in ``noise`` is held at 290 K (16.85 C) at every
+       corner.
+     - ``tests/test_rfmeas.py`` runs the noise method on a 3 dB pad at 85 C
+       with the source at 290 K and expects 3.49 dB, not 3.01 dB.
+   * - R10
+     - RST_N released before IREF is present. The search then runs with REP
+       and REF both at VDD, the comparator's offset decides every bit, and
+       the code ends near 0 or 63 with DONE high. When IREF arrives, the core
+       current is about 18% off until the next reset.
+     - high
+     - The port table of the README and the datasheet allow RST_N to rise
+       only after both the supply and IREF have settled. The logic cannot
+       see IREF, so the condition is the host's.
+     - Not yet run. The ``startup`` bench applies IREF from the start.
