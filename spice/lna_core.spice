@@ -1,0 +1,196 @@
+* lorikeet-rx LNA core
+
+.subckt lna_core RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDD VSS
+
+* input network
+* C0 5 pF: DC block, 13 ohm at 2.44 GHz, taken up by Lg
+xc0 RFIN PADG cap_cmim w=57.7u l=57.7u
+* C1 0.1 pF and C2 0.075 pF: small trims of the match, so the input Q stays low
+xc1 PADG VSS cap_cmim w=8.1u l=8.1u
+xc2 G1 VSS cap_cmim w=7u l=7u
+* RB1 33 kohm: the matched gate node is about 26 ohm, so RB1 is far above 20 times it
+xrb1 VB1 G1 VSS rhigh w=0.5u l=10u
+
+* M1, 100 units of w=2u l=0.3u at 15 uA each
+* L=0.3u meets the replica's mismatch budget with the 2 um unit (M1 sizing
+* table). Gate capacitance 0.54 pF, Cgd 0.12 pF. rfmode=1 adds the gate
+* resistance and substrate network that the RF noise and stability depend on
+* and leaves the DC model unchanged. Junction areas come from the model (as=0).
+xm1_00 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_01 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_02 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_03 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_04 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_05 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_06 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_07 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_08 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_09 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_10 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_11 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_12 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_13 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_14 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_15 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_16 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_17 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_18 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_19 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_20 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_21 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_22 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_23 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_24 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_25 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_26 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_27 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_28 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_29 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_30 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_31 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_32 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_33 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_34 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_35 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_36 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_37 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_38 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_39 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_40 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_41 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_42 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_43 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_44 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_45 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_46 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_47 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_48 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_49 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_50 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_51 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_52 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_53 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_54 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_55 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_56 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_57 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_58 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_59 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_60 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_61 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_62 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_63 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_64 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_65 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_66 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_67 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_68 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_69 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_70 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_71 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_72 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_73 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_74 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_75 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_76 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_77 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_78 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_79 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_80 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_81 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_82 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_83 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_84 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_85 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_86 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_87 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_88 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_89 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_90 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_91 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_92 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_93 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_94 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_95 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_96 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_97 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_98 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1_99 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+
+* interstage coupling to M2
+* C4 1.4 pF: several times M2's gate capacitance, so little of D1's swing is lost
+xc4 D1 G2 cap_cmim w=30.5u l=30.5u
+* RB2 about 20 kohm
+xrb2 VB2 G2 VSS rhigh w=0.5u l=6u
+
+* M2, 10 units of w=12u l=0.35u in six 2 um fingers, 150 uA each
+* Fingered units keep the start-up transient short. M2r matches M2 only for
+* its source voltage, where 2 mV of offset moves the replica current by 0.1%.
+* The longer length gives M2r the output resistance that keeps S2r within a few mV of S2
+xm2_0 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_1 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_2 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_3 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_4 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_5 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_6 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_7 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_8 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+xm2_9 D2 G2 S2 VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+
+* C3 20 pF: RF ground at S2, four plates of 5 pF
+xc3a S2 VSS cap_cmim w=57.7u l=57.7u
+xc3b S2 VSS cap_cmim w=57.7u l=57.7u
+xc3c S2 VSS cap_cmim w=57.7u l=57.7u
+xc3d S2 VSS cap_cmim w=57.7u l=57.7u
+
+* output tap: C5 1.2 pF and C6 0.8 pF bring the 50 ohm load up to the Ld tank
+xc5 D2 RFOUT cap_cmim w=28.2u l=28.2u
+xc6 RFOUT VSS cap_cmim w=23u l=23u
+
+* bias bypass, 33 ohm at 2.44 GHz
+xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
+xcb2 VB2 VSS cap_cmim w=36.5u l=36.5u
+
+* replica stack, a tenth of M1 and M2
+* M1r and M2r are units of M1 and M2, so each draw of length averages out
+xm2r1 REP VB2 S2R VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+* RDR 118 ohm: ten times the DC resistance of L1, so M1r sees M1's drain voltage
+xrdr S2R S2RD VSS rppd w=2u l=0.65u
+xm1r1 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r2 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r3 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r4 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r5 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r6 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r7 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r8 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r9 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r10 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+* RSR 46 ohm: ten times the DC resistance of Ls, so M1r sees M1's gate-source voltage
+xrsr S1R VSS VSS rppd w=4.35u l=0.5u
+
+* replica and reference sense resistors, two segments each, interdigitated in layout
+* Rref 2.71 kohm drops the IREF copy by about 0.4 V. Rrep is shorter by 15 nm a
+* segment, 0.28% less, which is half an LSB, so the search rounds.
+xrref1 VDD REFM VSS rppd w=1u l=5u
+xrref2 REFM REF VSS rppd w=1u l=5u
+xrrep1 VDD REPM VSS rppd w=1u l=4.985u
+xrrep2 REPM REP VSS rppd w=1u l=4.985u
+* 1 pF filters, 2.7 ns against the resistors, to soak up comparator kickback
+xcrep REP VSS cap_cmim w=25.8u l=25.8u
+xcref REF VSS cap_cmim w=25.8u l=25.8u
+
+* estimated wire loads
+xwpadg PADG VSS cparasitic c=30f
+xwg1 G1 VSS cparasitic c=20f
+xws1 S1 VSS cparasitic c=20f
+xwd1 D1 VSS cparasitic c=30f
+xwg2 G2 VSS cparasitic c=15f
+xws2 S2 VSS cparasitic c=20f
+xwd2 D2 VSS cparasitic c=30f
+xwrfout RFOUT VSS cparasitic c=20f
+xwvb1 VB1 VSS cparasitic c=20f
+xwvb2 VB2 VSS cparasitic c=20f
+xws2r S2R VSS cparasitic c=5f
+.ends lna_core
