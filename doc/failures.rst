@@ -1,0 +1,108 @@
+Design failures
+===============
+
+Each entry names what failed, its cause, the fix and the best figure after
+the fix. Figures are from schematic runs at the corner given.
+
+M1 sized without overlap capacitance
+------------------------------------
+
+The first gm/ID table took PSP's ``cgg`` as the whole gate capacitance, so M1
+was sized as 100 units of w = 5.5 um, l = 0.25 um. Its 0.27 pF of Cgd, raised
+by the first stage's gain, pulled the real part of the input down to 5 to
+8 ohm. S11 was -1 to -2 dB, S21 6 to 9 dB and NF 3.3 to 5.7 dB (development
+deck with an ideal bias, tt). The overlaps are now added in
+``tools/gmid.py``, and M1 moved to the 2 um unit at 0.3 um. Best after the
+fix: S21 16.6 dB, S11 -14.0 dB, NF 2.64 dB (``sp`` and ``noise``, tt).
+
+Planned length misses the replica's mismatch budget
+---------------------------------------------------
+
+With the 2 um unit, sigma of M1r's current against M1's is 2.84% at
+0.20 um and 2.42% at 0.25 um, against 2.4%. The length draw of each instance
+adds to the threshold term at short lengths. M1 now uses 0.30 um, which gives
+2.13% (``doc/m1_sizing.rst``).
+
+Noise reference at the wrong temperature
+----------------------------------------
+
+Holding the source resistor at 290 K with the instance parameter
+``temp=16.85`` does not work in ngspice 45. In ``.noise`` it adds TNOM to the
+value, so the source sat at 317 K at every corner and NF read 2.43 dB at tt
+instead of 2.60 dB. The 3 dB pad test at 85 C caught it (3.27 dB instead of
+3.48 dB). The ``noise`` bench now uses a noiseless source and load and
+computes the 290 K source reference from 4kT0·Rs and the gain.
+
+Trim search at the end of its range
+-----------------------------------
+
+While MB still used the 0.2 um unit and M1 had moved to 0.3 um, the DC trim
+search ended at code 0 with 1.66 mA (+10.6%, ``sp`` at tt). MB now uses the
+M1 unit, and the search ends at code 37.
+
+Comparator held its stored decision
+-----------------------------------
+
+The NAND SR latch's input capacitance depends on the state it stores, so the
+StrongARM's two outputs were loaded unequally by more than a 5 mV input is
+worth. The first cut made 6 wrong decisions of 12 at tt. Two equal inverters
+now sit between each latch node and the SR latch. Best after the fix: 0
+errors at every corner (``comparator``).
+
+Comparator offset too large
+---------------------------
+
+The first cut had a strong tail and small latch devices, so the latch's
+mismatch passed through little pre-gain. Sigma of the offset was 2.5 to
+3 mV against the 2 mV that 0.5% of 0.4 V allows. A weak tail, an input pair of
+twice the area and larger latch devices bring it to about 0.85 mV (8 seeds at
+tt, a hand run outside sign-off). The decision delay grew from 0.9 ns to 2.9
+to 6.3 ns, well inside the half clock period.
+
+Reference copy error from the swing of REF
+------------------------------------------
+
+MNa's drain follows REF, which moves from 0.63 to 0.95 V over the corners,
+while MN0's drain sits at its gate voltage. MNa read 4 to 7% high. Both
+mirror drains are now cascoded by devices gated from VB2, so they differ by
+19 mV at worst (ff_cold).
+
+DAC span compressed at the core
+-------------------------------
+
+A DAC spanning +/-19% of MB's current moved the core only -16.4% and +15.4%,
+because S2 falls as the stack's current rises. The base is now 110 units and
+the LSB 1/142 of MB's current, which gives the core -19.4% and +18.2% at tt
+(``dac_ramp``).
+
+Start-up bench over its CPU budget
+----------------------------------
+
+The first whole-circuit start-up did not finish in 10 minutes at tt. Three
+causes were found: 317 PSP instances (M2 and the DAC's binary units were
+one instance a unit), ngspice's default sparse solver, and trtol cut to 1
+because XSPICE devices are present, which took the 100 ns tone window to
+29,000 steps. M2 is now 10 fingered units and each DAC bit one fingered
+instance, the bench solves with KLU, and ``xtrtol=7`` restores the usual
+truncation tolerance. The run then took 5 min 45 s with a PWL tone and about
+2.5 min with a sine and the changes above.
+
+Tone gain read low with gear integration
+----------------------------------------
+
+With ``xtrtol=7`` the tone window took about 30 steps a period, and gear
+integration damped the 2.44 GHz swing. The transient gain read 15.88 dB
+where the PWL tone at fine steps read 16.31 dB and S21 is 16.58 dB. The
+trapezoidal rule read 16.25 dB, but it stopped with 'timestep too small' at
+a comparator edge in mismatch sample 3 at tt, where gear ran through. The
+``startup`` bench therefore keeps gear, and its gain reads about 0.4 dB low,
+on the safe side of the rows ``function`` and ``function_tt``.
+
+IREF pin driven to 7 V before the supply
+----------------------------------------
+
+With IREF applied at full value from t = 0, the IREF pin rose to 7 V in the
+start-up bench, because MN0's cascode is gated from VB2 and VB2 needs the
+supply. A host source has no such compliance, so the bench now ramps IREF
+with the supply, and the datasheet asks that IREF is not applied before
+VDD.
