@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
-.PHONY: all setup rtl gmid tests signoff check startup sp noise clean
+.PHONY: all setup rtl gmid tests signoff check startup sp noise plots iref-late mismatch-ss-cold clean
 
 all: rtl
 
@@ -24,7 +24,7 @@ gmid:
 	$(PYTHON) tools/gmid.py
 
 # unit tests of the measurement code and the logic
-tests: rtl
+tests: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, every configuration
@@ -37,11 +37,22 @@ signoff: rtl
 check: tests signoff
 
 # single benches at the typical corner
-startup: rtl
+startup: setup rtl
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-sp noise: rtl
+sp noise: setup rtl
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# S-parameter plot from the last signoff run
+plots:
+	$(PYTHON) tools/plot_sp.py
+
+# runs outside CI, whose results are recorded in doc/design_review.rst
+iref-late: rtl
+	signoff sim $(CONFIG) startup_iref_late --corner tt --samples 0
+
+mismatch-ss-cold: rtl
+	signoff sim $(CONFIG) startup --corner ss_cold --samples 10
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-lorikeet-rx trim DAC code ramp, core current at every code
+lorikeet-rx trim DAC code ramp, core and replica current at every code
 
 .include $ROOT/spice/lorikeet_rx.spice
 .include $ROOT/spice/inductors.spice
@@ -31,6 +31,7 @@ setplot new
 set keep = $curplot
 let vsup = {$cur}.vdd
 let core = vector(64)
+let replica_drop = vector(64)
 let code = 0
 while code < 64
   let rest = code
@@ -62,6 +63,7 @@ while code < 64
   set cur = $curplot
   setplot $keep
   let core[code] = -{$cur}.vvddrf#branch
+  let replica_drop[code] = {$cur}.vdd - {$cur}.x1.rep
   let code = code + 1
 end
 
@@ -69,13 +71,17 @@ end
 let steps = 100*(core[1,63] - core[0,62])/core[32]
 let dac_min_step_pct = vecmin(steps)
 let dac_max_step_pct = vecmax(steps)
-let dac_monotonic = (dac_min_step_pct gt 0)
+* the drop on Rrep follows the replica current
+let replica_steps = replica_drop[1,63] - replica_drop[0,62]
+let replica_min_step_pct = 100*vecmin(replica_steps)/replica_drop[32]
+let dac_monotonic = (dac_min_step_pct gt 0) & (replica_min_step_pct gt 0)
 let dac_span_low_pct = 100*(core[0]/core[32] - 1)
 let dac_span_high_pct = 100*(core[63]/core[32] - 1)
 let core_code32_ma = 1e3*core[32]
 echo "dac_monotonic = $&dac_monotonic"
 echo "dac_min_step_pct = $&dac_min_step_pct"
 echo "dac_max_step_pct = $&dac_max_step_pct"
+echo "replica_min_step_pct = $&replica_min_step_pct"
 echo "dac_span_low_pct = $&dac_span_low_pct"
 echo "dac_span_high_pct = $&dac_span_high_pct"
 echo "core_code32_ma = $&core_code32_ma"

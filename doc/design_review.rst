@@ -23,8 +23,10 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
      - The DAC's base and binary units are PMOS copies of IREF (through MNb),
        so the untrimmed error is the mirror chain's ratio error only.
      - ``startup`` at every corner prints ``code``. A final code of 0 or 63 is
-       a failure, recorded in ``doc/failures.rst``. Rows ``bias_error`` and
-       ``bias_error_precal``. ``dac_ramp`` prints the span at each corner.
+       a failure, recorded in ``doc/failures.rst``. The schematic run gave 37
+       (tt), 53 (ss_cold), 39 (ss_hot) and 32 (ff_cold). Rows ``bias_error``
+       and ``bias_error_precal``. ``dac_ramp`` prints the span at each corner
+       (-19.4% to +18.2% of the core current at tt).
    * - R2
      - A plain SAR truncates, so the error lies between -1 LSB and 0. At
        ff_cold with the code near 5 that alone took 2% of the 8% budget.
@@ -38,11 +40,13 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
        of 4.6 to 6.1%, plus 1.5% from the per-instance length draw. The worst
        of 10 samples is then 10 to 14% against 8%.
      - high
-     - M1, M1r and MB are repeated instances of one unit device. The length
-       comes from the sizing table in ``doc/m1_sizing.rst``.
+     - M1 (100), M1r (10) and MB (5) are separate instances of one unit,
+       w = 2 um, l = 0.3 um. The table in ``doc/m1_sizing.rst`` shows that
+       the 2 um unit meets 2.4% sigma only from 0.3 um on (2.13%).
      - ``tools/gmid.py`` writes the table. Row ``bias_error_mismatch``
-       (``startup``, 10 fixed-seed samples at tt). The ss_cold mismatch run is
-       outside CI and not yet run.
+       (``startup``, 10 fixed-seed samples at tt) gave -1.1% to +4.8%. The
+       ss_cold mismatch run (``make mismatch-ss-cold``, outside CI) gave
+       -0.4% to +6.1%, with final codes from 44 to 59.
    * - R4
      - A short Ls with a small M1 raises the input Q to 8.7, and Lg's loss
        alone adds 0.87 to F. RB1 of 20 kohm against a 1.9 kohm gate node adds
@@ -51,7 +55,8 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
      - M1's gate capacitance is at least 0.45 pF, so the input Q stays low.
        C1 and C2 trim the match, and RB1 is at least 20 times the gate node's
        parallel resistance.
-     - ``noise`` prints every contributor, Lg and RB1 apart. Rows ``nf`` and
+     - ``noise`` prints every contributor, Lg and RB1 apart. At ss_hot Lg
+       adds 0.10 and RB1 0.002 to F, and NF is 3.24 dB. Rows ``nf`` and
        ``nf_stretch``.
    * - R5
      - With VB2 a fixed fraction of VDD, V(S2) rises by 0.1 V from -20 to
@@ -62,7 +67,9 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
        across rppd, so V(S2) holds near 0.35 V. M2 and M2r use a longer
        length than M1.
      - ``startup`` prints ``vs2_minus_vs2r_mv`` and ``m2r_vds_margin_mv`` at
-       every corner. Row ``bias_error`` at ss_hot.
+       every corner. At ss_hot S2r sits 20 mV below S2 and M2r keeps 57 mV
+       above VDSsat, the least of the four corners. Row ``bias_error`` at
+       ss_hot (+1.8%).
    * - R6
      - PMOS DAC switches driven through a buffer turn a unit off for code bit
        1, so the search walks to code 63 at the base current (-35%).
@@ -80,7 +87,8 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
      - ``startup`` gives ``.tran`` a maximum step near 1 ns and saves only
        the nodes it measures. Faults aim at ``sp`` and ``noise``.
      - The run time of ``startup`` at tt is in the results table of the
-       README, and the CI log shows the whole run time.
+       README (about 2.5 CPU-minutes), and the CI log shows the whole run
+       time.
    * - R8
      - The noise bench counted the 50 ohm load's own noise, 0.1 to 0.3 dB at
        15 dB of gain.
@@ -105,4 +113,7 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
      - The port table of the README and the datasheet allow RST_N to rise
        only after both the supply and IREF have settled. The logic cannot
        see IREF, so the condition is the host's.
-     - Not yet run. The ``startup`` bench applies IREF from the start.
+     - ``make iref-late`` runs ``startup_iref_late`` (IREF arrives after
+       DONE) outside CI. At tt the search ended at code 63 and the core
+       current at -41.7%, which confirms the case. The ``startup`` bench
+       keeps to the condition.

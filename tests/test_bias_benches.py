@@ -51,6 +51,16 @@ def test_linear_ramp():
     assert values["dac_span_high_pct"] == pytest.approx(100 * (1.83 / 1.52 - 1), rel=1e-3)
     assert values["core_code32_ma"] == pytest.approx(1.52, rel=1e-3)
     assert values["vb1_code32"] == pytest.approx(0.5, rel=1e-3)
+    # 1 uA a step on 1 kohm against 152 mV at code 32
+    assert values["replica_min_step_pct"] == pytest.approx(100 * 1e-3 / 0.152, rel=1e-3)
+
+
+def test_replica_dip_is_not_monotonic():
+    log = run_dac_ramp("bias_afe_replica_dip.spice")
+    values = figures(log)
+    assert values["dac_min_step_pct"] > 0
+    assert values["replica_min_step_pct"] == pytest.approx(-100 * 1e-3 / 0.150, rel=1e-3)
+    assert values["dac_monotonic"] == 0
 
 
 def test_dip_is_not_monotonic():

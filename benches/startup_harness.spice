@@ -1,0 +1,54 @@
+* lorikeet-rx start-up harness
+.include $ROOT/spice/lorikeet_rx.spice
+.include $ROOT/spice/inductors.spice
+.include $ROOT/spice/sar_cal_cosim.spice
+
+* supplies ramp in 2 us from a low source resistance
+vvdd vdd_source 0 pwl(0 0 2u {vdd})
+rvdd vdd_source vdd 0.5
+vvddrf vddrf_source 0 pwl(0 0 2u {vdd})
+rvddrf vddrf_source vddrf 0.5
+
+* 4 MHz clock with 150 ps edges, reset released after the ramp
+vclk clk_source 0 pulse(0 {vdd} 0 150p 150p 124.85n 250n)
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
+rrst rst_source rst_n 100
+
+* -40 dBm at 2.44 GHz from 50 ohm for the last 100 ns, 50 ohm load
+vrf rf_source 0 sin(0 6.32m 2.44g 8.55u 0 0)
+rrf rf_source rfin 50
+rload rfout 0 50
+
+x1 vdd vddrf 0 rfin rfout iref clk rst_n done lorikeet_rx
+
+* measured nodes only
+.save v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
++ v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r)
++ @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vds] @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vdss]
+
+* Solve with KLU, which halves the factor time here. KLU is kept out of
+* the noise bench, where it breaks .noise.
+* The co-simulated search makes ngspice cut trtol to 1, which doubles the
+* steps of the tone window, so xtrtol restores the usual 7. Gear stays,
+* because the trapezoidal rule stopped on a latch edge in a mismatch sample.
+* At about 30 steps a period its damping reads the gain 0.4 dB low, which
+* errs on the safe side of the gain rows.
+.option klu xtrtol=7
+
+* Cap the step at 1 ns for the search. The tone's breakpoints refine it
+* in the last 100 ns.
+.tran 1n 8.65u 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata startup.dat v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
++ v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r)
++ @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vds] @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vdss]
+.endc
+

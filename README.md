@@ -52,8 +52,11 @@ The bench and the corner are named in each row. The corners are tt (1.2 V,
 | Final code | not 0 or 63 | 37 | 32 to 53 | `startup` |
 | Supply power after calibration | at most 4.0 mW at tt | 2.45 mW | | `startup` |
 | Transducer gain of a -40 dBm tone after start-up | at least 11 dB | 15.9 dB | 14.5 dB (ss_hot) | `startup` |
-| CPU time of `startup` at one corner | under 3 minutes | 2.4 min | | `startup` |
+| CPU time of `startup` at one corner (`make startup`, timed apart from the run above) | under 3 minutes | 2.4 min idle, 3.1 min beside two other runs | | `startup` |
 
+![S21 and S11 at the four corners](doc/sparams.png)
+
+The plot is made by `make plots` from the same run (schematic, bench `sp`).
 The transient gain reads about 0.4 dB below S21, because gear integration
 damps the tone at about 30 steps a period (see `doc/failures.rst`).
 
@@ -97,16 +100,16 @@ clocked again. Without a clock the search holds code 32.
 The project needs these tools on the PATH: `signoff` (the sign-off command,
 installed on the design machines), ngspice 45 with its XSPICE code models
 and `ivlng.so`, Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under
-`PDK_ROOT`. Two commands set up a fresh machine and run the main job, the
-whole-circuit start-up at tt:
+`PDK_ROOT`. Both commands below install the Python packages first (numpy,
+scikit-rf, matplotlib, pytest) and compile the search. This one runs the
+main job, the whole-circuit start-up at tt:
 
 ```
-make setup
 make startup
 ```
 
-This command passes the tests (unit tests of the measurement code, the
-search's testbench, then `signoff run` on every configuration in `signoff/`):
+This one passes the tests (unit tests of the measurement code, the search's
+testbench, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make check
@@ -128,7 +131,8 @@ you work.
 | `spice/lorikeet_rx.spice` | the top level, with the std-cell drivers between logic and analog |
 | `spice/sar_cal_cosim.spice` | the search in d_cosim, with its bridges |
 | `rtl/sar_cal.sv` | the calibration search |
-| `benches/` | ngspice testbenches and their post-processing scripts |
+| `benches/` | ngspice testbenches, the start-up harness and the post-processing scripts |
+| `tools/plot_sp.py` | the S-parameter plot `doc/sparams.png` |
 | `tools/gmid.py` | gm/ID tables and the M1 sizing table (`doc/m1_sizing.rst`) |
 | `tests/` | unit tests, the search's testbench and their cases |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
