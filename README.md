@@ -30,6 +30,10 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 
 Lg, Ls, L1 and Ld are off the core. They are modelled as lumped coils with a
 Q of 10 at 2.44 GHz, whose series resistance is also their DC resistance.
+M1, its replica M1r and the mirror diode MB are separate instances of one
+unit (w = 2 um, l = 0.3 um), whose length comes from the sizing table in
+`doc/m1_sizing.rst`. The kit's MOS subcircuits compute the junction areas
+(as = 0), and each block carries estimated wire loads (`cparasitic`).
 
 ## Results
 
