@@ -1,4 +1,4 @@
-sa_comparator decisions at +/-5 mV, hold with EN low, and delay
+sa_comparator decisions at +/-1 mV, hold with EN low, and delay
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -7,8 +7,8 @@ vvdd vdd 0 {vdd}
 
 * inputs at VDD - 0.4 V through the sense resistors' impedance
 * The difference changes in the middle of each low phase. Firings 0 to 11
-* see -, +, -, -, +, +, -, +, -, -, +, + (5 mV), so both orders occur.
-.param vcm={vdd-0.4} dh=2.5m
+* see -, +, -, -, +, +, -, +, -, -, +, + (1 mV), so both orders occur.
+.param vcm={vdd-0.4} dh=0.5m
 vinp inp_source 0 pwl(0 {vcm-dh}
 + 387n {vcm-dh} 388n {vcm+dh}  637n {vcm+dh} 638n {vcm-dh}
 + 1137n {vcm-dh} 1138n {vcm+dh} 1637n {vcm+dh} 1638n {vcm-dh}

@@ -30,8 +30,9 @@ set cur = $curplot
 setplot new
 set keep = $curplot
 let vsup = {$cur}.vdd
-let core = vector(64)
-let replica_drop = vector(64)
+* start from flat values, so a sweep whose operating points never land reads 0
+let core = 0*vector(64)
+let replica_drop = 0*vector(64)
 let code = 0
 while code < 64
   let rest = code

@@ -2,12 +2,17 @@
 .include $ROOT/spice/lorikeet_rx.spice
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/sar_cal_cosim.spice
+.include $ROOT/benches/host_iref.spice
 
 * supplies ramp in 2 us from a low source resistance
 vvdd vdd_source 0 pwl(0 0 2u {vdd})
 rvdd vdd_source vdd 0.5
 vvddrf vddrf_source 0 pwl(0 0 2u {vdd})
 rvddrf vddrf_source vddrf 0.5
+
+* host supply for the reference source, ramped with VDD
+vhost host_source 0 pwl(0 0 2u {vdd})
+rhost host_source vhost 0.5
 
 * 4 MHz clock with 150 ps edges, reset released after the ramp
 vclk clk_source 0 pulse(0 {vdd} 0 150p 150p 124.85n 250n)

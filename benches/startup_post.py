@@ -158,6 +158,11 @@ def measure(waves):
         raise MeasureError("no output at the tone frequency")
     figures["gain_db"] = 20 * np.log10(2 * abs(output) / abs(emf))
 
+    # IREF pin, peak over the whole run and settled after calibration
+    iref_pin = column(waves, "v(iref)")
+    figures["iref_pin_peak_v"] = float(np.max(iref_pin))
+    figures["iref_pin_v"] = window_mean(time, iref_pin, start, stop)
+
     # final code and replica headroom
     figures["code"] = code_at(waves, supply, stop)
     difference = column(waves, "v(x1.xafe.s2)") - column(waves, "v(x1.xafe.xcore.s2r)")

@@ -7,8 +7,8 @@ XMN0 N0 IREF VSS VSS sg13_lv_nmos w=24u l=4u ng=12 $ VGS near 0.6 V at 150 uA, s
 XMNA NA IREF VSS VSS sg13_lv_nmos w=24u l=4u ng=12 $ same as MN0
 * Both mirror drains are held at VB2 - VGS(M2 density), near 0.35 V, because REF moves
 * from 0.68 to 0.92 V over the corners and MNa alone would then read 4 to 7% high.
-XMC0 IREF VB2 N0 VSS sg13_lv_nmos w=12u l=0.35u ng=6 $ 6 fingers of the M2 unit, 25 uA each as in M2
-XMCA REF VB2 NA VSS sg13_lv_nmos w=12u l=0.35u ng=6 $ same as MC0
+XMC0 IREF VB2 N0 VSS sg13_lv_nmos w=36u l=1u ng=12 $ long, so REF's swing barely moves N0
+XMCA REF VB2 NA VSS sg13_lv_nmos w=36u l=1u ng=12 $ same as MC0
 
 * DAC and VB2 feed, 12.5 uA
 * Left without a cascode on purpose: a VB2-gated cascode here would close a
@@ -16,7 +16,7 @@ XMCA REF VB2 NA VSS sg13_lv_nmos w=12u l=0.35u ng=6 $ same as MC0
 XMNB PG IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ one finger of MN0, IREF/12
 
 * PMOS reference diode
-XMPR PG PG VDD VDD sg13_lv_pmos w=44u l=2u ng=22 $ 22 units, near weak inversion for a low VSDsat
+XMPR PG PG VDD VDD sg13_lv_pmos w=52u l=2u ng=26 $ 26 units, near weak inversion for a low VSDsat
 
 * base current, 110 units, always to VB1
 * The core's current moves about 0.86 times as far as MB's, because S2 drops
@@ -60,19 +60,22 @@ XD4 VSS B4 D4 VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XS5 VB1 BN5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XD5 VSS B5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
-* MB, the VB1 diode: 5 separate M1 units
-* At code 32 each carries about 16 uA, which sets 15 uA in each M1 unit at tt
-* because M1 works at a lower VDS than MB.
-XMB1 VB1 VB1 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
-XMB2 VB1 VB1 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
-XMB3 VB1 VB1 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
-XMB4 VB1 VB1 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
-XMB5 VB1 VB1 VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+* MB, the VB1 diode: 5 separate M1 units, cascoded to M1's drain voltage
+* M1 runs at about 0.35 V of VDS and MB as a plain diode at 0.6 V, which made
+* the untrimmed core current spread from -9% to +5% over the corners. MCB
+* holds MB's drain at V(S2) and RSB lifts its source like Ls lifts M1's.
+XMB1 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+XMB2 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+XMB3 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+XMB4 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+XMB5 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
+XMCB VB1 VB2 MBD VSS sg13_lv_nmos w=6u l=0.35u ng=3 $ 3 fingers of the M2 unit, M2's density at 75 uA
+XRSB MBS VSS VSS rppd w=2.2u l=0.5u $ about 92 ohm, 20 times the DC resistance of Ls
 
 * VB2 generator: 25 uA into one M2 unit over an rppd resistor
 * V(S2) = VB2 - VGS(M2) equals the drop on RS2 because the diode runs at M2's
 * density with its source lifted like M2's.
-XPV VB2 PG VDD VDD sg13_lv_pmos w=88u l=2u ng=44 $ 44 units, 25 uA
+XPV VB2 PG VDD VDD sg13_lv_pmos w=104u l=2u ng=52 $ 52 units, 25 uA
 XMD2 VB2 VB2 SD VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ M2 unit
 XRS2 SD VSS VSS rppd w=1u l=52u b=0 $ about 14 kohm, 0.35 V at 25 uA
 
@@ -87,4 +90,5 @@ XWD3 D3 VSS cparasitic c=8f
 XWD4 D4 VSS cparasitic c=10f
 XWD5 D5 VSS cparasitic c=15f
 XWSD SD VSS cparasitic c=5f
+XWMBD MBD VSS cparasitic c=5f
 .ends bias_dac

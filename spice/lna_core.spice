@@ -156,7 +156,7 @@ xcb2 VB2 VSS cap_cmim w=36.5u l=36.5u
 * M1r and M2r are units of M1 and M2, so each draw of length averages out
 xm2r1 REP VB2 S2R VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
 * RDR 118 ohm: ten times the DC resistance of L1, so M1r sees M1's drain voltage
-xrdr S2R S2RD VSS rppd w=2u l=0.65u
+xrdr S2R S2RD VSS rppd w=10u l=0.5u
 xm1r1 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
 xm1r2 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
 xm1r3 S2RD VB1 S1R VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1

@@ -61,6 +61,10 @@ xwvb2 VB2 VSS cparasitic c=40f
 .subckt lorikeet_rx VDD VDDRF VSS RFIN RFOUT IREF CLK RST_N DONE
 xafe VDD VDDRF VSS RFIN RFOUT IREF CLK EN DEC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + lorikeet_rx_afe
-xcal CLK RST_N DEC DONEL EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 sar_cal_cosim
+xcal CLK RST_N DECL DONEL EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 sar_cal_cosim
+
+* DEC's receiver, the logic's input cell, and its route
+xbufdec DECL DEC VDD VSS sg13g2_buf_1
+xwdec DEC VSS cparasitic c=20f
 xbufdone DONE DONEL VDD VSS sg13g2_buf_2
 .ends lorikeet_rx

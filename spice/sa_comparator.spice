@@ -14,12 +14,12 @@ XGIN CK CKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMT TAIL CK VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ weak on purpose, so the pair integrates at high gm/ID before the latch engages
 
 * input pair
-XM1 XP INP TAIL VSS sg13_lv_nmos w=64u l=1u ng=16 $ sigma(delvto) 0.49 mV a side, 0.69 mV for the pair
-XM2 XN INN TAIL VSS sg13_lv_nmos w=64u l=1u ng=16 $ same as XM1
+XM1 XP INP TAIL VSS sg13_lv_nmos w=256u l=1u ng=64 $ sigma(delvto) 0.24 mV a side, 0.34 mV for the pair
+XM2 XN INN TAIL VSS sg13_lv_nmos w=256u l=1u ng=64 $ same as XM1
 
 * regenerative latch
-XM3 OP ON XP VSS sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2, so its offset referred to the input stays small
-XM4 ON OP XN VSS sg13_lv_nmos w=16u l=1u ng=8
+XM3 OP ON XP VSS sg13_lv_nmos w=32u l=1u ng=16 $ 32 um2, so its offset referred to the input stays small
+XM4 ON OP XN VSS sg13_lv_nmos w=32u l=1u ng=16
 XM5 OP ON VDD VDD sg13_lv_pmos w=8u l=1u ng=4 $ 8 um2, engages last
 XM6 ON OP VDD VDD sg13_lv_pmos w=8u l=1u ng=4
 

@@ -26,6 +26,7 @@ def run_dac_ramp(case):
         path = Path(work) / "deck.sp"
         path.write_text(deck)
         print(f"running dac_ramp on {case}")
+        assert NGSPICE, "ngspice is not on the PATH"
         result = subprocess.run([NGSPICE, "-b", str(path)], cwd=work, capture_output=True,
                                 text=True, timeout=300, env=dict(os.environ, HOME=work))
     return result.stdout + result.stderr
@@ -36,9 +37,6 @@ def figures(log):
     for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
         found[name] = float(value)
     return found
-
-
-pytestmark = pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 
 
 def test_linear_ramp():
@@ -83,3 +81,17 @@ def test_missing_nodes_raise_an_error():
     log = run_dac_ramp("bias_afe_open.spice")
     assert re.search(r"^Error: ", log, re.M)
     assert not re.search(r"^vb1_code32 = \S", log, re.M)
+
+
+def test_flat_ramp_is_not_monotonic():
+    log = run_dac_ramp("bias_afe_flat.spice")
+    values = figures(log)
+    assert values["dac_monotonic"] == 0
+    assert values["dac_min_step_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_failed_operating_points_are_not_monotonic():
+    log = run_dac_ramp("bias_afe_no_op.spice")
+    values = figures(log)
+    assert re.search(r"^Error: ", log, re.M)
+    assert values.get("dac_monotonic", 0) == 0

@@ -16,9 +16,6 @@ NGSPICE = shutil.which("ngspice")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 
-pytestmark = pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
-
-
 def run_comparator_bench(case):
     """Run the bench's own deck at tt with the comparator replaced by a stand-in."""
     text = BENCH.read_text()
@@ -38,6 +35,7 @@ def run_comparator_bench(case):
         path.write_text(f"{title}\n{models}\n{body}")
         print(f"running the comparator bench on {case}")
         env = dict(os.environ, HOME=work, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
+        assert NGSPICE, "ngspice is not on the PATH"
         result = subprocess.run([NGSPICE, "-b", str(path)], cwd=work, capture_output=True,
                                 text=True, timeout=600, env=env)
     return result.stdout + result.stderr

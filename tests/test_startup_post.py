@@ -45,7 +45,7 @@ def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3):
         "v(vddrf)": SUPPLY * ramp,
         "i(vvdd)": -logic,
         "i(vvddrf)": -core,
-        "v(iref)": np.full_like(time, 0.55),
+        "v(iref)": 0.55 * ramp + 0.35 * np.exp(-((time - 1.5e-6) / 50e-9) ** 2),
         "v(rf_source)": EMF * tone,
         "v(rfout)": 0.3 + output_amplitude * np.cos(2 * np.pi * 2.44e9 * (time - TONE_START)) * (tone != 0),
     }
@@ -82,6 +82,9 @@ def test_known_answers(tmp_path):
     assert figures["code"] == 37
     assert figures["vs2_minus_vs2r_mv"] == pytest.approx(12.0, abs=0.01)
     assert figures["m2r_vds_margin_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures["iref_pin_v"] == pytest.approx(0.55, abs=1e-4)
+    # the bump of 0.35 V sits where the ramp has reached 0.4125 V
+    assert figures["iref_pin_peak_v"] == pytest.approx(0.4125 + 0.35, abs=0.002)
 
 
 def test_gain_scales_with_output(tmp_path):

@@ -1,0 +1,17 @@
+* stand-in front end whose code bits reach nothing
+
+.subckt lorikeet_rx_afe VDD VDDRF VSS RFIN RFOUT IREF CLK EN DEC
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+* 1.5 mA and 150 uA at every code
+bcore VDDRF VSS i = 1.5m
+breplica REP VSS i = 0.15m
+rvb1 VB1 VSS 1k
+ivb1 VSS VB1 0.5m
+rvb2 VB2 VSS 1k
+ivb2 VSS VB2 0.9m
+rs2 S2 VSS 1k
+is2 VSS S2 0.35m
+rref REF VDD 1k
+rrep REP VDD 1k
+riref IREF VSS 1k
+.ends lorikeet_rx_afe
