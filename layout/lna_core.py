@@ -354,8 +354,8 @@ def m2_row(kit):
             block.metal(3, drain - 0.25, height + 0.7, drain + 0.25, top)
             block.exit(drain_net, drain - 0.25, drain + 0.25, top)
         # buses of the group
-        low = first + strips[0] - 0.08
-        high = last + strips[-1] + 0.08
+        low = first + strips[0] - 0.4
+        high = last + strips[-1] + 0.4
         block.metal(1, low, -1.0, high, -0.4)
         block.metal(2, low, -1.0, high, -0.4)
         block.vias(1, low, -1.0, high, -0.4)
@@ -656,19 +656,24 @@ def build():
             channel.tab(cap.bottom_net, (5, cap.m5), True, cap.m5[0], cap.m5[2], middle + 4.0)
     channel.draw_tracks(-4.0, width + 4.0)
 
-    # ground sheet under the plates above the channel, cut round other nets
+    # ground sheet: rings round the grounded plates, merged, plus their strips
+    # down to the upper ground track. A plain sheet would need slits (Slt.c).
     ground = channel.y("VSS_TOP")
     plates = top_caps + second_caps
-    sheet = [gdstk.rectangle((min(c.m5[0] for c in plates), ground - 0.05),
-                             (max(c.m5[2] for c in plates), max(c.m5[3] for c in plates)))]
+    grounded = [c for c in plates if c.bottom_net == "VSS"]
+    sheet = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in grounded]
+    sheet = gdstk.offset(sheet, 2.2, join="miter")
+    sheet += [gdstk.rectangle((c.m5[0], ground - 0.05), (c.m5[2], c.m5[1]))
+              for c in grounded if c in top_caps]
     holes = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in plates if c.bottom_net != "VSS"]
     holes += [gdstk.rectangle(box[:2], box[2:]) for level, net, box in channel.claims
-              if level == 5 and net != "VSS"]
+              if level == 5 and net != "VSS" and box[3] > ground - 0.65]
     holes = gdstk.offset(holes, 1.0, join="miter")
+    sheet = gdstk.boolean(sheet, [], "or")
     for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL[5][0], datatype=METAL[5][1]):
         core.cell.add(polygon)
-    for cap in plates:
-        if cap.bottom_net == "VSS" and cap in top_caps:
+    for cap in grounded:
+        if cap in top_caps:
             core.vias(4, cap.m5[0] + 0.5, ground, cap.m5[2] - 0.5, ground + TRACK_WIDTH)
 
     # plates of one capacitor joined on TopMetal1
