@@ -10,7 +10,7 @@ all: rtl
 # install the Python packages the scripts import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
-	  numpy scikit-rf matplotlib pytest
+	  numpy scikit-rf matplotlib pytest gdstk klayout
 
 # compile the search for d_cosim
 rtl: build/rtl/sar_cal.vvp
@@ -28,7 +28,7 @@ tests: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, every configuration
-signoff: rtl
+signoff: rtl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -53,6 +53,15 @@ iref-late: rtl
 
 mismatch-ss-cold: rtl
 	signoff sim $(CONFIG) startup --corner ss_cold --samples 10
+
+# the drawn core, built from the layout script, and its picture
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON) layout/lna_core.py
+
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py
 
 clean:
 	rm -rf build

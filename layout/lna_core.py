@@ -224,6 +224,13 @@ def m1_array(kit):
     assert sum(len(columns) for columns in M1R_COLUMNS) == MOS["m1r"]["count"]
     columns = active_columns + 2
     column_pitch = 1.6
+
+    # M1r's centroid must sit on the array's
+    placed = [(row, column) for row, chosen in enumerate(M1R_COLUMNS) for column in chosen]
+    centre = ((M1_ROWS - 1) / 2, (active_columns - 1) / 2)
+    for axis in (0, 1):
+        mean = sum(place[axis] for place in placed) / len(placed)
+        assert abs(mean - centre[axis]) < 1e-9, "M1r is off the array's centroid"
     bus = {}
     top_buses = ["G1", "VB1", "D1", "S2RD"]
     bottom_buses = ["S1", "S1R"]
@@ -359,7 +366,8 @@ def m2_row(kit):
         block.metal(1, low, -1.0, high, -0.4)
         block.metal(2, low, -1.0, high, -0.4)
         block.vias(1, low, -1.0, high, -0.4)
-        block.metal(2, first + strips[1] - 0.145, height + 0.7, last + strips[-2] + 0.145, height + 1.5)
+        drains = strips[1::2]
+        block.metal(2, first + drains[0] - 0.145, height + 0.7, last + drains[-1] + 0.145, height + 1.5)
         if group == 0:
             pad = (first - 1.6, first - 0.9)
             bar = (pad[0], last + gates[-1][1])
