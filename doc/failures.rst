@@ -106,3 +106,45 @@ start-up bench, because MN0's cascode is gated from VB2 and VB2 needs the
 supply. A host source has no such compliance, so the bench now ramps IREF
 with the supply, and the datasheet asks that IREF is not applied before
 VDD.
+
+M2's gate fingers left open in the drawn core
+---------------------------------------------
+
+The first extraction of the drawn core did not finish in 10 minutes
+(``signoff extract``, Magic's ``ext2spice`` still running) and was stopped.
+The part of the netlist already written showed every one of M2's 66 fingers
+as a device of its own with a floating gate. The poly bar that joins the
+fingers began 0.20 um above the active, and the PCell's fingers end at
+0.18 um, which left a 20 nm gap. The bar now begins 0.12 um above the active
+and overlaps the finger ends, and the extraction takes about 2 s.
+
+Drains of the left-hand M1 dummies open
+---------------------------------------
+
+LVS then found 5 sg13_lv_nmos in the layout with gate and one terminal on
+VSS and the other on a net of its own, one in each row at the left end of the
+M1 array. The strap that ties a dummy's gate and drain to the ring was drawn
+from the ring to the gate contact only, which on the left-hand side stops
+short of the drain strip. Each strap now spans both terminals and the ring on
+either side, and LVS matches.
+
+DRC of the first drawn core
+---------------------------
+
+The kit's DRC found three rules broken (``signoff run ... --only drc``):
+
+- M5.c1 in 28 places. The ground sheet was cut 1 um round every landing pad
+  of the channel, and the cut reached the Via4 rows of the upper ground
+  track. Only another net's Metal5 that crosses the sheet is now cut out.
+- V2.c1 in 2 places. The Via2 at the first source strip of M2 and of M2r
+  stood past the end of the Metal2 source bus. The source buses now extend
+  0.4 um past the outer strips.
+- Slt.c.M5 in 1 place. The plain Metal5 ground sheet beside the decoupling
+  plates was wider than 30 um, which needs slits. The sheet is now made of
+  2.2 um rings round the grounded plates, merged, with strips down to the
+  ground track.
+
+After these fixes the core is DRC clean and matches in LVS, and S21 of the
+extracted core is 14.81 dB at its worst corner (ff_hot) and 16.35 dB at tt.
+These runs used a test configuration whose schematic is the core without the
+estimated wire loads and with the 15 pF VDDRF decoupling.

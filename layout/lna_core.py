@@ -4,7 +4,6 @@
 import json
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -62,7 +61,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 
 # layers
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
@@ -401,7 +399,7 @@ def resistor(kit, key):
     kind, w, l, top_net, bottom_net = RES[key]
     name = kit.want(kind, w=w, l=l)
     block = Block(kit, key)
-    block.check = [(name, resistor_heads(kind, w, l), 0.0)]
+    block.check = [(name, resistor_heads(kind, w, l))]
     bottom_head, top_head = resistor_heads(kind, w, l)
     top = top_head[3] + 1.0
     block.place(name, 0, 0)
@@ -436,7 +434,7 @@ def r_sense(kit):
         name = kit.want("rppd", w=w, l=l)
         block.place(name, k * spacing, 0)
         pair = resistor_heads("rppd", w, l)
-        block.check.append((name, pair, k * spacing))
+        block.check.append((name, pair))
         head_sets.append([(x0 + k * spacing, y0, x1 + k * spacing, y1) for x0, y0, x1, y1 in pair])
     top = max(h[1][3] for h in head_sets) + 1.4
     lowest = min(h[0][1] for h in head_sets)
@@ -608,9 +606,7 @@ def build():
         block = makers[key](kit) if key in makers else resistor(kit, key)
         x = cursor - block.left
         y = row_top - block.top
-        kit.placements.append((core.cell, None, x, y))
         core.cell.add(gdstk.Reference(block.cell, (x, y)))
-        kit.placements.pop()
         blocks.append((block, x, y))
         cursor = x + block.right + GAP
     width = cursor - GAP
@@ -702,9 +698,20 @@ def build():
     return library, kit, core, blocks, channel, device_caps, top_caps, second_caps
 
 
+def check_heads(kit, blocks):
+    """The wiring assumes where the PCells put the resistor heads: confirm it."""
+    for block, _, _ in blocks:
+        for name, expected in getattr(block, "check", []):
+            drawn = kit.metal1(name)
+            if [drawn[0], drawn[-1]] != [tuple(round(v, 3) for v in box) for box in expected]:
+                raise SystemExit(f"lna_core: heads of {name} are {drawn[0]} {drawn[-1]}, "
+                                 f"the wiring expects {expected}")
+
+
 def main():
     library, kit, core, blocks, channel, device_caps, top_caps, second_caps = build()
     kit.generate()
+    check_heads(kit, blocks)
     BUILD.mkdir(parents=True, exist_ok=True)
     out = BUILD / "lna_core.gds"
     library.write_gds(str(out))

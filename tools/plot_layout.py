@@ -77,7 +77,7 @@ def main(argv=None):
     figure.tight_layout()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=130)
+    figure.savefig(out, dpi=160)
     print(f"plot_layout: wrote {out} ({out.stat().st_size // 1024} kB)")
     return 0
 
