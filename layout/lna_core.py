@@ -669,6 +669,12 @@ def build():
     sheet = gdstk.offset(sheet, 2.2, join="miter")
     sheet += [gdstk.rectangle((c.m5[0], ground - 0.05), (c.m5[2], c.m5[1]))
               for c in grounded if c in top_caps]
+    # a band under the second row, and risers to it from the shorter plates below
+    above = min(c.m5[1] for c in second_caps)
+    sheet.append(gdstk.rectangle((min(c.m5[0] for c in second_caps), above - 2.2),
+                                 (max(c.m5[2] for c in second_caps), above)))
+    sheet += [gdstk.rectangle((c.m5[0], c.m5[3]), (c.m5[2], above - 1.0))
+              for c in top_caps if c.bottom_net == "VSS" and c.m5[3] < above - 1.0]
     holes = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in plates if c.bottom_net != "VSS"]
     holes += [gdstk.rectangle(box[:2], box[2:]) for level, net, box in channel.claims
               if level == 5 and net != "VSS" and box[3] > ground - 0.65]
