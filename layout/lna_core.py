@@ -239,6 +239,7 @@ def m1_array(kit):
     row_pitch = bus[top_buses[-1]] + 0.5 - bus[bottom_buses[-1]] + 0.4
     gate_right = gates[0][1]
     block = Block(kit, "m1_array")
+    block.strips = (unit, strips)
 
     # ring hugging the dummies, trunks outside it
     right_edge = (columns - 1) * column_pitch + width
@@ -327,6 +328,7 @@ def m2_row(kit):
     groups.append(("VB2", "REP", "S2R",
                    [replica_left + unit_pitch * k for k in range(MOS["m2r"]["count"])]))
     block = Block(kit, "m2_row")
+    block.strips = (unit, strips)
     last_right = groups[-1][3][-1] + width
     ring = (-2.4, -1.82, last_right + 2.4, height + 2.3)
     block.ring(*ring)
@@ -505,7 +507,7 @@ class Channel:
         self.reach = {}
 
     def y(self, net):
-        return self.track["VSS_TOP" if net == "VSS_TOP" else net]
+        return self.track[net]
 
     def touch(self, net, x0, x1):
         low, high = self.reach.get(net, (x0, x1))
@@ -704,9 +706,15 @@ def build():
     return library, kit, core, blocks, channel, device_caps, top_caps, second_caps
 
 
-def check_heads(kit, blocks):
-    """The wiring assumes where the PCells put the resistor heads: confirm it."""
+def check_cells(kit, blocks):
+    """The wiring assumes where the PCells put strips and heads: confirm it."""
     for block, _, _ in blocks:
+        if hasattr(block, "strips"):
+            name, expected = block.strips
+            drawn = sorted(round((box[0] + box[2]) / 2, 3) for box in kit.metal1(name))
+            if drawn != [round(x, 3) for x in expected]:
+                raise SystemExit(f"lna_core: strips of {name} are at {drawn}, "
+                                 f"the wiring expects {expected}")
         for name, expected in getattr(block, "check", []):
             drawn = kit.metal1(name)
             if [drawn[0], drawn[-1]] != [tuple(round(v, 3) for v in box) for box in expected]:
@@ -717,7 +725,7 @@ def check_heads(kit, blocks):
 def main():
     library, kit, core, blocks, channel, device_caps, top_caps, second_caps = build()
     kit.generate()
-    check_heads(kit, blocks)
+    check_cells(kit, blocks)
     BUILD.mkdir(parents=True, exist_ok=True)
     out = BUILD / "lna_core.gds"
     library.write_gds(str(out))
