@@ -148,3 +148,15 @@ After these fixes the core is DRC clean and matches in LVS, and S21 of the
 extracted core is 14.81 dB at its worst corner (ff_hot) and 16.35 dB at tt.
 These runs used a test configuration whose schematic is the core without the
 estimated wire loads and with the 15 pF VDDRF decoupling.
+
+Second row of plates cut off from ground after a resize
+-------------------------------------------------------
+
+With C0 grown to 62 um on a trial copy of the script (and M2 at 12 units of
+16 um), LVS found the bottom plate of the first VDDRF plate on a net of its
+own. The second row's pitch follows the tallest plate below it, and C0 is not
+grounded, so the rings round the 57.7 um plates beneath no longer reached the
+second row's rings. A Metal5 band now runs under the second row, with risers
+from every shorter grounded plate below. The trial copy and a second one (C0
+50 um, CDEC as two 70 um plates, RDR 1.2 um long) are then DRC clean and
+match in LVS, as is the core as drawn.
