@@ -10,7 +10,7 @@ all: rtl
 # install the Python packages the scripts import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
-	  numpy scikit-rf matplotlib pytest
+	  numpy scikit-rf matplotlib pytest klayout
 
 # compile the search for d_cosim
 rtl: build/rtl/sar_cal.vvp
@@ -53,6 +53,23 @@ iref-late: rtl
 
 mismatch-ss-cold: rtl
 	signoff sim $(CONFIG) startup --corner ss_cold --samples 10
+
+.PHONY: mismatch-ff-hot crossings layout-rules
+
+mismatch-ff-hot: rtl
+	signoff sim $(CONFIG) startup --corner ff_hot --samples 10
+
+# block testbenches at the crossings, written to doc/crossings.rst
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+crossings: setup rtl
+	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT) --jobs $(CROSSINGS_JOBS) \
+	  --command "make crossings"
+
+# own check of LU.b and the wide-line spacing on the drawn core
+layout-rules:
+	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds --cell lna_core
 
 clean:
 	rm -rf build
