@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lorikeet_rx.toml"
 FAST_BENCHES = ["sp", "noise", "dac_ramp", "comparator"]
 CORE_TARGET_MA = 1.5
+SOURCES = ["spice", "benches", "rtl", "signoff", "tools"]
 
 
 class CrossingError(Exception):
@@ -184,13 +186,14 @@ def design_statement():
     head = git("rev-parse", "--short=12", "HEAD")
     if head.returncode != 0:
         return "The design was not in a git checkout, so its version is not recorded."
-    changes = git("status", "--porcelain", "--", "spice", "benches", "rtl", "signoff").stdout.split("\n")
+    changes = git("status", "--porcelain", "--", *SOURCES).stdout.split("\n")
     changed = sorted({line[3:] for line in changes if line.strip()})
     statement = f"The runs used the design at commit ``{head.stdout.strip()}``"
     if changed:
         return statement + ", with uncommitted changes to " + ", ".join(
             f"``{path}``" for path in changed) + "."
-    return statement + ", with no uncommitted change under spice/, benches/, rtl/ or signoff/."
+    return statement + ", with no uncommitted change under " + ", ".join(
+        f"{folder}/" for folder in SOURCES) + "."
 
 
 def cell(figures, bench, name, limit, form):
@@ -213,11 +216,9 @@ def list_table(headings, rows, widths=None):
 
 
 def condition_row(condition):
+    how = "``" + " ".join(condition.sim_arguments()) + "``"
     if condition.generated:
-        how = f"``--corner {condition.corner}`` (added corner)"
-    else:
-        how = " ".join(f"``{argument}``" if argument.startswith("--") else argument
-                       for argument in condition.sim_arguments())
+        how += " (added corner)"
     return [condition.name, condition.process, condition.passives, f"{condition.vdd:.2f} V",
             f"{condition.temp:g} C", how]
 
@@ -237,13 +238,14 @@ def render(results, netlists, startup, picks, design, command):
         "testbench then runs at the crossing with the largest core current error",
         "after the DC search and at the one with the highest S11.",
         "",
-        f"This page is written by ``tools/crossings.py``, from the command ``{command}``.",
-        "Edit the script, not the page.",
+        f"This page is written by ``tools/crossings.py``, from the command",
+        f"``{command}``. Edit the script, not the page.",
         "",
-        design + " Every figure comes from the " + " and ".join(sources) + " netlist.",
+        *textwrap.wrap(design + " Every figure comes from the " + " and ".join(sources)
+                       + " netlist.", 78),
         "",
-        "Crossings",
-        "---------",
+        "Conditions",
+        "----------",
         "",
         "The crossings of locked corners are run on ``signoff/lorikeet_rx.toml`` with",
         "``signoff sim ... --corner CORNER --at vdd=V --at temp=T``, and keep that",

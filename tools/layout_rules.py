@@ -152,6 +152,8 @@ def latchup_violations(layout, cell, regions):
     ties = (active & regions["pSD.drawing"]) & pwell
 
     # grow the ties by the reach, Euclidean
+    # Any part of an N+ area beyond the reach fails it. The kit's deck fails only
+    # an area that touches no grown tie, so it passes a long strip that this flags.
     reach = ties.minkowski_sum(circle(to_dbu(layout, TIE_REACH_UM))).merged()
     beyond = nplus - reach
     failing = nplus.overlapping(beyond)
@@ -172,7 +174,11 @@ def spacing_violations(layout, regions, rule):
 
         # keep only parts wider than the rule's width
         wide = candidates.sized(-half).sized(half) & candidates
-        pairs = metal.separation_check(wide, space, False, kdb.Region.Euclidian, None, run)
+
+        # Check without shielding, because a wide line's own edges shield it from
+        # a neighbour that is wide too. The kit's deck misses two wide lines this way.
+        pairs = metal.separation_check(wide, space, False, kdb.Region.Euclidian, None, run,
+                                       None, False)
 
         # count each gap once, though both of its sides can be wide
         gaps = pairs.polygons().merged().count()

@@ -54,6 +54,8 @@ SPACING = {
     "m1_narrow_0p21": (lines(METAL1, 0.30, 0.30, 0.21, 5.0), "m1_wide_space", 0),
     "m1_run_0p9": (lines(METAL1, 0.5, 0.2, 0.21, 0.9), "m1_wide_space", 0),
     "m1_run_1p1": (lines(METAL1, 0.5, 0.2, 0.21, 1.1), "m1_wide_space", 1),
+    "m1_two_wide_0p21": (lines(METAL1, 0.5, 0.5, 0.21, 5.0), "m1_wide_space", 1),
+    "m1_two_wide_0p22": (lines(METAL1, 0.5, 0.5, 0.22, 5.0), "m1_wide_space", 0),
     "m1_both_sides": (lines(METAL1, 0.5, 0.2, 0.21, 5.0)
                       + [(METAL1, (0.0, 1.12, 5.0, 1.62))], "m1_wide_space", 2),
     "m1_very_wide_0p59": (lines(METAL1, 12.0, 1.0, 0.59, 12.0, length=12.0),
@@ -62,6 +64,7 @@ SPACING = {
                           "m1_very_wide_space", 0),
     "m3_wide_0p23": (lines(METAL3, 0.5, 0.2, 0.23, 5.0), "mx_wide_space", 1),
     "m3_wide_0p24": (lines(METAL3, 0.5, 0.2, 0.24, 5.0), "mx_wide_space", 0),
+    "m3_two_wide_0p23": (lines(METAL3, 0.5, 0.5, 0.23, 5.0), "mx_wide_space", 1),
     "m3_narrow_0p23": (lines(METAL3, 0.39, 0.39, 0.23, 5.0), "mx_wide_space", 0),
     "m3_run_0p9": (lines(METAL3, 0.5, 0.2, 0.23, 0.9), "mx_wide_space", 0),
     "m2_m4_m5_wide_0p23": (lines(METAL2, 0.5, 0.2, 0.23, 5.0) + lines(METAL4, 0.5, 0.2, 0.23, 5.0)
@@ -76,6 +79,7 @@ SPACING = {
                          "mx_very_wide_space", 0),
     "tm2_wide_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 1),
     "tm2_wide_5p0": (lines(TOPMETAL2, 6.0, 2.0, 5.0, 60.0, length=60.0), "tm2_wide_space", 0),
+    "tm2_two_wide_4p9": (lines(TOPMETAL2, 6.0, 6.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 1),
     "tm2_width_5_4p9": (lines(TOPMETAL2, 5.0, 2.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 0),
     "tm2_run_45_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 45.0, length=60.0), "tm2_wide_space", 0),
     "tm2_inductor_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 60.0, length=60.0)

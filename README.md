@@ -138,6 +138,8 @@ you work.
 | `benches/` | ngspice testbenches, the start-up harness and the post-processing scripts |
 | `tools/plot_sp.py` | the S-parameter plot `doc/sparams.png` |
 | `tools/gmid.py` | gm/ID tables and the M1 sizing table (`doc/m1_sizing.rst`) |
+| `tools/layout_rules.py` | own check of LU.b and the wide-line spacing rules on a GDS (`make layout-rules`) |
+| `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
