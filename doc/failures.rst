@@ -106,3 +106,16 @@ start-up bench, because MN0's cascode is gated from VB2 and VB2 needs the
 supply. A host source has no such compliance, so the bench now ramps IREF
 with the supply, and the datasheet asks that IREF is not applied before
 VDD.
+
+Wide-line spacing blind between two wide lines
+----------------------------------------------
+
+The first cut of ``tools/layout_rules.py`` measured the wide-line rules as
+the kit's deck does, as a shielded separation between the metal and its wide
+parts. Two 0.5 um Metal1 lines at 0.21 um then gave 0 violations, as did
+two 0.5 um Metal3 lines at 0.23 um and two 6 um TopMetal2 lines at 4.9 um
+(planted layouts, ``tests/test_layout_rules.py``). A wide line's own edges
+lie on the edges of its wide part and shield the neighbour from it. The
+kit's deck (``ihp-sg13g2.drc``, tables metal1, metaln and topmetal2) reports
+none of the three either. The check now runs without shielding, and the
+three cases give 1 each, with 0 at 0.22, 0.24 and 5.0 um.
