@@ -65,6 +65,7 @@ SPACING = {
     "m3_wide_0p23": (lines(METAL3, 0.5, 0.2, 0.23, 5.0), "mx_wide_space", 1),
     "m3_wide_0p24": (lines(METAL3, 0.5, 0.2, 0.24, 5.0), "mx_wide_space", 0),
     "m3_two_wide_0p23": (lines(METAL3, 0.5, 0.5, 0.23, 5.0), "mx_wide_space", 1),
+    "m3_two_wide_0p24": (lines(METAL3, 0.5, 0.5, 0.24, 5.0), "mx_wide_space", 0),
     "m3_narrow_0p23": (lines(METAL3, 0.39, 0.39, 0.23, 5.0), "mx_wide_space", 0),
     "m3_run_0p9": (lines(METAL3, 0.5, 0.2, 0.23, 0.9), "mx_wide_space", 0),
     "m2_m4_m5_wide_0p23": (lines(METAL2, 0.5, 0.2, 0.23, 5.0) + lines(METAL4, 0.5, 0.2, 0.23, 5.0)
@@ -80,6 +81,7 @@ SPACING = {
     "tm2_wide_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 1),
     "tm2_wide_5p0": (lines(TOPMETAL2, 6.0, 2.0, 5.0, 60.0, length=60.0), "tm2_wide_space", 0),
     "tm2_two_wide_4p9": (lines(TOPMETAL2, 6.0, 6.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 1),
+    "tm2_two_wide_5p0": (lines(TOPMETAL2, 6.0, 6.0, 5.0, 60.0, length=60.0), "tm2_wide_space", 0),
     "tm2_width_5_4p9": (lines(TOPMETAL2, 5.0, 2.0, 4.9, 60.0, length=60.0), "tm2_wide_space", 0),
     "tm2_run_45_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 45.0, length=60.0), "tm2_wide_space", 0),
     "tm2_inductor_4p9": (lines(TOPMETAL2, 6.0, 2.0, 4.9, 60.0, length=60.0)
