@@ -39,7 +39,7 @@ class Condition:
         return arguments
 
 
-# crossings of the locked corners, which keep their own res, cap and hbt
+# crossings, the last four as added corners
 CONDITIONS = [
     Condition("ss_cold_1v32", "ss_cold", "ss", "wcs", 1.32, -20),
     Condition("ss_hot_1v32", "ss_hot", "ss", "wcs", 1.32, 85),
