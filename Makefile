@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
-.PHONY: all setup rtl gmid tests signoff check startup sp noise plots iref-late mismatch-ss-cold clean
+.PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
+.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings clean
 
 all: rtl
 
@@ -52,16 +53,29 @@ iref-late: rtl
 	signoff sim $(CONFIG) startup_iref_late --corner tt --samples 0
 
 mismatch-ss-cold: rtl
-	signoff sim $(CONFIG) startup --corner ss_cold --samples 10
+	signoff sim $(CONFIG) startup --corner ss_cold --samples 10 -j 4 --out build/mismatch-ss-cold
+
+mismatch-ff-hot: rtl
+	signoff sim $(CONFIG) startup --corner ff_hot --samples 10 -j 4 --out build/mismatch-ff-hot
 
 # the drawn core, built from the layout script, and its picture
-.PHONY: layout layout-png
-
 layout:
 	$(PYTHON) layout/lna_core.py
 
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py
+
+# own check of LU.b and the wide-line spacing on the drawn core
+layout-rules: layout
+	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds --cell lna_core
+
+# block testbenches at the crossings, written to doc/crossings.rst
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+crossings: setup rtl
+	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT) --jobs $(CROSSINGS_JOBS) \
+	  --command "make crossings"
 
 clean:
 	rm -rf build

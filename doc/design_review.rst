@@ -85,10 +85,10 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
        20 minutes a run, and the corners and faults pass the 30-minute aim.
      - medium
      - ``startup`` gives ``.tran`` a maximum step near 1 ns and saves only
-       the nodes it measures. Faults aim at ``sp`` and ``noise``.
-     - The run time of ``startup`` at tt is in the results table of the
-       README (about 2.5 CPU-minutes), and the CI log shows the whole run
-       time.
+       the nodes it measures. The planted circuit fault reruns ``sp``, not
+       ``startup``.
+     - The run time of ``startup`` at tt is in the README (about 2.7
+       CPU-minutes), and the CI log shows the whole run time.
    * - R8
      - The noise bench counted the 50 ohm load's own noise, 0.1 to 0.3 dB at
        15 dB of gain.
@@ -100,10 +100,12 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
        ss_hot it is at 358 K, F - 1 reads 1.235 times too low, and a true
        5.1 dB passes as 4.5 dB.
      - high
-     - The source resistor in ``noise`` is held at 290 K (16.85 C) at every
-       corner.
-     - ``tests/test_rfmeas.py`` runs the noise method on a 3 dB pad at 85 C
-       with the source at 290 K and expects 3.49 dB, not 3.01 dB.
+     - The source and load in ``noise`` are noiseless, and the bench adds
+       the source's noise at 290 K (4kT0·Rs through the gain) at every
+       corner. A ``temp`` of 16.85 C on the resistor does not serve, because
+       ngspice 45 adds TNOM to it in ``.noise``.
+     - ``tests/test_rfmeas.py`` runs the bench's own noise lines on a 3 dB
+       pad at 85 C and expects 3.48 dB.
    * - R10
      - RST_N released before IREF is present. The search then runs with REP
        and REF both at VDD, the comparator's offset decides every bit, and
