@@ -173,3 +173,46 @@ lie on the edges of its wide part and shield the neighbour from it. The
 kit's deck (``ihp-sg13g2.drc``, tables metal1, metaln and topmetal2) reports
 none of the three either. The check now runs without shielding, and the
 three cases give 1 each, with 0 at 0.22, 0.24 and 5.0 um.
+
+Untrimmed current spread by the VB1 diode's drain voltage
+---------------------------------------------------------
+
+At the reset code the core current was -9.4% at ss_cold and +5.2% at
+ff_hot (``startup`` and a DC study of the DAC at code 32, schematic), and
+the final code reached 53 at ss_cold and 59 over mismatch. MB ran as a plain
+diode at 0.5 to 0.6 V of VDS, while M1 runs at about 0.35 V, and the short
+M1 unit's current depends strongly on VDS at the slow corners. MB is now
+cascoded by MCB from VB2, which holds its drain at V(S2), and RSB lifts its
+source by the drop that Ls gives M1. The DAC's reference diode grew from 22
+to 26 units to bring the current at code 32 back to 1.5 mA. Best after the
+fix: -4.1% to +4.1% at code 32 over the five corners, and final codes 26 to
+40 (``sp`` trim search, schematic).
+
+Comparator offset above 1 mV in mismatch samples
+------------------------------------------------
+
+With decisions at +/-1 mV, which rounding to half an LSB needs, 3 of 10
+fixed-seed mismatch samples at tt made 6 wrong decisions of 12
+(``comparator``, samples 6, 9 and 10). The input pair of 64 um2 a side gave
+about 0.85 mV of offset sigma. The pair is now 256 um2 a side and the latch
+NMOS 32 um2, and the 10 samples make no wrong decision. The decision delay
+grew from 4.9 ns to 7.3 to 8.0 ns, inside the half clock period.
+
+DAC monotonicity figure that could not fail
+-------------------------------------------
+
+``dac_ramp`` started its result vectors from ``vector(64)``, which already
+holds the ramp 0 to 63, so a sweep whose operating points all failed printed
+``dac_monotonic = 1``. The vectors now start at zero, so a flat or failed
+sweep gives 0. ``tests/test_bias_benches.py`` runs the bench on a front end
+whose code reaches nothing and on one with no operating point, and both
+give 0.
+
+Reference copy error from the cascodes' drain voltages
+------------------------------------------------------
+
+MNa read 0.30% above IREF at tt and 0.54% at ff_hot (DC study, schematic),
+because MCA's drain sits at REF and MC0's at the IREF pin, 0.2 to 0.4 V
+apart, and the short cascodes passed part of that to NA. MC0 and MCA are
+now 36 um by 1 um, and the copy error is 0.15% at tt and 0.28% at worst
+(ff_cold).
