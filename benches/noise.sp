@@ -3,9 +3,13 @@ lorikeet-rx noise figure after the trim search
 .include $ROOT/spice/lorikeet_rx.spice
 .include $ROOT/spice/inductors.spice
 
-* supplies and host reference
-vvdd vdd 0 {vdd}
-vvddrf vddrf 0 {vdd}
+* supplies through bond wires, 1 nH and 0.5 ohm each
+vvdd vdd_source 0 {vdd}
+lvdd vdd_source vdd_wire 1n
+rvdd vdd_wire vdd 0.5
+vvddrf vddrf_source 0 {vdd}
+lvddrf vddrf_source vddrf_wire 1n
+rvddrf vddrf_wire vddrf 0.5
 iiref 0 iref dc 150u
 
 * clock and enable held low through the host's output resistance

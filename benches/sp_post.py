@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S21, worst S11 in band and least Rollett K from the sp bench's Touchstone file."""
+"""S21, worst S11 and S22 in band and least Rollett K from the sp bench's Touchstone file."""
 
 import os
 import sys
@@ -24,12 +24,14 @@ def main(argv):
         frequencies, s = network.f, network.s
         s21 = rfmeas.s21_db(frequencies, s, CENTRE)
         s11 = rfmeas.worst_s11_db(frequencies, s, *BAND)
+        s22 = rfmeas.worst_s22_db(frequencies, s, *BAND)
         k = rfmeas.least_k(frequencies, s, *STABILITY)
     except rfmeas.MeasurementError as error:
         print(f"sp_post: {error}", file=sys.stderr)
         return 1
     print(f"s21_db = {s21:.3f}")
     print(f"s11_max_db = {s11:.3f}")
+    print(f"s22_max_db = {s22:.3f}")
     print(f"k_min = {k:.4f}")
     return 0
 

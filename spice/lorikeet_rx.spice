@@ -7,7 +7,7 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 
 * amplifier, replica and its sense resistors
-xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDD VSS lna_core
+xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VDD VSS lna_core
 
 * off-core inductors
 xind PADG G1 S1 D1 S2 D2 VDDRF VSS inductors

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -90,6 +91,37 @@ def test_least_k_in_either_order(order):
     assert k[1] < k[0] and k[1] < k[2]
 
 
+def test_asymmetric_two_port_keeps_its_indices():
+    result = run_script(SP_POST, CASES / "rf_amplifier.s2p")
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    # S21 is 5 (13.98 dB) and S12 0.05 (-26.02 dB) at 2.44 GHz
+    assert values["s21_db"] == pytest.approx(13.979, abs=0.01)
+    # worst S11 is 0.2 at 2.40 GHz, worst S22 0.3 at 2.44 GHz
+    assert values["s11_max_db"] == pytest.approx(-13.979, abs=0.01)
+    assert values["s22_max_db"] == pytest.approx(-10.458, abs=0.01)
+    # the least K lies at 1 GHz, outside the band
+    assert values["k_min"] == pytest.approx(0.967, abs=0.002)
+
+
+def test_s21_and_s12_apart():
+    frequencies = np.array([2.40e9, 2.44e9, 2.48e9])
+    s = two_port(np.full(3, 0.1), s21=4.0, s12=0.02)
+    assert rfmeas.s21_db(frequencies, s, 2.44e9) == pytest.approx(20 * math.log10(4.0))
+    s = two_port(np.full(3, 0.1), s21=0.02, s12=4.0)
+    assert rfmeas.s21_db(frequencies, s, 2.44e9) == pytest.approx(20 * math.log10(0.02))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_s22_in_either_order(order):
+    frequencies = np.array([2.30e9, 2.40e9, 2.44e9, 2.4835e9])[::order]
+    magnitudes = np.array([10 ** (-2 / 20), 10 ** (-11 / 20), 10 ** (-18 / 20),
+                           10 ** (-14 / 20)])[::order]
+    s = two_port(np.full(4, 0.05), s22=magnitudes)
+    # the -2 dB point lies outside the band, and S11 must not be read
+    assert rfmeas.worst_s22_db(frequencies, s, 2.40e9, 2.4835e9) == pytest.approx(-11.0)
+
+
 def test_s21_outside_sweep_fails():
     frequencies = np.array([1e9, 2e9])
     with pytest.raises(rfmeas.MeasurementError):
@@ -133,15 +165,29 @@ def test_garbled_inputs_fail():
     assert run_script(NOISE_POST, CASES / "rf_noise_garbled.txt").returncode != 0
 
 
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
+
+
+def bench_noise_lines():
+    """The noise bench's source and load, and its .control lines from the noise analysis on."""
+    lines = NOISE_BENCH.read_text().splitlines()
+    ports = [line for line in lines if re.match(r"(vsource|rsource|rload)\s", line)]
+    start = next(i for i, line in enumerate(lines) if line.strip() == "set sqrnoise")
+    stop = next(i for i, line in enumerate(lines) if i > start and line.strip() == ".endc")
+    assert len(ports) == 3, ports
+    return ports, lines[start:stop]
+
+
 def pad_noise_figure(tmp_path, temp_c):
-    """Run the pad deck at one temperature and read its NF through noise_post."""
+    """Run the noise bench's own lines on the pad at one temperature, and read NF through noise_post."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    deck = (CASES / "rf_pad_noise.sp").read_text().splitlines()
-    deck.insert(1, f".temp {temp_c}")
+    ports, control = bench_noise_lines()
+    pad = (CASES / "rf_pad_noise.sp").read_text().splitlines()
+    deck = [pad[0], f".temp {temp_c}", *ports, *pad[1:], ".control", *control, ".endc", ".end"]
     (tmp_path / "pad.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running the pad deck at {temp_c} C")
+    print(f"running the noise bench's lines on the pad at {temp_c} C")
     run = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path,
                          capture_output=True, text=True, env=dict(os.environ))
     assert run.returncode == 0, run.stdout + run.stderr

@@ -64,6 +64,11 @@ def worst_s11_db(frequencies, s, start, stop):
     return float(np.max(db20(s[_band(frequencies, start, stop), 0, 0])))
 
 
+def worst_s22_db(frequencies, s, start, stop):
+    """Largest |S22| in dB over a band."""
+    return float(np.max(db20(s[_band(frequencies, start, stop), 1, 1])))
+
+
 def rollett_k(s):
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
