@@ -2,11 +2,14 @@ lorikeet-rx trim DAC code ramp, core and replica current at every code
 
 .include $ROOT/spice/lorikeet_rx.spice
 .include $ROOT/spice/inductors.spice
+.include $ROOT/benches/host_iref.spice
 
 * supplies, reference current and ports
 vvdd vdd 0 {vdd}
 vvddrf vddrf 0 {vdd}
-iiref 0 iref dc 150u
+* host reference current from its own supply
+vhost vhost 0 {vdd}
+xhost vhost iref 0 host_iref
 rsource rfin 0 50
 rload rfout 0 50
 vclk clk 0 0

@@ -1,7 +1,10 @@
 lorikeet-rx S-parameters after the trim search
 
 .include $ROOT/spice/lorikeet_rx.spice
+.include $ROOT/spice/bias_dac.spice
+.include $ROOT/spice/sa_comparator.spice
 .include $ROOT/spice/inductors.spice
+.include $ROOT/benches/host_iref.spice
 
 * supplies through bond wires, 1 nH and 0.5 ohm each
 vvdd vdd_source 0 {vdd}
@@ -10,7 +13,9 @@ rvdd vdd_wire vdd 0.5
 vvddrf vddrf_source 0 {vdd}
 lvddrf vddrf_source vddrf_wire 1n
 rvddrf vddrf_wire vddrf 0.5
-iiref 0 iref dc 150u
+* host reference current from its own supply
+vhost vhost 0 {vdd}
+xhost vhost iref 0 host_iref
 
 * clock and enable held low through the host's output resistance
 vclk clk_source 0 0

@@ -21,6 +21,7 @@ def run_dac_ramp(case):
     title, body = text.split("\n", 1)
     body = body.replace(".include $ROOT/spice/lorikeet_rx.spice", f".include {CASES / case}")
     body = body.replace(".include $ROOT/spice/inductors.spice", "")
+    body = body.replace(".include $ROOT/benches/host_iref.spice", f".include {CASES / 'host_iref_ideal.spice'}")
     deck = f"{title}\n.param vdd=1.2\n{body}"
     with tempfile.TemporaryDirectory() as work:
         path = Path(work) / "deck.sp"
