@@ -106,3 +106,42 @@ start-up bench, because MN0's cascode is gated from VB2 and VB2 needs the
 supply. A host source has no such compliance, so the bench now ramps IREF
 with the supply, and the datasheet asks that IREF is not applied before
 VDD.
+
+Interstage centred on the band
+------------------------------
+
+Moving L1 from 7.7 to 6.6 nH brought S21's peak from 2.35 to 2.47 GHz, but
+S11 at tt rose to -6.25 dB and K fell to 1.21 (development decks with the
+present input network, tt). The output tap alone, matched at 2.44 GHz for the
+extraction estimate (C5 1.02 pF, C6 0.91 pF), took S11 at ff_hot from -10.73
+to -10.08 dB. M1 has no cascode, so its Cgd, raised by the first stage's
+gain, puts a feedback conductance at G1 that depends on the phase of D1. The
+input match relies on D1 being capacitive in the band, that is on the
+interstage resonating below it. The interstage therefore stays near 2.30 GHz,
+only the output tap was retuned (C5 and C6 1.1 pF each, with Ld at 4.55 nH),
+and L1's allowance for extraction is left to the input network's rebuild
+(``doc/input_network.rst``). Best after the fix: S11 -14.95 dB at tt and
+-10.88 dB at ff_hot, S22 -15.36 dB at tt and -10.66 dB at ss_cold (``sp``).
+
+VDDRF on a bond wire without decoupling
+---------------------------------------
+
+With VDDRF and VDD fed through 1 nH and 0.5 ohm and nothing on the core to
+decouple VDDRF, K fell to 1.094 at tt and 1.061 at ff_cold, S22 rose to
+-5.7 dB, and the bond wire carried the whole tank current (0.56 mA at tt for a
+-40 dBm tone). The top of Ld sat behind 15 ohm of bond-wire reactance. A
+40 pF MIM on VDDRF now returns the tank current on the core, and Ld grew by
+0.15 nH to take up the -j1.8 ohm that the MIM leaves against the bond wire.
+Best after the fix: K 1.353 at tt and 1.311 at ff_cold, 0.09 mA of RF current
+in the bond wire at tt (``sp``, ac run in a development deck).
+
+Shorter Ls raised NF
+--------------------
+
+In the input network's development sweep, Ls = 2.0 nH with C1 = 0.47 pF and
+Lg = 3.65 nH held S11 at -12.5 dB at every corner but gave NF 2.81 dB at tt,
+against 2.61 dB at 3.0 nH. A shorter Ls lowers NFmin at the gate but moves
+Zin* away from Zopt there, and a lossless network cannot change that
+distance. Lg's loss also grows as the network transforms 50 ohm further down.
+The proposed network keeps Ls at 3.0 nH. Best figure: NF 2.608 dB at tt with
+S11 at most -12.61 dB at five corners (development decks, not yet built).

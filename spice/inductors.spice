@@ -16,6 +16,13 @@ lls S1 lsm {ls}
 rls lsm VSS {twopi*f0*ls/q}
 
 * interstage tank from the RF ground at S2
+* L1 resonates D1 near 2.3 GHz on purpose. Above that, D1 is capacitive and
+* M1's Cgd, raised by the first stage's gain, feeds back a conductance that
+* lifts the real part at G1 (36 ohm at tt, 21 ohm with L1 at 6.6 nH). Tuning
+* it to 2.44 GHz (6.6 nH) takes S11 at tt to -6 dB with the present input
+* network. Extraction, estimated at 30 fF more on D1 and G2 and 10% more gate
+* capacitance, lowers this tank by about 0.1 GHz, which L1 near 7.1 nH mostly
+* takes back once the drawn core is simulated (doc/input_network.rst).
 ll1 S2 l1m {l1}
 rl1 l1m D1 {twopi*f0*l1/q}
 

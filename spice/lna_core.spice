@@ -145,18 +145,18 @@ xc3c S2 VSS cap_cmim w=57.7u l=57.7u
 xc3d S2 VSS cap_cmim w=57.7u l=57.7u
 
 * output tap: C5 and C6 1.1 pF each bring the 50 ohm load up to about 270 ohm at D2
-* S22's minimum sits at 2.41 GHz at tt and moves from 2.34 GHz (ss_cold) to
-* 2.53 GHz (ff_hot) over the corners. Extraction, estimated at 20 to 40 fF on
-* D1, G2, D2 and RFOUT and 20% more gate capacitance, lowers it by about
-* 70 MHz. The tap is not raised to allow for that yet, because the output tank
+* S22's minimum sits at 2.43 GHz at tt and moves from 2.34 GHz (ss_cold) to
+* 2.53 GHz (ff_hot) over the corners. Extraction, estimated at 30 fF more on
+* D1, G2, D2 and RFOUT and 10% more gate capacitance, lowers it by about
+* 80 MHz. The tap is not raised to allow for that yet, because the output tank
 * moves the input match through M2's and M1's gate-drain capacitance, and S11
-* at ff_hot has no margin left until the input network is rebuilt.
+* at ff_hot is only 0.9 dB inside its limit until the input network is rebuilt.
 xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
 * VDDRF decoupling, 40 pF in eight plates of 5 pF
-* It must stay well below the bond wire's 15 ohm at 2.44 GHz, so that the Ld
-* tank current returns on the core and not through the package.
+* Its 1.6 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
+* the Ld tank current returns on the core and not through the package.
 xcdrf1 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf2 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf3 VDDRF VSS cap_cmim w=57.7u l=57.7u
