@@ -198,17 +198,4 @@ xrrep2 REPM REP VSS rppd w=1u l=4.985u
 * 1 pF filters, 2.7 ns against the resistors, to soak up comparator kickback
 xcrep REP VSS cap_cmim w=25.8u l=25.8u
 xcref REF VSS cap_cmim w=25.8u l=25.8u
-
-* estimated wire loads
-xwpadg PADG VSS cparasitic c=30f
-xwg1 G1 VSS cparasitic c=20f
-xws1 S1 VSS cparasitic c=20f
-xwd1 D1 VSS cparasitic c=30f
-xwg2 G2 VSS cparasitic c=15f
-xws2 S2 VSS cparasitic c=20f
-xwd2 D2 VSS cparasitic c=30f
-xwrfout RFOUT VSS cparasitic c=20f
-xwvb1 VB1 VSS cparasitic c=20f
-xwvb2 VB2 VSS cparasitic c=20f
-xws2r S2R VSS cparasitic c=5f
 .ends lna_core
