@@ -22,19 +22,19 @@ MIM = {
     "c2": ("G1", "VSS", [(7.0, 7.0)]),
     "c3": ("S2", "VSS", [(57.7, 57.7)] * 4),
     "c4": ("D1", "G2", [(30.5, 30.5)]),
-    "c5": ("D2", "RFOUT", [(28.2, 28.2)]),
-    "c6": ("RFOUT", "VSS", [(23.0, 23.0)]),
+    "c5": ("D2", "RFOUT", [(27.03, 27.03)]),
+    "c6": ("RFOUT", "VSS", [(27.03, 27.03)]),
     "cb1": ("VB1", "VSS", [(36.5, 36.5)]),
     "cb2": ("VB2", "VSS", [(36.5, 36.5)]),
     "crep": ("REP", "VSS", [(25.8, 25.8)]),
     "cref": ("REF", "VSS", [(25.8, 25.8)]),
-    "cdec": ("VDDRF", "VSS", [(57.7, 57.7)] * 3),
+    "cdec": ("VDDRF", "VSS", [(57.7, 57.7)] * 8),
 }
 # resistors: kind, w, l, top head net, bottom head net
 RES = {
     "rb1": ("rhigh", 0.5, 10.0, "VB1", "G1"),
     "rb2": ("rhigh", 0.5, 6.0, "VB2", "G2"),
-    "rdr": ("rppd", 2.0, 0.65, "S2R", "S2RD"),
+    "rdr": ("rppd", 10.0, 0.5, "S2R", "S2RD"),
     "rsr": ("rppd", 4.35, 0.5, "S1R", "VSS"),
 }
 # Rref and Rrep, two segments each (w, l)
@@ -49,8 +49,14 @@ M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
 # floorplan, left to right
 DEVICE_ROW = ["c1", "c2", "cb1", "rb1", "m1_array", "rsr", "rdr", "c4",
               "m2_row", "rb2", "r_sense", "cb2", "crep", "cref"]
-TOP_ROW = ["c0", "c3", "c5", "c6"]
-SECOND_ROW = ["cdec"]
+# plate rows above the channel, bottom to top, where "key:n" takes the next n
+# plates of a capacitor and a bare key the rest. Only the first row reaches
+# the channel. Each upper row is right-aligned on the one below, so a
+# capacitor that ends both rows joins on TopMetal1 straight up.
+PLATE_ROWS = [
+    ["c0", "c3", "c5", "c6", "cdec:1"],
+    ["cdec"],
+]
 # channel tracks, bottom to top
 TRACKS = ["VSS", "S1R", "S2RD", "S2R", "S1", "VDD", "REF", "REP", "VB2",
           "VB1", "G1", "G2", "D1", "PADG", "D2", "RFOUT", "S2", "VSS_TOP"]
@@ -494,6 +500,24 @@ def capacitors(kit, key):
     return [Capacitor(kit, key, k) for k in range(len(MIM[key][2]))]
 
 
+def plate_rows(kit):
+    taken = {}
+    rows = []
+    for entries in PLATE_ROWS:
+        row = []
+        for entry in entries:
+            key, _, count = entry.partition(":")
+            first = taken.get(key, 0)
+            taken[key] = first + int(count) if count else len(MIM[key][2])
+            row += [Capacitor(kit, key, k) for k in range(first, taken[key])]
+        rows.append(row)
+    for key in MIM:
+        if key not in DEVICE_ROW and taken.get(key) != len(MIM[key][2]):
+            raise SystemExit(f"lna_core: {key} has {len(MIM[key][2])} plates, "
+                             f"the plate rows place {taken.get(key, 0)}")
+    return rows
+
+
 class Channel:
     """Horizontal Metal4 tracks between the device row and the plates above."""
 
@@ -619,24 +643,26 @@ def build():
         for net, x0, x1, top in block.exits:
             channel.stub(net, x + x0, x + x1, y + top)
 
-    # plate rows above the channel, left to right
-    rows = []
+    # plate rows above the channel
+    rows = plate_rows(kit)
     bottom = channel.top + CAP_GAP
-    for row_keys in (TOP_ROW, SECOND_ROW):
+    right = None
+    for row in rows:
         cursor = 0.6
-        row = []
-        for key in row_keys:
-            for cap in capacitors(kit, key):
-                cap.x = cursor
-                cap.y = bottom
-                cursor += cap.w + 1.2 + GAP
-                row.append(cap)
-        rows.append(row)
+        for cap in row:
+            cap.x = cursor
+            cap.y = bottom
+            cursor += cap.w + 1.2 + GAP
+        shift = 0.0 if right is None else right - (row[-1].x + row[-1].w)
+        for cap in row:
+            cap.x = round(cap.x + shift, 3)
+        right = row[-1].x + row[-1].w
         bottom += max(cap.l for cap in row) + 1.2 + GAP
-        width = max(width, cursor - GAP)
-    top_caps, second_caps = rows
+        width = max(width, right + 1.2)
+    top_caps = rows[0]
+    plates = [cap for row in rows for cap in row]
 
-    for cap in device_caps + top_caps + second_caps:
+    for cap in device_caps + plates:
         core.place(cap.name, cap.x, cap.y)
 
     # bottom plates of the device row to the lower ground track
@@ -665,18 +691,18 @@ def build():
     # ground sheet: rings round the grounded plates, merged, plus their strips
     # down to the upper ground track. A plain sheet would need slits (Slt.c).
     ground = channel.y("VSS_TOP")
-    plates = top_caps + second_caps
     grounded = [c for c in plates if c.bottom_net == "VSS"]
     sheet = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in grounded]
     sheet = gdstk.offset(sheet, 2.2, join="miter")
     sheet += [gdstk.rectangle((c.m5[0], ground - 0.05), (c.m5[2], c.m5[1]))
               for c in grounded if c in top_caps]
-    # a band under the second row, and risers to it from the shorter plates below
-    above = min(c.m5[1] for c in second_caps)
-    sheet.append(gdstk.rectangle((min(c.m5[0] for c in second_caps), above - 2.2),
-                                 (max(c.m5[2] for c in second_caps), above)))
-    sheet += [gdstk.rectangle((c.m5[0], c.m5[3]), (c.m5[2], above - 1.0))
-              for c in top_caps if c.bottom_net == "VSS" and c.m5[3] < above - 1.0]
+    # a band under every upper row, and risers to it from the shorter plates below
+    for lower, upper in zip(rows, rows[1:]):
+        above = min(c.m5[1] for c in upper)
+        sheet.append(gdstk.rectangle((min(c.m5[0] for c in upper), above - 2.2),
+                                     (max(c.m5[2] for c in upper), above)))
+        sheet += [gdstk.rectangle((c.m5[0], c.m5[3]), (c.m5[2], above - 1.0))
+                  for c in lower if c.bottom_net == "VSS" and c.m5[3] < above - 1.0]
     holes = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in plates if c.bottom_net != "VSS"]
     holes += [gdstk.rectangle(box[:2], box[2:]) for level, net, box in channel.claims
               if level == 5 and net != "VSS" and box[3] > ground - 0.65]
@@ -688,12 +714,21 @@ def build():
         if cap in top_caps:
             core.vias(4, cap.m5[0] + 0.5, ground, cap.m5[2] - 0.5, ground + TRACK_WIDTH)
 
-    # plates of one capacitor joined on TopMetal1
-    for row in (top_caps, second_caps, device_caps):
+    # plates of one capacitor joined on TopMetal1, along a row and up to the next
+    for row in rows + [device_caps]:
         for left, right in zip(row, row[1:]):
             if left.key == right.key:
                 middle = (left.y + left.l / 2)
                 core.metal(6, left.tm1[2] - 1.0, middle - 5.0, right.tm1[0] + 1.0, middle + 5.0)
+    for lower, upper in zip(rows, rows[1:]):
+        for key in {cap.key for cap in lower} & {cap.key for cap in upper}:
+            below = [cap for cap in lower if cap.key == key][-1]
+            over = [cap for cap in upper if cap.key == key][-1]
+            low, high = max(below.tm1[0], over.tm1[0]), min(below.tm1[2], over.tm1[2])
+            if high - low < 10.0:
+                raise SystemExit(f"lna_core: {key} must end both plate rows to join up")
+            middle = (low + high) / 2
+            core.metal(6, middle - 5.0, below.tm1[3] - 1.0, middle + 5.0, over.tm1[1] + 1.0)
 
     # port labels
     for net in PORTS:
@@ -703,7 +738,7 @@ def build():
     for cap in plates:
         if cap.index == 0 and cap.top_net in ("RFIN", "VDDRF"):
             core.label(6, cap.top_net, cap.tm1[0] + 2.0, cap.tm1[1] + 2.0)
-    return library, kit, core, blocks, channel, device_caps, top_caps, second_caps
+    return library, kit, core, blocks, channel, device_caps, rows
 
 
 def check_cells(kit, blocks):
@@ -723,7 +758,7 @@ def check_cells(kit, blocks):
 
 
 def main():
-    library, kit, core, blocks, channel, device_caps, top_caps, second_caps = build()
+    library, kit, core, blocks, channel, device_caps, rows = build()
     kit.generate()
     check_cells(kit, blocks)
     BUILD.mkdir(parents=True, exist_ok=True)

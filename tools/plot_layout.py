@@ -54,7 +54,7 @@ def main(argv=None):
 
     # one collection a layer
     (x0, y0), (x1, y1) = top.bounding_box()
-    figure, axes = plt.subplots(figsize=(9, 9 * (y1 - y0) / (x1 - x0) + 0.8))
+    figure, axes = plt.subplots(figsize=(9, 9 * (y1 - y0) / (x1 - x0) + 1.4))
     handles = []
     for layer, name, colour, alpha in LAYERS:
         shapes = by_layer.get(layer)
@@ -73,7 +73,8 @@ def main(argv=None):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{args.cell}, {x1 - x0:.0f} um x {y1 - y0:.0f} um")
-    axes.legend(handles=handles, loc="upper right", fontsize=7, ncol=2)
+    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.12),
+                fontsize=7, ncol=5, frameon=False)
     figure.tight_layout()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
