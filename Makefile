@@ -38,10 +38,10 @@ signoff: rtl layout
 check: tests signoff
 
 # single benches at the typical corner
-startup: setup rtl
+startup: setup rtl layout
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-sp noise: setup rtl
+sp noise: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # S-parameter plot from the last signoff run
@@ -49,13 +49,13 @@ plots:
 	$(PYTHON) tools/plot_sp.py
 
 # runs outside CI, whose results are recorded in doc/design_review.rst
-iref-late: rtl
+iref-late: rtl layout
 	signoff sim $(CONFIG) startup_iref_late --corner tt --samples 0
 
-mismatch-ss-cold: rtl
+mismatch-ss-cold: rtl layout
 	signoff sim $(CONFIG) startup --corner ss_cold --samples 10 -j 4 --out build/mismatch-ss-cold
 
-mismatch-ff-hot: rtl
+mismatch-ff-hot: rtl layout
 	signoff sim $(CONFIG) startup --corner ff_hot --samples 10 -j 4 --out build/mismatch-ff-hot
 
 # the drawn core, built from the layout script, and its picture
@@ -73,7 +73,7 @@ layout-rules: layout
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
 
-crossings: setup rtl
+crossings: setup rtl layout
 	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT) --jobs $(CROSSINGS_JOBS) \
 	  --command "make crossings"
 
