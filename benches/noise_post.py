@@ -20,6 +20,8 @@ GROUPS = [
     ("l1", r"(^|\.)rl1$"),
     ("ld", r"(^|\.)rld$"),
     ("c0", r"\.xc0\."),
+    # extracted devices lose their names, so the rest of the core goes here
+    ("core", r"\.xcore\."),
 ]
 
 

@@ -30,8 +30,7 @@ x1 vdd vddrf 0 rfin rfout iref clk rst_n done lorikeet_rx
 * measured nodes only
 .save v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
-+ v(x1.xafe.s2) v(x1.xafe.xcore.s2r)
-+ @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vds] @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vdss]
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep)
 
 * Solve with KLU, which halves the factor time here. KLU is kept out of
 * the noise bench, where it breaks .noise.
@@ -53,7 +52,6 @@ option numdgt=9
 run
 wrdata startup.dat v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
-+ v(x1.xafe.s2) v(x1.xafe.xcore.s2r)
-+ @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vds] @n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vdss]
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep)
 .endc
 

@@ -52,13 +52,6 @@ def column(waves, name):
     return waves[name]
 
 
-def column_ending(waves, suffix):
-    matches = [name for name in waves if name.endswith(suffix)]
-    if len(matches) != 1:
-        raise MeasureError(f"expected one vector ending in {suffix}, found {len(matches)}")
-    return waves[matches[0]]
-
-
 def rising_crossing(time, value, level, after=-np.inf):
     """First time after `after` at which value rises through level, interpolated."""
     above = value > level
@@ -167,8 +160,8 @@ def measure(waves):
     figures["code"] = code_at(waves, supply, stop)
     difference = column(waves, "v(x1.xafe.s2)") - column(waves, "v(x1.xafe.xcore.s2r)")
     figures["vs2_minus_vs2r_mv"] = 1e3 * window_mean(time, difference, start, stop)
-    margin = column_ending(waves, "[vds]") - column_ending(waves, "[vdss]")
-    figures["m2r_vds_margin_mv"] = 1e3 * window_mean(time, margin, start, stop)
+    drain = column(waves, "v(x1.xafe.rep)") - column(waves, "v(x1.xafe.xcore.s2r)")
+    figures["m2r_vds_mv"] = 1e3 * window_mean(time, drain, start, stop)
     return figures
 
 
@@ -188,7 +181,6 @@ def main():
         print(f"startup_post: error: {error}", file=sys.stderr)
         return 1
 
-    print("startup_post: M2r margin is VDS - VDSsat from the PSP operating point")
     for name, value in figures.items():
         if name == "code":
             print(f"{name} = {value}")

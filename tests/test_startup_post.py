@@ -54,8 +54,7 @@ def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3):
         waves[f"v(x1.code{bit})"] = SUPPLY * value * ramp
     waves["v(x1.xafe.s2)"] = np.full_like(time, 0.352)
     waves["v(x1.xafe.xcore.s2r)"] = np.full_like(time, 0.340)
-    waves["@n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vds]"] = np.full_like(time, 0.31)
-    waves["@n.x1.xafe.xcore.xm2r1.nsg13_lv_nmos[vdss]"] = np.full_like(time, 0.23)
+    waves["v(x1.xafe.rep)"] = np.full_like(time, 0.650)
     return waves
 
 
@@ -81,7 +80,7 @@ def test_known_answers(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.02)
     assert figures["code"] == 37
     assert figures["vs2_minus_vs2r_mv"] == pytest.approx(12.0, abs=0.01)
-    assert figures["m2r_vds_margin_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures["m2r_vds_mv"] == pytest.approx(310.0, abs=0.01)
     assert figures["iref_pin_v"] == pytest.approx(0.55, abs=1e-4)
     # the bump of 0.35 V sits where the ramp has reached 0.4125 V
     assert figures["iref_pin_peak_v"] == pytest.approx(0.4125 + 0.35, abs=0.002)
