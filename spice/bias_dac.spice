@@ -70,7 +70,7 @@ XMB3 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB4 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB5 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMCB VB1 VB2 MBD VSS sg13_lv_nmos w=6u l=0.35u ng=3 $ 3 fingers of the M2 unit, M2's density at 75 uA
-XRSB MBS VSS VSS rppd w=2.2u l=0.5u $ about 92 ohm, 20 times the DC resistance of Ls
+XRSB MBS VSS VSS rppd w=2u l=0.5u $ about 100 ohm, the drop of Ls with the replica's current on it
 
 * VB2 generator: 25 uA into one M2 unit over an rppd resistor
 * V(S2) = VB2 - VGS(M2) equals the drop on RS2 because the diode runs at M2's
