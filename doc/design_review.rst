@@ -112,10 +112,108 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
        the code ends near 0 or 63 with DONE high. When IREF arrives, the core
        current is about 18% off until the next reset.
      - high
-     - The port table of the README and the datasheet allow RST_N to rise
-       only after both the supply and IREF have settled. The logic cannot
+     - The port table of the README allows RST_N to rise only after both
+       the supply and IREF have settled. The logic cannot
        see IREF, so the condition is the host's.
      - ``make iref-late`` runs ``startup_iref_late`` (IREF arrives after
        DONE) outside CI. At tt the search ended at code 63 and the core
        current at -41.7%, which confirms the case. The ``startup`` bench
        keeps to the condition.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists, decks and waveforms and
+measured at the corners, at crossings of the ranges and with a second
+mismatch draw, every figure on the schematic. The fifth corner ``ff_hot`` was
+added to the corners from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R11
+     - C1 and C2 did nothing: removing them left S21 and S11 as they were
+       and lowered NF from 2.64 to 2.51 dB at tt, 0.58 dB above NFmin.
+     - high
+     - The input network was redesigned and reviewed before it was built
+       (R21 to R25). The design note is ``doc/input_network.rst``.
+     - ``make input-network`` (recorded in the note). Rows ``nf``, ``s11``
+       and ``s21`` on the extracted core.
+   * - R12
+     - The worst point of the ranges was not a corner: ff, 85 C, 1.08 V gave
+       S21 15.03 dB, S11 -10.73 dB and NF 3.28 dB.
+     - high
+     - Corner ``ff_hot`` in the lock.
+     - Every row at ff_hot.
+   * - R13
+     - Tanks below the band. S21 peaked at 2.29 to 2.39 GHz and S22 in band
+       was above -10 dB at half the conditions.
+     - medium
+     - The output tap (C5 and C6 1.1 pF each, Ld 4.55 nH) is centred. The
+       interstage stays below the band, because with no cascode M1's
+       gate-drain capacitance carries the interstage into the input match
+       (``doc/failures.rst``).
+     - ``sp`` prints ``s22_max_db`` at every corner on the extracted core.
+   * - R14
+     - Calibrated error +0.6 to +2.1% at the corners, from S2r sitting 11 to
+       20 mV below S2 and from the replica's source resistor spreading with
+       the poly corner while Ls's resistance does not.
+     - medium
+     - RDR is 20 ohm so M1r's drain meets D1, M1r's sources share S1, the
+       reference cascodes are longer and the VB1 diode is cascoded.
+     - Row ``bias_error`` at every corner. ``make mismatch-ss-cold`` and
+       ``make mismatch-ff-hot``, recorded in the README.
+   * - R15
+     - Trim range off centre: final code 53 at ss_cold and 59 over mismatch.
+     - medium
+     - MB cascoded to M1's drain voltage (its untrimmed spread fell from
+       -9.4..+5.2% to -4.1..+4.1%) and the DAC reference re-scaled.
+     - Rows ``final_code`` and ``final_code_mismatch`` (1 to 62), the
+       crossings page and the two mismatch runs.
+   * - R16
+     - ``dac_monotonic`` started from a vector that already held the ramp,
+       so a failed sweep printed 1.
+     - high
+     - The result vectors start flat.
+     - ``tests/test_bias_benches.py`` runs a front end whose code reaches
+       nothing and one with no operating point, and expects 0.
+   * - R17
+     - The comparator row fired at +/-5 mV, about 2 LSB, where rounding
+       needs correct decisions near +/-1.2 mV.
+     - medium
+     - Decisions at +/-1 mV in both orders. The input pair grew to 256 um2 a
+       side, because 3 of 10 samples failed at 1 mV with 64 um2.
+     - Rows ``comparator_errors`` and ``comparator_errors_mismatch`` (10
+       samples), and ``dac_monotonic_mismatch``.
+   * - R18
+     - Tests that could not catch what they guard: the NF case retyped the
+       bench's formula, S21 was tested only on symmetric two-ports, and two
+       test files skipped when ngspice was missing.
+     - medium
+     - The NF test runs the bench's own lines, an asymmetric two-port
+       checks S21 against S12, and a missing ngspice fails.
+     - ``tests/test_rfmeas.py``, ``tests/test_bias_benches.py``,
+       ``tests/test_comparator_bench.py``.
+   * - R19
+     - DEC drove nothing but the bridge, IREF came from an ideal source whose
+       pin once rose to 7 V, and VDDRF carried the tank's RF current.
+     - medium
+     - A kit buffer with its wire load receives DEC. The benches feed IREF
+       from a cascoded PMOS mirror on the host's supply
+       (``benches/host_iref.spice``). A 40 pF MIM decouples VDDRF on the
+       core, and the RF benches feed both supplies through 1 nH and 0.5 ohm.
+     - ``startup`` prints ``iref_pin_peak_v`` and ``iref_pin_v``. Rows
+       ``s21``, ``s11`` and ``rollett_k`` with the bond wires.
+   * - R20
+     - The host's IREF error passes one for one to the core current (-8.8%
+       and +11.5% at 135 and 165 uA).
+     - low
+     - A host condition: the README states the IREF accuracy that the 8%
+       row needs.
+     - README, port table.
