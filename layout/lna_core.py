@@ -35,7 +35,6 @@ RES = {
     "rb1": ("rhigh", 0.5, 10.0, "VB1", "G1"),
     "rb2": ("rhigh", 0.5, 6.0, "VB2", "G2"),
     "rdr": ("rppd", 10.0, 0.5, "S2R", "S2RD"),
-    "rsr": ("rppd", 4.35, 0.5, "S1R", "VSS"),
 }
 # Rref and Rrep, two segments each (w, l)
 RREF = (1.0, 5.0)
@@ -47,7 +46,7 @@ M1_ROWS = 5
 M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
 
 # floorplan, left to right
-DEVICE_ROW = ["c1", "c2", "cb1", "rb1", "m1_array", "rsr", "rdr", "c4",
+DEVICE_ROW = ["c1", "c2", "cb1", "rb1", "m1_array", "rdr", "c4",
               "m2_row", "rb2", "r_sense", "cb2", "crep", "cref"]
 # plate rows above the channel, bottom to top, where "key:n" takes the next n
 # plates of a capacitor and a bare key the rest. Only the first row reaches
@@ -58,7 +57,7 @@ PLATE_ROWS = [
     ["cdec"],
 ]
 # channel tracks, bottom to top
-TRACKS = ["VSS", "S1R", "S2RD", "S2R", "S1", "VDD", "REF", "REP", "VB2",
+TRACKS = ["VSS", "S2RD", "S2R", "S1", "VDD", "REF", "REP", "VB2",
           "VB1", "G1", "G2", "D1", "PADG", "D2", "RFOUT", "S2", "VSS_TOP"]
 PORTS = ["RFIN", "PADG", "G1", "S1", "D1", "S2", "D2", "RFOUT", "VB1", "VB2",
          "REP", "REF", "VDDRF", "VDD", "VSS"]
@@ -237,7 +236,7 @@ def m1_array(kit):
         assert abs(mean - centre[axis]) < 1e-9, "M1r is off the array's centroid"
     bus = {}
     top_buses = ["G1", "VB1", "D1", "S2RD"]
-    bottom_buses = ["S1", "S1R"]
+    bottom_buses = ["S1"]
     for k, net in enumerate(top_buses):
         bus[net] = height + 0.9 + 0.8 * k
     for k, net in enumerate(bottom_buses):
@@ -253,7 +252,7 @@ def m1_array(kit):
             (M1_ROWS - 1) * row_pitch + bus[top_buses[-1]] + 0.5 + 0.6)
     block.ring(*ring)
     trunks = {"G1": -3.2, "VB1": -4.8}
-    for k, net in enumerate(["D1", "S1", "S2RD", "S1R"]):
+    for k, net in enumerate(["D1", "S1", "S2RD"]):
         trunks[net] = ring[2] + 0.78 + 0.8 + 1.6 * k
 
     spans = {}
@@ -276,7 +275,7 @@ def m1_array(kit):
                             max(outer, left + 0.23), base - 0.2)
                 continue
             replica = (column - 1) in M1R_COLUMNS[row]
-            nets = ("VB1", "S2RD", "S1R") if replica else ("G1", "D1", "S1")
+            nets = ("VB1", "S2RD", "S1") if replica else ("G1", "D1", "S1")
             gate_net, drain_net, source_net = nets
             # gate stub up to its bus
             top = base + bus[gate_net] + 0.25 + 0.145
