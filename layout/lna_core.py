@@ -16,6 +16,7 @@ MOS = {
     "m2r": dict(w=12.0, l=0.35, ng=6, count=1),
 }
 # MIM plates (w, l) of each capacitor, top plate net first
+# An empty plate list leaves a capacitor of the device row out of the drawing.
 MIM = {
     "c0": ("RFIN", "PADG", [(57.7, 57.7)]),
     "c1": ("PADG", "VSS", [(8.1, 8.1)]),
