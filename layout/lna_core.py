@@ -39,7 +39,7 @@ RES = {
 }
 # Rref and Rrep, two segments each (w, l)
 RREF = (1.0, 5.0)
-RREP = (1.0, 4.985)
+RREP = (1.0, 4.995)
 
 # M1 array: rows of active units between two dummies, with the
 # active columns of M1r's units in each row (common centroid)

@@ -61,9 +61,11 @@ XS5 VB1 BN5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XD5 VSS B5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * MB, the VB1 diode: 5 separate M1 units, cascoded to M1's drain voltage
-* M1 runs at about 0.35 V of VDS and MB as a plain diode at 0.6 V, which made
-* the untrimmed core current spread from -9% to +5% over the corners. MCB
-* holds MB's drain at V(S2) and RSB lifts its source like Ls lifts M1's.
+* M1 runs at 0.31 to 0.35 V of VDS and MB as a plain diode at 0.6 V, which
+* made the untrimmed core current spread from -9% to +5% over the corners.
+* MCB pulls MB's drain down near M1's drain voltage and RSB lifts its source
+* like Ls lifts M1's. VB1 is only 30 to 180 mV above V(S2), so MCB is a
+* triode drop at tt and the fast corners and a cascode only at ss_cold.
 XMB1 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB2 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB3 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
