@@ -217,3 +217,59 @@ added to the corners from it.
      - A host condition: the README states the IREF accuracy that the 8%
        row needs.
      - README, port table.
+
+Review of the replica change
+----------------------------
+
+M1r's sources were moved onto S1 and its source resistor dropped, after the
+first calibrated figures showed the resistor's poly spread in the core
+current. The change was reviewed once more by a reader with no part in it,
+on the extracted core at every corner, on the schematic and with 10 mismatch
+samples at tt of a DC trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R26
+     - M1r on S1 loads S1 and adds its channel noise there. At ss_hot NF
+       rose from 3.355 to 3.479 dB and S11 from -14.45 to -13.69 dB; at
+       ff_hot NF from 3.382 to 3.497 dB. Every row still holds.
+     - low
+     - Kept as a trade. The replica's error from the poly corner (about
+       +/-0.9% of core current) is gone, for about 0.12 dB of NF.
+     - Rows ``nf``, ``s11``, ``rollett_k`` on the extracted core at every
+       corner.
+   * - R27
+     - RF reaching the comparator inputs during calibration: REP carries
+       0.28 mV at -40 dBm in band, half an LSB only at about -26 dBm.
+     - info
+     - None. Calibration runs at power-up and the comparator stops after
+       DONE.
+     - An AC run at 2.44 GHz outside CI (not kept in the project).
+   * - R28
+     - MCB is no cascode at tt and the fast corners: at ff_hot its VDS is
+       97 mV against 246 mV of VDSsat, and MB's drain sits 50 to 70 mV
+       below M1's.
+     - low
+     - The comment in ``spice/bias_dac.spice`` now says that MCB is a triode
+       drop there. The untrimmed spread it leaves (-5.6% to +1.2% over the
+       corners) is well inside the DAC's range.
+     - Rows ``bias_error_precal`` (printed) and ``final_code``.
+   * - R29
+     - RDR: the resized resistor (20 ohm) carried a stale comment of
+       118 ohm for one revision.
+     - low
+     - The comment gives 20 ohm and the reason: M1r's drain meets D1 within
+       0.8 to 2.9 mV over the corners.
+     - Row ``bias_error`` at every corner; ``bias_error_mismatch``.
+   * - R30
+     - The nominal code at tt is 35, not the plan's 32.
+     - low
+     - None needed: codes run 30 to 41 over the corners, far from the ends.
+     - Rows ``final_code`` and ``final_code_mismatch``.
