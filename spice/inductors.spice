@@ -5,9 +5,11 @@
 * its DC resistance.
 .subckt inductors PADG G1 S1 D1 S2 D2 VDDRF VSS
 .param f0=2.44e9 q=10 twopi=6.283185307179586
-.param lg=2.5n ls=3.0n l1=7.7n ld=4.55n
+.param lg=4.05n ls=3.0n l1=7.1n ld=4.55n
 
 * gate coil, resonates Cgs with Ls
+* 4.05 nH gives the least NF with S11 at most -12.5 dB at five corners on the
+* extracted core
 llg PADG lgm {lg}
 rlg lgm G1 {twopi*f0*lg/q}
 
@@ -16,13 +18,11 @@ lls S1 lsm {ls}
 rls lsm VSS {twopi*f0*ls/q}
 
 * interstage tank from the RF ground at S2
-* L1 resonates D1 near 2.3 GHz on purpose. Above that, D1 is capacitive and
-* M1's Cgd, raised by the first stage's gain, feeds back a conductance that
-* lifts the real part at G1 (36 ohm at tt, 21 ohm with L1 at 6.6 nH). Tuning
-* it to 2.44 GHz (6.6 nH) takes S11 at tt to -6 dB with the present input
-* network. Extraction, estimated at 30 fF more on D1 and G2 and 10% more gate
-* capacitance, lowers this tank by about 0.1 GHz, which L1 near 7.1 nH mostly
-* takes back once the drawn core is simulated (doc/input_network.rst).
+* L1 puts the D1 tank at 2.29 GHz on the extracted core, below the band on
+* purpose. Above its resonance D1 is capacitive, and M1's Cgd, raised by the
+* first stage's gain, adds real part at G1 that the match relies on. At
+* 6.2 nH, which centres the tank, S11 holds only with C1 at 0.38 pF and Lg at
+* 5.45 nH, for 0.3 dB more NF and S22 of -9 dB (doc/failures.rst).
 ll1 S2 l1m {l1}
 rl1 l1m D1 {twopi*f0*l1/q}
 

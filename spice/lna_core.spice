@@ -5,15 +5,16 @@
 * input network
 * C0 5 pF: DC block, 13 ohm at 2.44 GHz, taken up by Lg
 xc0 RFIN PADG cap_cmim w=57.7u l=57.7u
-* C1 0.1 pF and C2 0.075 pF: small trims of the match, so the input Q stays low
-xc1 PADG VSS cap_cmim w=8.1u l=8.1u
+* C1 is left out. On the extracted core every C1 raised NF (0.02 dB for each
+* 40 fF at the same S11), and PADG's own 36 fF of wiring takes its place.
+* C2 75 fF: the on-core trim of the match, at no cost in NF on the extracted core
 xc2 G1 VSS cap_cmim w=7u l=7u
 * RB1 33 kohm: the matched gate node is about 26 ohm, so RB1 is far above 20 times it
 xrb1 VB1 G1 VSS rhigh w=0.5u l=10u
 
 * M1, 100 units of w=2u l=0.3u at 15 uA each
 * L=0.3u meets the replica's mismatch budget with the 2 um unit (M1 sizing
-* table). Gate capacitance 0.54 pF, Cgd 0.12 pF. rfmode=1 adds the gate
+* table). Cgs 0.38 pF, Cgd 0.125 pF, whole gate 0.54 pF. rfmode=1 adds the gate
 * resistance and substrate network that the RF noise and stability depend on
 * and leaves the DC model unchanged. Junction areas come from the model (as=0).
 xm1_00 D1 G1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
@@ -145,12 +146,8 @@ xc3c S2 VSS cap_cmim w=57.7u l=57.7u
 xc3d S2 VSS cap_cmim w=57.7u l=57.7u
 
 * output tap: C5 and C6 1.1 pF each bring the 50 ohm load up to about 270 ohm at D2
-* S22's minimum sits at 2.43 GHz at tt and moves from 2.34 GHz (ss_cold) to
-* 2.53 GHz (ff_hot) over the corners. Extraction, estimated at 30 fF more on
-* D1, G2, D2 and RFOUT and 10% more gate capacitance, lowers it by about
-* 80 MHz. The tap is not raised to allow for that yet, because the output tank
-* moves the input match through M2's and M1's gate-drain capacitance, and S11
-* at ff_hot is only 0.9 dB inside its limit until the input network is rebuilt.
+* S22's minimum sits at 2.44 GHz at tt on the extracted core and moves from
+* 2.35 GHz (ss_cold) to 2.56 GHz (ff_hot) over the corners.
 xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
