@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
-.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings clean
+.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
 
 all: rtl
 
@@ -76,6 +76,10 @@ CROSSINGS_JOBS ?= 2
 crossings: setup rtl layout
 	$(PYTHON) tools/crossings.py --out $(CROSSINGS_OUT) --jobs $(CROSSINGS_JOBS) \
 	  --command "make crossings"
+
+# conventional input network against the built one, recorded in doc/input_network.rst
+input-network: setup rtl layout
+	$(PYTHON) tools/input_network.py --out build/input_network --jobs 2
 
 clean:
 	rm -rf build
