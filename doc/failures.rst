@@ -255,3 +255,31 @@ Zin* away from Zopt there, and a lossless network cannot change that
 distance. Lg's loss also grows as the network transforms 50 ohm further down.
 The proposed network keeps Ls at 3.0 nH. Best figure: NF 2.608 dB at tt with
 S11 at most -12.61 dB at five corners (development decks, not yet built).
+
+Input network off its noise optimum on the extracted core
+---------------------------------------------------------
+
+With C1 0.1 pF, C2 75 fF, Lg 2.5 nH and L1 7.7 nH, the extracted core gave NF
+2.855 dB at tt and 3.497 dB at ff_hot, 0.86 dB above NFmin at RFIN, and S11
+of -12.80 dB at ss_cold (``sp`` and ``noise``, five corners, extracted). The
+values had been chosen on the schematic. Extraction adds 71 fF of wiring to
+G1, 20 fF from G1 to D1 and more gate capacitance, which moves both Zin and
+Zopt at G1, and C1 at PADG then pulled Zs away from Zopt. C1 is now left out,
+Lg is 4.05 nH and L1 7.1 nH, all chosen on the extracted core. Best after the
+fix: NF 2.488 dB at tt and 3.072 dB at ff_hot, S11 at most -12.98 dB
+(ff_cold), S21 at least 15.24 dB.
+
+Interstage tank centred on the extracted core
+---------------------------------------------
+
+L1 at 7.1 nH puts the D1 tank at 2.29 GHz at tt. With the previous input
+network, 7.1 nH alone took S11 to -8.8 dB at ff_hot. Centring the tank needs
+6.2 nH (2.41 GHz at tt, 2.45 GHz at ff_hot). Retuned for that (C1 0.38 pF,
+no C2, Lg 5.45 nH), the extracted core gave S11 of -12.32 dB (ff_cold) and
+0.4 dB more S21 (15.66 dB at ff_hot), but NF 2.804 dB at tt and 3.389 dB at
+ss_hot, 0.3 dB worse, S22 of -9.14 dB (ff_hot) and K of 1.47 (``sp`` and
+``noise``, five corners). The cause is M1's Cgd. Below the tank's resonance
+D1 is capacitive and the Miller term adds real part at G1. A centred tank
+removes it, so the network must transform further and Lg's share of F - 1
+grows from 0.13 to 0.22. No fix keeps NF, because a cascode is outside this
+stage's topology. L1 stays at 7.1 nH, with the figures of the entry above.

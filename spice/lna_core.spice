@@ -9,7 +9,7 @@ xc0 RFIN PADG cap_cmim w=57.7u l=57.7u
 * 40 fF at the same S11), and PADG's own 36 fF of wiring takes its place.
 * C2 75 fF: the on-core trim of the match, at no cost in NF on the extracted core
 xc2 G1 VSS cap_cmim w=7u l=7u
-* RB1 33 kohm: the matched gate node is about 26 ohm, so RB1 is far above 20 times it
+* RB1 33 kohm: the gate node is about 40 ohm in parallel, so RB1 is far above 20 times it
 xrb1 VB1 G1 VSS rhigh w=0.5u l=10u
 
 * M1, 100 units of w=2u l=0.3u at 15 uA each
