@@ -264,9 +264,9 @@ With C1 0.1 pF, C2 75 fF, Lg 2.5 nH and L1 7.7 nH, the extracted core gave NF
 of -12.80 dB at ss_cold (``sp`` and ``noise``, five corners, extracted). The
 values had been chosen on the schematic. Extraction adds 71 fF of wiring to
 G1, 20 fF from G1 to D1 and more gate capacitance, which moves both Zin and
-Zopt at G1, and C1 at PADG then pulled Zs away from Zopt. C1 is now left out,
+Zopt at G1, and C1 at PADG then pulled Zs away from Zopt. C1 is now 40 fF,
 Lg is 4.05 nH and L1 7.1 nH, all chosen on the extracted core. Best after the
-fix: NF 2.488 dB at tt and 3.072 dB at ff_hot, S11 at most -12.98 dB
+fix: NF 2.526 dB at tt and 3.116 dB at ff_hot, S11 at most -13.44 dB
 (ff_cold), S21 at least 15.24 dB.
 
 Interstage tank centred on the extracted core

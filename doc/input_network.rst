@@ -2,8 +2,9 @@ Input network
 =============
 
 The built input network is C0 = 5 pF in series from RFIN, Lg = 4.05 nH in
-series to M1's gate (G1), C2 = 75 fF from G1 to VSS, and Ls = 3.0 nH from M1's
-source (S1) to VSS. C1 is not drawn. L1, the interstage coil, is 7.1 nH. The
+series to M1's gate (G1), C1 = 40 fF from the pad side of Lg (PADG) to VSS,
+C2 = 75 fF from G1 to VSS, and Ls = 3.0 nH from M1's source (S1) to VSS. L1,
+the interstage coil, is 7.1 nH. The
 values were chosen on the extracted core, and every figure on this page is
 from the extracted core with the lumped inductors, after the DC trim search,
 unless it says otherwise.
@@ -11,17 +12,17 @@ unless it says otherwise.
 Topology
 --------
 
-C0 is a DC block. Lg and Ls are off core with Q = 10. C2 is a MIM on the core
-beside M1 and serves as the on-core trim of the match. M1 is 100 units of
+C0 is a DC block. Lg and Ls are off core with Q = 10. C1 and C2 are MIMs on
+the core and serve as the on-core trims of the match, one on each side of Lg. M1 is 100 units of
 w = 2 um, l = 0.3 um at 15 uA each. The first stage has no cascode, and its
 drain (D1) sits on the L1 tank, which returns to the RF ground at S2.
 
 The specification places C1 and C2 at M1's gate so that Ls can shrink for
 lower NF and more gain while S11 holds (Liu et al., "An Ultra-Low-Voltage and
 Ultra-Low-Power 2.4 GHz LNA Design", section 2.2). That does not work in this
-stage, for the reasons below, so Ls stays at 3.0 nH. C1 is left out because
-every value of it raised NF on the extracted core. This is a departure from
-the specification's device list.
+stage, for the reasons below, so Ls stays at 3.0 nH. C1 and C2 stay as
+small trims, and C1 is kept at 40 fF because every femtofarad of it costs NF
+on the extracted core.
 
 M1 at its gate
 --------------
@@ -88,9 +89,11 @@ at the built point. The values were chosen for the least NF at tt with S11 at
 most -12.5 dB over 2.40 to 2.4835 GHz at the five corners, and then run on
 the whole circuit.
 
-- C1: none. At the same worst S11, NF rises 0.02 dB for each 40 fF of C1
-  (2.482 dB with none, 2.505 dB with 39 fF, 2.542 dB with 0.1 pF, L1 = 7.1 nH).
-  PADG keeps 36 fF of its own wiring.
+- C1: 40 fF (w = l = 5.2 um). At the same worst S11, NF rises 0.02 dB for
+  each 40 fF of C1 (2.482 dB with none, 2.505 dB with 39 fF, 2.542 dB with
+  0.1 pF, L1 = 7.1 nH, cascade). PADG has 36 fF of its own wiring beside it.
+  The whole circuit with 40 fF gave 2.526 dB at tt against 2.488 dB without
+  C1, and its worst S11 improved from -12.98 to -13.44 dB.
 - C2: 75 fF (w = l = 7 um). NF moves by less than 0.01 dB from 55 to 100 fF,
   so C2 costs nothing here and leaves room to trim the match either way.
 - Lg: 4.05 nH. A longer Lg moves Zs towards Zopt and lowers NF by about
@@ -127,52 +130,53 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` on the extracted core:
    * - tt
      - 35
      - 1.506
-     - 16.89
-     - -15.46
-     - -16.28
-     - 1.761
-     - 2.488
+     - 16.91
+     - -16.25
+     - -16.24
+     - 1.76
+     - 2.526
    * - ss_cold
-     - 41
-     - 1.507
+     - 40
+     - 1.497
      - 17.57
-     - -14.56
-     - -13.31
-     - 1.601
-     - 2.064
+     - -14.89
+     - -13.21
+     - 1.603
+     - 2.102
    * - ss_hot
      - 38
      - 1.501
-     - 15.54
-     - -18.18
-     - -14.16
+     - 15.56
+     - -19.39
+     - -14.09
      - 1.946
-     - 3.017
+     - 3.063
    * - ff_cold
      - 30
      - 1.499
-     - 17.72
-     - -12.98
-     - -13.59
+     - 17.75
+     - -13.44
+     - -13.64
      - 1.693
-     - 2.103
+     - 2.133
    * - ff_hot
-     - 32
-     - 1.509
+     - 31
+     - 1.5
      - 15.24
-     - -13.25
-     - -11.90
-     - 2.092
-     - 3.072
+     - -13.74
+     - -11.89
+     - 2.094
+     - 3.116
 
-S21 keeps 4.24 dB over its 11 dB limit (ff_hot), S11 is at most -12.98 dB
-(ff_cold), K is at least 1.60 and NF is at most 3.07 dB. At the previous
+S21 keeps 4.24 dB over its 11 dB limit (ff_hot), S11 is at most -13.44 dB
+(ff_cold), K is at least 1.60 and NF is at most 3.12 dB. At the previous
 values (C1 0.1 pF, C2 75 fF, Lg 2.5 nH, L1 7.7 nH) the same run gave NF
 2.855 dB at tt and 3.497 dB at ff_hot, S21 at least 14.75 dB and S11 at most
 -12.80 dB.
 
 The passive corners crossed with the transistor corners, run the same way on
-a configuration that adds them (the corners of ``make crossings``):
+a configuration that adds them (the corners of ``make crossings``), before C1
+was drawn at 40 fF:
 
 .. list-table:: Passives against transistors, extracted core
    :header-rows: 1
@@ -223,16 +227,20 @@ with the highest NF:
    Built:        C1 none, C2 75 fF, Lg 4.05 nH, Ls 3 nH, L1 7.1 nH
    Conventional: C1 none, C2 none, Lg 4 nH, Ls 3 nH, L1 7.1 nH
    network       corner    Ls nH  core mA  S21 dB  S11 dB  NF dB NFmin dB
-   built         tt         3.00    1.506   16.89  -15.46  2.488    2.168
-   conventional  tt         3.00    1.506   16.97  -15.39  2.500    2.080
-   built         ff_hot     3.00    1.509   15.24  -13.25  3.072    2.718
-   conventional  ff_hot     3.00    1.509   15.35  -14.77  3.076    2.628
-   built: worst S11 over five corners -12.98 dB at ff_cold
-   conventional: worst S11 over five corners -13.04 dB at ff_cold
+   built         tt         3.00    1.506   16.91  -16.25  2.526    2.167
+   conventional  tt         3.00    1.506   16.97  -15.44  2.505    2.080
+   built         ff_hot     3.00    1.500   15.24  -13.74  3.116    2.721
+   conventional  ff_hot     3.00    1.500   15.33  -14.81  3.087    2.630
+   built: worst S11 over five corners -13.44 dB at ff_cold
+   conventional: worst S11 over five corners -13.08 dB at ff_cold
+   
+   real	5m12.623s
+   user	10m12.870s
+   sys	0m6.587s
 
-The two networks give the same NF within 0.012 dB. The built one is the
-conventional network with a 75 fF trim at the gate. NF is 0.32 dB above NFmin
-at tt (0.35 dB at ff_hot). NFmin at RFIN includes Lg's loss, so it is higher
+The two networks give the same NF within 0.03 dB. The built one is the
+conventional network with small trims on both sides of Lg. NF is 0.36 dB above
+NFmin at tt (0.40 dB at ff_hot). NFmin at RFIN includes Lg's loss, so it is higher
 than NFmin at G1.
 
 Review of the proposal
@@ -249,13 +257,13 @@ on the schematic) found its conclusion sound and asked for these changes:
    * - Schematic-centred values fail S11 after extraction (estimate -9.97 dB at
        ss_cold, -9.37 dB at ff_cold).
      - C1, C2, Lg and L1 were chosen on the extracted core. Worst S11 is
-       -12.98 dB (ff_cold).
+       -13.44 dB (ff_cold).
    * - S21 margin after extraction is thin; retune L1 near 7.1 nH.
      - L1 is 7.1 nH. S21 is at least 15.24 dB, 4.24 dB above its limit. The
        centred tank was tried again and is recorded in ``doc/failures.rst``.
    * - Keep C2 as a small drawn trim at G1 (about 75 fF) or record its removal.
-     - C2 is kept at 75 fF, where it costs no NF. C1 is removed instead, and
-       that departure is recorded above.
+     - C2 is kept at 75 fF, where it costs no NF, and C1 at 40 fF, where it
+       costs 0.04 dB.
    * - Device numbers were wrong (Cgs, Cgd, gm·Ls/Cgs, Miller factor, fT), the
        claim that Zopt's offset comes from Cgd was not shown, and Lg's loss is
        not the main limit.

@@ -19,7 +19,7 @@ MOS = {
 # An empty plate list leaves a capacitor of the device row out of the drawing.
 MIM = {
     "c0": ("RFIN", "PADG", [(57.7, 57.7)]),
-    "c1": ("PADG", "VSS", []),
+    "c1": ("PADG", "VSS", [(5.2, 5.2)]),
     "c2": ("G1", "VSS", [(7.0, 7.0)]),
     "c3": ("S2", "VSS", [(57.7, 57.7)] * 4),
     "c4": ("D1", "G2", [(30.5, 30.5)]),

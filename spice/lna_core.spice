@@ -5,8 +5,10 @@
 * input network
 * C0 5 pF: DC block, 13 ohm at 2.44 GHz, taken up by Lg
 xc0 RFIN PADG cap_cmim w=57.7u l=57.7u
-* C1 is left out. On the extracted core every C1 raised NF (0.02 dB for each
-* 40 fF at the same S11), and PADG's own 36 fF of wiring takes its place.
+* C1 40 fF: the pad-side trim, kept small. On the extracted core each 40 fF
+* of C1 costs about 0.02 dB of NF at the same S11, and PADG's own 36 fF of
+* wiring already does most of its work.
+xc1 PADG VSS cap_cmim w=5.2u l=5.2u
 * C2 75 fF: the on-core trim of the match, at no cost in NF on the extracted core
 xc2 G1 VSS cap_cmim w=7u l=7u
 * RB1 33 kohm: the gate node is about 40 ohm in parallel, so RB1 is far above 20 times it

@@ -92,6 +92,16 @@ def write_variant(out, name, lg=None, ls=None, conventional=False):
     return values
 
 
+def shunt_sizes():
+    """C1 and C2 as the schematic draws them."""
+    text = (ROOT / "spice/lna_core.spice").read_text()
+    sizes = []
+    for name in ("c1", "c2"):
+        match = re.search(rf"^x{name} \S+ VSS cap_cmim w=(\S+) l=(\S+)", text, re.M)
+        sizes.append(f"{name.upper()} " + (f"w={match.group(1)} l={match.group(2)}" if match else "none"))
+    return ", ".join(sizes)
+
+
 def generated_config(out, names):
     lines = [f'include = "{CONFIG}"', ""]
     for name in names:
@@ -218,8 +228,9 @@ def main(argv=None):
     # the worst corner is the one with the highest NF of the built network
     worst = max(CORNERS, key=lambda corner: table[("built", corner)]["nf_db"])
     print("Extracted core (a copy of build/extracted/lna_core.spice) with the schematic bias blocks,")
-    print("after the DC trim search. The conventional copy drops the MIM of C2 but keeps its wiring.")
-    print(f"Built:        C1 none, C2 75 fF, Lg {built['lg']:g} nH, Ls {built['ls']:g} nH, L1 {built['l1']:g} nH")
+    print("after the DC trim search. The conventional copy drops the MIMs of C1 and C2 but keeps")
+    print("their wiring.")
+    print(f"Built:        {shunt_sizes()}, Lg {built['lg']:g} nH, Ls {built['ls']:g} nH, L1 {built['l1']:g} nH")
     print(f"Conventional: C1 none, C2 none, Lg {conventional['lg']:g} nH, Ls {conventional['ls']:g} nH, "
           f"L1 {conventional['l1']:g} nH")
     print(f"{'network':13s} {'corner':8s} {'Ls nH':>6s} {'core mA':>8s} {'S21 dB':>7s} {'S11 dB':>7s} "
