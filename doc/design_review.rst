@@ -218,6 +218,60 @@ added to the corners from it.
        row needs.
      - README, port table.
 
+Review of the input network
+---------------------------
+
+The redesign of the input network was reviewed as a proposal, before it was
+built, by a reader with no part in it, with runs of the proposal at every
+corner on the schematic and with estimated extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R21
+     - The proposal was centred on the schematic and failed S11 after
+       extraction: -9.97 dB at ss_cold with the estimate, -9.37 dB at
+       ff_cold with 20% more gate capacitance.
+     - high
+     - C1, C2, Lg and L1 were chosen on the extracted core: C1 40 fF, C2
+       75 fF, Lg 4.05 nH, L1 7.1 nH, Ls 3.0 nH. Worst S11 is -13.44 dB
+       (ff_cold).
+     - Row ``s11`` on the extracted core at every corner; the passive
+       crossings in ``doc/crossings.rst``.
+   * - R22
+     - S21 margin thin after extraction (11.56 dB at ss_hot in the 20%
+       estimate).
+     - medium
+     - L1 moved to 7.1 nH. S21 is at least 15.24 dB (ff_hot).
+     - Rows ``s21`` and ``core_s21``.
+   * - R23
+     - The proposal left out C2, which the specification places at M1's gate.
+     - medium
+     - C1 and C2 are both drawn, as small trims on either side of Lg.
+     - LVS of ``lna_core``.
+   * - R24
+     - The note's device numbers were wrong (Cgs 0.38 pF, not 0.15 pF;
+       gm·Ls/Cgs about 150 ohm, not 370 ohm; fT about 5.6 GHz), and Lg's
+       loss was named the main limit where Ls, L1 and M2 weigh as much.
+     - low
+     - Corrected in ``doc/input_network.rst``.
+     - The note.
+   * - R25
+     - The technique cannot do its job in this stage: a lossless network
+       only chooses Zs at G1, and without a cascode the gap between Zopt and
+       the power match is set at G1. A shorter Ls raised NF at every S11.
+     - high (accepted)
+     - Ls stays at 3.0 nH. The built network is within 0.03 dB of the
+       conventional one and NF is 0.36 dB above NFmin at tt, against the
+       aim of 0.3 dB (``doc/failures.rst``).
+     - ``make input-network``, recorded in the note.
+
 Review of the replica change
 ----------------------------
 

@@ -283,3 +283,13 @@ D1 is capacitive and the Miller term adds real part at G1. A centred tank
 removes it, so the network must transform further and Lg's share of F - 1
 grows from 0.13 to 0.22. No fix keeps NF, because a cascode is outside this
 stage's topology. L1 stays at 7.1 nH, with the figures of the entry above.
+
+Two layout builds at once
+-------------------------
+
+``make crossings`` and ``make input-network`` were started together, and
+each drew the core. One of the two KLayout runs stopped in the kit's PCell
+library with ``No such file or directory: '/tmp/bondpad_code_pre.py'``,
+because the library writes and removes a fixed file under /tmp while it
+loads. The other run's GDS was complete, and LVS matched. Start one layout
+build at a time; CI builds the core once, before sign-off.

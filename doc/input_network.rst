@@ -216,15 +216,16 @@ Conventional against built
 --------------------------
 
 ``make input-network`` runs the conventional network (no C1 or C2, Lg
-re-resonated, Ls = 3.0 nH) against the built one at the same core current, on
+re-resonated to 4.0 nH, Ls = 3.0 nH) against the built one at the same core current, on
 copies of the extracted core, at every corner. It prints tt and the corner
 with the highest NF:
 
 .. code-block:: text
 
    Extracted core (a copy of build/extracted/lna_core.spice) with the schematic bias blocks,
-   after the DC trim search. The conventional copy drops the MIM of C2 but keeps its wiring.
-   Built:        C1 none, C2 75 fF, Lg 4.05 nH, Ls 3 nH, L1 7.1 nH
+   after the DC trim search. The conventional copy drops the MIMs of C1 and C2 but keeps
+   their wiring.
+   Built:        C1 w=5.2u l=5.2u, C2 w=7u l=7u, Lg 4.05 nH, Ls 3 nH, L1 7.1 nH
    Conventional: C1 none, C2 none, Lg 4 nH, Ls 3 nH, L1 7.1 nH
    network       corner    Ls nH  core mA  S21 dB  S11 dB  NF dB NFmin dB
    built         tt         3.00    1.506   16.91  -16.25  2.526    2.167
@@ -233,10 +234,6 @@ with the highest NF:
    conventional  ff_hot     3.00    1.500   15.33  -14.81  3.087    2.630
    built: worst S11 over five corners -13.44 dB at ff_cold
    conventional: worst S11 over five corners -13.08 dB at ff_cold
-   
-   real	5m12.623s
-   user	10m12.870s
-   sys	0m6.587s
 
 The two networks give the same NF within 0.03 dB. The built one is the
 conventional network with small trims on both sides of Lg. NF is 0.36 dB above
