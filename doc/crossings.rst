@@ -13,9 +13,10 @@ after the DC search and at the one with the highest S11.
 This page is written by ``tools/crossings.py``, from the command
 ``make crossings``. Edit the script, not the page.
 
-The runs used the design at commit ``36898e728863``, with no uncommitted
+The runs used the design at commit ``0274f1dac1e4``, with no uncommitted
 change under spice/, benches/, rtl/, signoff/, tools/. Every figure comes from
-the schematic netlist.
+the schematic netlist as signoff names it, where lna_core is its extracted
+layout and the other blocks are schematics.
 
 Conditions
 ----------
@@ -110,84 +111,84 @@ the calibration logic's rule to the comparator inputs at each trial code.
      - DAC monotonic
      - Comparator errors
    * - ss_cold_1v32
-     - 17.56 (met)
-     - 2.17 (met)
-     - -18.91 (met)
-     - 1.204 (met)
-     - +1.73 (met)
-     - 43 (met)
+     - 17.88 (met)
+     - 2.10 (met)
+     - -15.17 (met)
+     - 1.560 (met)
+     - -0.08 (met)
+     - 34 (met)
      - 1 (met)
      - 0 (met)
    * - ss_hot_1v32
-     - 15.46 (met)
-     - 3.25 (met)
-     - -13.79 (met)
-     - 1.414 (met)
-     - +1.74 (met)
+     - 15.85 (met)
+     - 3.07 (met)
+     - -18.39 (met)
+     - 1.893 (met)
+     - +0.28 (met)
      - 33 (met)
      - 1 (met)
      - 0 (met)
    * - ff_cold_1v08
-     - 17.24 (met)
-     - 2.18 (met)
-     - -13.02 (met)
-     - 1.308 (met)
-     - +0.55 (met)
-     - 39 (met)
-     - 1 (met)
-     - 0 (met)
-   * - tt_1v08
-     - 16.41 (met)
-     - 2.64 (met)
-     - -14.46 (met)
-     - 1.345 (met)
-     - +0.97 (met)
-     - 40 (met)
-     - 1 (met)
-     - 0 (met)
-   * - tt_1v32
-     - 16.70 (met)
-     - 2.64 (met)
-     - -13.52 (met)
-     - 1.314 (met)
-     - +1.39 (met)
-     - 34 (met)
-     - 1 (met)
-     - 0 (met)
-   * - ss_cold_bcs
-     - 17.37 (met)
-     - 2.22 (met)
-     - -12.77 (met)
-     - 1.331 (met)
-     - +0.53 (met)
-     - 54 (met)
-     - 1 (met)
-     - 0 (met)
-   * - ss_hot_bcs
-     - 15.08 (met)
-     - 3.33 (met)
-     - -10.09 (met)
-     - 1.568 (met)
-     - +0.57 (met)
+     - 17.45 (met)
+     - 2.13 (met)
+     - -13.28 (met)
+     - 1.728 (met)
+     - +0.07 (met)
      - 36 (met)
      - 1 (met)
      - 0 (met)
+   * - tt_1v08
+     - 16.73 (met)
+     - 2.53 (met)
+     - -16.19 (met)
+     - 1.787 (met)
+     - -0.26 (met)
+     - 37 (met)
+     - 1 (met)
+     - 0 (met)
+   * - tt_1v32
+     - 17.03 (met)
+     - 2.53 (met)
+     - -16.12 (met)
+     - 1.744 (met)
+     - +0.11 (met)
+     - 32 (met)
+     - 1 (met)
+     - 0 (met)
+   * - ss_cold_bcs
+     - 17.51 (met)
+     - 2.16 (met)
+     - -14.59 (met)
+     - 1.777 (met)
+     - -0.10 (met)
+     - 41 (met)
+     - 1 (met)
+     - 0 (met)
+   * - ss_hot_bcs
+     - 15.22 (met)
+     - 3.16 (met)
+     - -13.92 (met)
+     - 2.162 (met)
+     - +0.06 (met)
+     - 38 (met)
+     - 1 (met)
+     - 0 (met)
    * - ff_cold_wcs
-     - 17.41 (met)
-     - 2.13 (met)
-     - -17.55 (met)
-     - 1.187 (met)
-     - +2.29 (met)
-     - 30 (met)
+     - 17.81 (met)
+     - 2.08 (met)
+     - -14.04 (met)
+     - 1.523 (met)
+     - +0.43 (met)
+     - 28 (met)
      - 1 (met)
      - 0 (met)
    * - ff_hot_wcs
-     - 15.08 (met)
-     - 3.20 (met)
-     - -16.12 (met)
-     - 1.420 (met)
-     - +1.91 (met)
-     - 26 (met)
+     - 15.52 (met)
+     - 3.02 (met)
+     - -18.56 (met)
+     - 1.886 (met)
+     - +0.23 (met)
+     - 29 (met)
      - 1 (met)
      - 0 (met)
 
@@ -195,7 +196,7 @@ Start-up
 --------
 
 The crossing with the largest core error is ff_cold_wcs, and the one with the
-highest S11 of the rest is ss_hot_bcs. The whole circuit starts up there with
+highest S11 of the rest is ff_cold_1v08. The whole circuit starts up there with
 the search co-simulated.
 
 .. list-table::
@@ -208,14 +209,14 @@ the search co-simulated.
      - Gain (dB)
    * - ff_cold_wcs
      - 23.5 (met)
-     - +2.42 (met)
-     - 30 (met)
-     - 16.71 (met)
-   * - ss_hot_bcs
+     - +0.61 (met)
+     - 28 (met)
+     - 17.08 (met)
+   * - ff_cold_1v08
      - 23.5 (met)
-     - +0.59 (met)
+     - +0.12 (met)
      - 36 (met)
-     - 14.44 (met)
+     - 16.89 (met)
 
 Limits
 ------

@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -223,6 +224,17 @@ def condition_row(condition):
             f"{condition.temp:g} C", how]
 
 
+def drawn_note():
+    """The drawn cells that the configuration simulates from their extraction."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    if not drawn:
+        return ""
+    # signoff calls a run schematic while any block in it is one
+    return (" as signoff names it, where " + ", ".join(drawn)
+            + " is its extracted layout and the other blocks are schematics")
+
+
 def render(results, netlists, startup, picks, design, command):
     sources = sorted(netlists) or ["no netlist"]
     lines = [
@@ -242,7 +254,7 @@ def render(results, netlists, startup, picks, design, command):
         f"``{command}``. Edit the script, not the page.",
         "",
         *textwrap.wrap(design + " Every figure comes from the " + " and ".join(sources)
-                       + " netlist.", 78),
+                       + " netlist" + drawn_note() + ".", 78),
         "",
         "Conditions",
         "----------",
