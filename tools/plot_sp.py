@@ -46,7 +46,7 @@ def main():
     gain_axes.set_ylabel("S21 (dB)")
     match_axes.set_ylabel("S11 (dB)")
     match_axes.legend(fontsize=8)
-    figure.suptitle("lorikeet-rx schematic after the trim search (bench sp)", fontsize=9)
+    figure.suptitle("lorikeet-rx, extracted core, after the trim search (bench sp)", fontsize=9)
     figure.tight_layout()
 
     # write a small PNG

@@ -42,7 +42,80 @@ schematics.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the run `signoff run signoff/lorikeet_rx.toml`
+that `make check` makes (CI, a clean clone, 12.5 minutes on 8 cores), unless a
+row names another run. The core is its extracted layout (capacitance only);
+the DAC, the comparator, the std cells and the off-core coils are schematics,
+and the search runs in Icarus. The corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot
+(1.08 V, 85 C).
+
+| Figure | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 16.91 dB | 15.24 dB (ff_hot) | `sp` |
+| NF at 2.44 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.53 dB | 3.12 dB (ff_hot) | `noise` |
+| Worst S11, 2.40 to 2.4835 GHz | at most -10 dB | -16.25 dB | -13.44 dB (ff_cold) | `sp` |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.76 | 1.60 (ss_cold) | `sp` |
+| Worst S22, 2.40 to 2.4835 GHz | none | -16.24 dB | -11.89 dB (ff_hot) | `sp` |
+| Calibration time after the ramp | at most 40 cycles | 23.5 cycles | 23.5 cycles | `startup` |
+| Core current error before calibration (code 32) | printed | -1.60% | -5.53% (ss_cold) | `startup` |
+| Core current error after calibration | within 8% | -0.19% | -0.19% to +0.17% | `startup` |
+| The same, 10 mismatch samples at tt | within 8% | -2.19% to +4.21% | | `startup` |
+| Final code | 1 to 62 (project row) | 34 | 30 to 40; 30 to 45 over the samples | `startup` |
+| Supply power after calibration | at most 4.0 mW at tt | 2.40 mW | | `startup` |
+| Transducer gain of a -40 dBm tone after start-up | at least 11 dB | 16.26 dB | 14.73 dB (ff_hot) | `startup` |
+| DAC code ramp monotonic, and over 10 samples | 1 | 1 | 1 | `dac_ramp` |
+| Comparator errors at +/-1 mV, and over 10 samples | 0 | 0 | 0 | `comparator` |
+| Calibration logic bench failures, unknown outputs after reset | 0 | 0, 0 | | `sar_tb` |
+| LU.b and wide-line spacing violations, own script | 0 | 0 | | `layout_rules` |
+
+`signoff run signoff/lna_core.toml` in the same CI run passes the drawn core:
+DRC clean, LVS match, core_s21 at least 14.75 dB at every corner (its own
+trim search), and the planted layout fault caught. The core is 439 x 202 um
+(88,600 um2) with 757 fF of extracted wiring capacitance. The planted VB2
+resistor fault and the inverted-decision logic fault are caught as well.
+
+Outside CI, on the design before its last input-network change (C1 40 fF,
+Lg 4.05 nH, L1 7.1 nH, which moved D1 by about 1 mV), `make
+mismatch-ss-cold` gave -3.29% to +3.31% with codes 36 to 47, and `make
+mismatch-ff-hot` gave -2.83% to +2.70% with codes 28 to 36 (10 samples each,
+extracted core). `make crossings` ran every block's shortest bench at nine
+crossings of the ranges, and `startup` at two of them, and met every limit
+(`doc/crossings.rst`). A
+`startup` run takes about 2.7 minutes at one corner with eight runs on the
+machine.
+
+The `sp` and `noise` benches choose the trim code with a DC search that uses
+an ideal decision on REP against REF, so they need no clock. The `startup`
+rows use the real comparator and the co-simulated search. The transient gain
+reads about 0.4 dB below S21, because gear integration damps the tone at
+about 30 steps a period (`doc/failures.rst`).
+
+The input network was chosen on the extracted core. The schematic alone,
+which no longer carries estimated wire loads, misses S11 (`signoff sim ...
+sp noise --schematic`, -6.9 dB at ff_cold), so the table below compares the
+two only to show what extraction adds.
+
+| Corner | S21 schematic / extracted | NF | Worst S11 | Least K | Core current (mA) |
+|---|---|---|---|---|---|
+| tt | 16.93 / 16.91 dB | 2.64 / 2.53 dB | -7.8 / -16.3 dB | 1.22 / 1.76 | 1.506 / 1.506 |
+| ss_cold | 17.85 / 17.57 dB | 2.20 / 2.10 dB | -9.3 / -14.9 dB | 1.11 / 1.60 | 1.497 / 1.497 |
+| ss_hot | 15.73 / 15.56 dB | 3.18 / 3.06 dB | -8.9 / -19.4 dB | 1.34 / 1.95 | 1.501 / 1.501 |
+| ff_cold | 17.55 / 17.75 dB | 2.24 / 2.13 dB | -6.9 / -13.4 dB | 1.18 / 1.69 | 1.499 / 1.499 |
+| ff_hot | 14.91 / 15.24 dB | 3.25 / 3.12 dB | -7.0 / -13.7 dB | 1.45 / 2.09 | 1.500 / 1.500 |
+
+![S21 and S11 of the extracted core at the five corners](doc/sparams.png)
+
+The plot is made by `make plots` from the CI run above (extracted core,
+bench `sp`).
+
+Rows not yet measured are listed in `signoff/pending`, which CI prints. They
+are the model's S21 (no Verilog-A model yet), the search's OpenROAD flow
+(setup, hold and routing), IIP3 (stretch, no two-tone bench yet) and the
+planted circuit fault that must move a figure of the model. Two aims of the
+repairs are not met and are recorded in `doc/failures.rst`: NF is 0.36 dB
+above NFmin at tt (aim 0.3 dB), and the interstage tank sits at 2.29 GHz,
+below the band, because centring it costs 0.3 dB of NF and S22.
 
 ## Ports
 
@@ -71,8 +144,8 @@ feed it from a cascoded PMOS mirror on the host's supply
 The calibration makes the core current ten times the replica's, and the
 replica follows IREF, so an error of IREF passes one for one to the core
 current. The core current must stay within 8% of 1.5 mA, and the calibrated
-error spreads by about +/-3% over mismatch, so IREF must be accurate to
-about +/-4%.
+error reaches -3.3% to +4.2% over the mismatch runs below, so IREF must be
+accurate to about +/-3.5%.
 
 ## Calibration
 
