@@ -166,9 +166,11 @@ added to the corners from it.
        the poly corner while Ls's resistance does not.
      - medium
      - RDR is 20 ohm so M1r's drain meets D1, M1r's sources share S1, the
-       reference cascodes are longer and the VB1 diode is cascoded.
-     - Row ``bias_error`` at every corner. ``make mismatch-ss-cold`` and
-       ``make mismatch-ff-hot``, recorded in the README.
+       reference cascodes are longer, and Rrep's rounding offset takes up
+       the 0.2% that remains.
+     - Row ``bias_error`` at every corner (-0.19% to +0.17% on the
+       extracted core). ``make mismatch-ss-cold`` (-3.29% to +3.31%) and
+       ``make mismatch-ff-hot`` (-2.83% to +2.70%), recorded in the README.
    * - R15
      - Trim range off centre: final code 53 at ss_cold and 59 over mismatch.
      - medium

@@ -304,9 +304,9 @@ split the ratio of core to ten replicas into two parts. M1r's source
 resistor (rppd, +/-10% with the corner) stood in for Ls's fixed 4.6 ohm and
 moved M1r's gate-source voltage by +/-0.5 mV, and S2r's gap to S2 (11 to
 20 mV, M2r's lower drain voltage) moved M1r's drain. Three attempts were
-made. M2 and M2r at 0.6 um halved nothing useful and took S21 to 8.9 dB at
-ss_hot, so they were dropped. RDR at 20 ohm brought M1r's drain to D1 on
+made. M2 and M2r at 0.6 um narrowed S2r's gap only from 11..21 mV to
+10..17 mV and took S21 to 8.9 dB at ss_hot, so they were dropped. RDR at 20 ohm brought M1r's drain to D1 on
 average. M1r's sources were moved onto S1, which removed the resistor. Rrep's
 rounding offset was then cut from 0.28% to 0.1% for the 0.2% by which the
-replica still reads low. Best after the fixes: -0.19% to +0.17% at the five
+core still reads above ten replicas. Best after the fixes: -0.19% to +0.17% at the five
 corners (CI run, extracted core).
