@@ -66,10 +66,11 @@ or run that covers it. A second reading of the plan added the cases R9 and R10.
      - VB2 is the VGS of a diode at M2's current density plus an IREF copy
        across rppd, so V(S2) holds near 0.35 V. M2 and M2r use a longer
        length than M1.
-     - ``startup`` prints ``vs2_minus_vs2r_mv`` and ``m2r_vds_margin_mv`` at
-       every corner. At ss_hot S2r sits 20 mV below S2 and M2r keeps 57 mV
-       above VDSsat, the least of the four corners. Row ``bias_error`` at
-       ss_hot (+1.8%).
+     - ``startup`` prints ``vs2_minus_vs2r_mv`` and ``m2r_vds_mv`` (node
+       voltages, so it reads the extracted core too) at every corner. At
+       ss_hot S2r sits 21 mV below S2 and M2r has 281 mV of VDS, the least
+       of the five corners; the schematic's operating point gave 64 mV
+       above VDSsat there. Row ``bias_error`` at ss_hot (+0.17%).
    * - R6
      - PMOS DAC switches driven through a buffer turn a unit off for code bit
        1, so the search walks to code 63 at the base current (-35%).
