@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
-.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
+.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
 
 all: rtl
 
@@ -44,9 +44,9 @@ startup: setup rtl layout
 sp noise: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-# S-parameter plot from the last signoff run
+# datasheet plots from the last signoff run
 plots:
-	$(PYTHON) tools/plot_sp.py
+	$(PYTHON) tools/plot_datasheet.py
 
 # runs outside CI, whose results are recorded in doc/design_review.rst
 iref-late: rtl layout
@@ -83,3 +83,14 @@ input-network: setup rtl layout
 
 clean:
 	rm -rf build
+
+# host conditions at tt, recorded in doc/datasheet.md
+HOST_JOBS ?= 3
+
+clock-range: rtl layout
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --at clock_period=125n,250n,500n \
+	  -j $(HOST_JOBS) --out build/clock-range
+
+iref-accuracy: rtl layout
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --at iref_final=144.75u,150u,155.25u \
+	  -j $(HOST_JOBS) --out build/iref-accuracy

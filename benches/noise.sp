@@ -86,6 +86,14 @@ noise v(rfout) vsource lin 3 2.4395e9 2.4405e9 1
 * source at 290 K in the same band, 4kT0*Rs*B through the gain |H|^2
 let source_reference = 4 * 1.380649e-23 * 290 * 50 * 1e6 * onoise_total / inoise_total
 print all > noise_table.txt
+
+* input-referred density from 1.5 to 3.5 GHz for the NF curve
+* With the source noiseless, F = 1 + inoise / (4kT0 Rs) at each point.
+noise v(rfout) vsource lin 41 1.5e9 3.5e9
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt inoise_spectrum
 .endc
 
 .end

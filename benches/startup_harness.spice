@@ -14,14 +14,18 @@ rvddrf vddrf_source vddrf 0.5
 vhost host_source 0 pwl(0 0 2u {vdd})
 rhost host_source vhost 0.5
 
-* 4 MHz clock with 150 ps edges, reset released after the ramp
-vclk clk_source 0 pulse(0 {vdd} 0 150p 150p 124.85n 250n)
+* clock period and tone start, set by make clock-range
+.param clock_period=250n
+.param tone_start={2u + 24*clock_period + 0.55u}
+
+* host clock with 150 ps edges, reset released after the ramp
+vclk clk_source 0 pulse(0 {vdd} 0 150p 150p {clock_period/2 - 150p} {clock_period})
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 rrst rst_source rst_n 100
 
 * -40 dBm at 2.44 GHz from 50 ohm for the last 100 ns, 50 ohm load
-vrf rf_source 0 sin(0 6.32m 2.44g 8.55u 0 0)
+vrf rf_source 0 sin(0 6.32m 2.44g {tone_start} 0 0)
 rrf rf_source rfin 50
 rload rfout 0 50
 
@@ -30,7 +34,7 @@ x1 vdd vddrf 0 rfin rfout iref clk rst_n done lorikeet_rx
 * measured nodes only
 .save v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
-+ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep)
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 
 * Solve with KLU, which halves the factor time here. KLU is kept out of
 * the noise bench, where it breaks .noise.
@@ -43,7 +47,7 @@ x1 vdd vddrf 0 rfin rfout iref clk rst_n done lorikeet_rx
 
 * Cap the step at 1 ns for the search. The tone's breakpoints refine it
 * in the last 100 ns.
-.tran 1n 8.65u 0 1n
+.tran 1n {tone_start + 100n} 0 1n
 
 .control
 set wr_singlescale
@@ -52,6 +56,6 @@ option numdgt=9
 run
 wrdata startup.dat v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
-+ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep)
++ v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 .endc
 

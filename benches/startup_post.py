@@ -25,6 +25,7 @@ SHORTEST_WINDOW = 100e-9
 TONE_SETTLE = 10e-9
 
 CODE_COLUMNS = [f"v(x1.code{bit})" for bit in range(6)]
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class MeasureError(Exception):
@@ -91,21 +92,45 @@ def code_at(waves, supply, when):
     return code
 
 
-def measure(waves):
+def spice_number(text):
+    """A number as a deck gives it, such as 125n or 1.35e-4."""
+    text = text.strip().lower()
+    scale = 1.0
+    if text and text[-1] in SPICE_SCALES:
+        scale = SPICE_SCALES[text[-1]]
+        text = text[:-1]
+    try:
+        return float(text) * scale
+    except ValueError as error:
+        raise MeasureError(f"cannot read {text!r} as a number") from error
+
+
+def host_setting(name, default):
+    """A parameter that signoff sim --at sets, else the deck's default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    value = spice_number(text)
+    if not value > 0:
+        raise MeasureError(f"{name} = {text} is not positive")
+    return value
+
+
+def measure(waves, clock_period=CLOCK_PERIOD, iref=IREF):
     time = waves["time"]
     vdd = column(waves, "v(vdd)")
     vddrf = column(waves, "v(vddrf)")
     supply = vdd[-1]
     if supply < 0.5:
         raise MeasureError(f"supply ends at {supply:.3g} V")
-    if time[-1] < RAMP_END + 2 * CLOCK_PERIOD:
+    if time[-1] < RAMP_END + 2 * clock_period:
         raise MeasureError("simulation ends before the ramp is over")
 
     # calibration time
     done_time = rising_crossing(time, column(waves, "v(done)"), supply / 2, after=RAMP_END)
     if done_time is None:
         raise MeasureError("DONE never rises after the supply ramp")
-    figures = {"cal_cycles": (done_time - RAMP_END) / CLOCK_PERIOD}
+    figures = {"cal_cycles": (done_time - RAMP_END) / clock_period}
 
     # tone start from the source itself
     source = column(waves, "v(rf_source)")
@@ -120,6 +145,7 @@ def measure(waves):
     core = -column(waves, "i(vvddrf)")
     core_current = window_mean(time, core, start, stop)
     figures["bias_error_pct"] = 100 * (core_current / CORE_TARGET - 1)
+    figures["bias_error_iref_pct"] = 100 * (core_current / (10 * iref) - 1)
 
     # core current at the reset code, before the first firing
     enable_time = rising_crossing(time, column(waves, "v(x1.en)"), supply / 2, after=RAMP_END)
@@ -137,7 +163,7 @@ def measure(waves):
 
     # supply power, host reference counted as V * I
     power = (vdd * -column(waves, "i(vvdd)") + vddrf * core
-             + IREF * column(waves, "v(iref)"))
+             + iref * column(waves, "v(iref)"))
     figures["power_mw"] = 1e3 * window_mean(time, power, start, stop)
 
     # transducer gain over whole cycles at the end
@@ -176,7 +202,10 @@ def main():
 
     print(f"startup_post: reading {path}", flush=True)
     try:
-        figures = measure(read_waveforms(path))
+        clock_period = host_setting("clock_period", CLOCK_PERIOD)
+        iref = host_setting("iref_final", IREF)
+        print(f"startup_post: clock period {clock_period * 1e9:.4g} ns, IREF {iref * 1e6:.4g} uA", flush=True)
+        figures = measure(read_waveforms(path), clock_period, iref)
     except MeasureError as error:
         print(f"startup_post: error: {error}", file=sys.stderr)
         return 1

@@ -211,3 +211,33 @@ def test_pad_noise_figure_at_85_c_keeps_the_source_at_290_k(tmp_path):
     # 3.48 dB, not the 3.01 dB that a source following the corner would give
     assert nf == pytest.approx(expected_pad_nf(85), abs=0.02)
     assert nf > 3.3
+
+
+def write_nf_curve(path, densities, frequencies=(2.0e9, 2.44e9, 3.0e9)):
+    rows = "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequencies, densities))
+    path.write_text(" frequency         inoise_spectrum  \n" + rows + "\n")
+    return path
+
+
+def test_nf_curve_known_answers(tmp_path):
+    source = 4 * 1.380649e-23 * 290 * 50
+    frequency, nf = rfmeas.read_nf_curve(write_nf_curve(tmp_path / "nf.txt", [source, 0.0, 3 * source]))
+    assert frequency[1] == pytest.approx(2.44e9)
+    assert nf == pytest.approx([10 * math.log10(2), 0.0, 10 * math.log10(4)], abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency         onoise_spectrum\n2e9 1e-18\n3e9 1e-18\n",
+    " frequency         inoise_spectrum\n2e9 1e-18\n3e9 nan\n",
+    " frequency         inoise_spectrum\n3e9 1e-18\n2e9 1e-18\n",
+    " frequency         inoise_spectrum\n2e9 -1e-18\n3e9 1e-18\n",
+    " frequency         inoise_spectrum\n2e9 abc\n",
+])
+def test_garbled_nf_curve_fails(tmp_path, text):
+    path = tmp_path / "nf.txt"
+    path.write_text(text)
+    with pytest.raises(rfmeas.MeasurementError):
+        rfmeas.read_nf_curve(path)
+    with pytest.raises(rfmeas.MeasurementError):
+        rfmeas.read_nf_curve(tmp_path / "missing.txt")

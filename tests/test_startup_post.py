@@ -1,5 +1,6 @@
 """Start-up bench measurements against waveforms with known answers."""
 
+import os
 import re
 import subprocess
 import sys
@@ -64,8 +65,11 @@ def write(path, waves):
     return path
 
 
-def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+def run(path, settings=None):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(settings or {})
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True,
+                            env=environment)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     return result, figures
 
@@ -90,6 +94,33 @@ def test_gain_scales_with_output(tmp_path):
     _, low = run(write(tmp_path / "low.dat", waveforms(output_amplitude=7.9e-3)))
     _, high = run(write(tmp_path / "high.dat", waveforms(output_amplitude=15.8e-3)))
     assert high["gain_db"] - low["gain_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_clock_period_from_setting(tmp_path):
+    path = write(tmp_path / "startup.dat", waveforms())
+    result, figures = run(path, {"SIGNOFF_CLOCK_PERIOD": "125n"})
+    assert result.returncode == 0, result.stderr
+    assert figures["cal_cycles"] == pytest.approx(47.0, abs=0.02)
+    _, slow = run(path, {"SIGNOFF_CLOCK_PERIOD": "5e-7"})
+    assert slow["cal_cycles"] == pytest.approx(11.75, abs=0.01)
+
+
+def test_iref_error_against_setting(tmp_path):
+    path = write(tmp_path / "startup.dat", waveforms())
+    _, nominal = run(path)
+    assert nominal["bias_error_iref_pct"] == pytest.approx(4.0, abs=0.01)
+    result, low = run(path, {"SIGNOFF_IREF_FINAL": "135u"})
+    assert result.returncode == 0, result.stderr
+    # 1.56 mA against 1.35 mA, while the 1.5 mA row figure stays put
+    assert low["bias_error_iref_pct"] == pytest.approx(100 * (1.56 / 1.35 - 1), abs=0.01)
+    assert low["bias_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert low["power_mw"] == pytest.approx(1.2 * 2.06 + 0.55 * 0.135, abs=0.005)
+
+
+@pytest.mark.parametrize("text", ["fast", "-250n", "0"])
+def test_garbled_setting_fails(tmp_path, text):
+    result, _ = run(write(tmp_path / "startup.dat", waveforms()), {"SIGNOFF_CLOCK_PERIOD": text})
+    assert result.returncode != 0
 
 
 def test_falling_done_fails(tmp_path):

@@ -9,6 +9,10 @@ import numpy as np
 T0 = 290.0
 
 
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
 class MeasurementError(Exception):
     pass
 
@@ -114,6 +118,30 @@ def read_noise_table(path):
     if "onoise_total" not in table:
         raise MeasurementError(f"{path}: no onoise_total")
     return table
+
+
+def read_nf_curve(path, source_ohms=50.0):
+    """NF over frequency from an input-referred density with a noiseless source.
+
+    The file holds ngspice's wrdata of inoise_spectrum (V^2/Hz with sqrnoise),
+    a header line and two columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if names != ["frequency", "inoise_spectrum"] or data.shape[1] != 2 or len(data) < 2:
+        raise MeasurementError(f"{path}: expected frequency and inoise_spectrum columns")
+    frequency, density = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(data)) and np.all(density >= 0) and np.all(np.diff(frequency) > 0)):
+        raise MeasurementError(f"{path}: bad frequencies or densities")
+    source = 4 * BOLTZMANN * T0 * source_ohms
+    return frequency, 10 * np.log10(1 + density / source)
 
 
 def device_totals(table, prefix="onoise_total_"):
