@@ -81,5 +81,12 @@ crossings: setup rtl layout
 input-network: setup rtl layout
 	$(PYTHON) tools/input_network.py --out build/input_network --jobs 2
 
+# the search through the stock OpenROAD flow, figures in doc/sar_flow.rst
+.PHONY: flow
+FLOW_OUT ?= build/flow
+
+flow:
+	$(PYTHON) flow/run_flow.py --out $(FLOW_OUT)
+
 clean:
 	rm -rf build
