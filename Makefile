@@ -5,6 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
+.PHONY: iip3
 
 all: rtl
 
@@ -80,6 +81,11 @@ crossings: setup rtl layout
 # conventional input network against the built one, recorded in doc/input_network.rst
 input-network: setup rtl layout
 	$(PYTHON) tools/input_network.py --out build/input_network --jobs 2
+
+# two-tone IIP3 on the extracted core at tt, outside CI, recorded in doc/iip3.rst
+# It needs the drawn core that make layout builds.
+iip3: setup build/gds/lna_core.gds
+	signoff sim signoff/offline/iip3.toml iip3 --corner tt --samples 0 --out build/iip3
 
 clean:
 	rm -rf build
