@@ -31,9 +31,9 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 
-* two tones of -40 dBm available each, in series behind 50 ohm, 50 ohm load
-vtone1 rf_source tone_mid sin(0 6.3246m 2.44g 0 0 0)
-vtone2 tone_mid 0 sin(0 6.3246m 2.441g 0 0 0)
+* two tones of -45 dBm available each, in series behind 50 ohm, 50 ohm load
+vtone1 rf_source tone_mid sin(0 3.5566m 2.44g 0 0 0)
+vtone2 tone_mid 0 sin(0 3.5566m 2.441g 0 0 0)
 rsource rf_source rfin 50
 rload rfout 0 50
 
@@ -81,7 +81,10 @@ echo "code = $code"
 let core_ma = -1000 * i(vvddrf)
 print core_ma
 
-* low level, then 10 dB up
+* -45 dBm, then -35 dBm
+* At -40 and -30 dBm the tones lost 0.5 dB to compression at the higher
+* level and the products rose 3.16 dB a dB, so both levels sit 20 dB or
+* more below the intercept.
 * The window from 50 ns to 1.05 us holds exactly 2440 and 2441 cycles of
 * the tones and 2439 and 2442 of the products. The tanks settle in 5 ns.
 * Rows are written from 45 ns, so that the first one is before the window.
@@ -93,8 +96,8 @@ tran 12.8p 1.05u 45n 12.8p
 rusage trantime tranpoints
 wrdata iip3_low.dat rf_source rfin rfout
 
-alter @vtone1[sin] = [ 0 20m 2.44g 0 0 0 ]
-alter @vtone2[sin] = [ 0 20m 2.441g 0 0 0 ]
+alter @vtone1[sin] = [ 0 11.247m 2.44g 0 0 0 ]
+alter @vtone2[sin] = [ 0 11.247m 2.441g 0 0 0 ]
 tran 12.8p 1.05u 45n 12.8p
 rusage trantime tranpoints
 wrdata iip3_high.dat rf_source rfin rfout
