@@ -310,3 +310,16 @@ average. M1r's sources were moved onto S1, which removed the resistor. Rrep's
 rounding offset was then cut from 0.28% to 0.1% for the 0.2% by which the
 core still reads above ten replicas. Best after the fixes: -0.19% to +0.17% at the five
 corners (CI run, extracted core).
+
+Gear's damping in the two-tone bench
+------------------------------------
+
+The first two-tone runs used the project's Gear rule at 12.8 ps, 32 steps a
+period at 2.44 GHz. On a 40 MHz tone pair at -30 dBm (25 ns window, extracted
+core, tt), Gear read IIP3 at -11.35 dBm, 0.79 dB above Gear at 3.2 ps
+(-12.14 dBm), and the single-tone gain 0.43 dB low. Gear's damping lowers
+the gain of the tanks ahead of M2, which is where the intercept is set, so
+the error lands on the optimistic side. The fix is the trapezoidal rule in
+``benches/iip3.sp`` at the same step and cost, which read -11.97 dBm, 0.17 dB
+above the fine Gear run. Best after the fix: IIP3 = -14.20 dBm on the 1 MHz
+pair at -45 and -35 dBm (``make iip3``).
