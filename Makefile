@@ -4,7 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
+<<<<<<< HEAD
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
+=======
+.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
+.PHONY: iip3
+>>>>>>> iip3
 
 all: rtl
 
@@ -87,6 +92,11 @@ FLOW_OUT ?= build/flow
 
 flow:
 	$(PYTHON) flow/run_flow.py --out $(FLOW_OUT)
+
+# two-tone IIP3 on the extracted core at tt, outside CI, recorded in doc/iip3.rst
+.PHONY: iip3
+iip3: setup rtl layout
+	signoff sim signoff/offline/iip3.toml iip3 --corner tt --samples 0 --out build/iip3
 
 clean:
 	rm -rf build
