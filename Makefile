@@ -4,12 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
-<<<<<<< HEAD
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
-=======
-.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
-.PHONY: iip3
->>>>>>> iip3
 
 all: rtl
 
