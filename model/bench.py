@@ -34,7 +34,7 @@ OP_NETS = {
 }
 
 # op values of each unit
-OP_VALUES = ("ids", "gm")
+OP_VALUES = ("ids", "gm", "sid")
 
 # gate, drain and source nets of each transistor
 TERMINAL_NETS = {"m1": ("g1", "d1", "s1"), "mr": ("vb1", "s2rd", "s1"), "m2": ("g2", "d2", "s2")}
@@ -273,6 +273,7 @@ def block_parameters(env, folder, core, op):
             elements, mismatch = lnamodel.unit_elements(y, omega)
             elements["ids"] = values[f"{name}_{index}_ids"]
             elements["gm_op"] = values[f"{name}_{index}_gm"]
+            elements["sid"] = values[f"{name}_{index}_sid"]
             elements["yss_re"] = y[2, 2].real
             elements["yss_im"] = y[2, 2].imag / omega
             progress(f"{name} unit {index} ({count} of them): element model within "
@@ -281,9 +282,11 @@ def block_parameters(env, folder, core, op):
                 total[key] = total.get(key, 0.0) + count * value
         totals[name] = total
     for name, suffix in (("m1", "1"), ("m2", "2")):
-        for key in ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cds", "cm"):
+        for key in ("gm", "gmb", "gds", "ggs", "gsd", "gsb", "cgs", "cgd", "cgb", "cdb", "csb", "cds", "cm", "csd", "csg"):
             params[key + suffix] = totals[name][key]
         params["rg" + suffix] = 0.0
+
+    params["sid2"] = totals["m2"]["sid"]
 
     # replica units seen from S1 with gate and drain at RF ground
     params["gsr"] = totals["mr"]["yss_re"]
@@ -326,7 +329,7 @@ def first_stage_deck(env, core, op, params, wiring, coils):
         lines.append(instance(f"xu{count}", mapped, "sg13_lv_nmos", device["params"]))
     lines.append(f"vrd nrd 0 {op['op_s2rd']:.9g}")
     lines.append(f"lls ns1 nlsm {coils['ls']:.9g}")
-    lines.append(f"rls nlsm 0 {coils['rls']:.9g} noisy=0")
+    lines.append(f"rls nlsm 0 {coils['rls']:.9g}")
 
     # extracted wiring inside the stage
     for name, a, b in (("cx_g1_s1", "ng1", "ns1"), ("cx_g1_d1", "ng1", "nd1"),

@@ -293,14 +293,15 @@ def unit_groups(core, gate, drain, source):
 TERMINALS = ("g", "d", "s")
 
 
-def unit_admittance(gm, gmb, gds, cgs, cgd, cgb, cdb, csb, cds, cm, omega):
+def unit_admittance(gm, gmb, gds, ggs, gsd, gsb, cgs, cgd, cgb, cdb, csb, cds, cm, csd, csg, omega):
     """The 3 x 3 admittance of the element model (gate, drain, source; bulk at ground)."""
     jw = 1j * omega
+    ygs = ggs + jw * cgs
     return np.array([
-        [jw * (cgs + cgd + cgb), -jw * cgd, -jw * cgs],
+        [ygs + jw * (cgd + cgb), -jw * cgd, -ygs],
         [gm - jw * (cgd - cm), gds + jw * (cgd + cdb + cds), -gm - gmb - gds - jw * (cds + cm)],
-        [-gm - jw * (cgs + cm), -gds - jw * cds,
-         gm + gmb + gds + jw * (cgs + csb + cds + cm)],
+        [-gm - ygs - jw * (cm - csg), -gds + gsd - jw * (cds - csd),
+         gm + gmb + gds + ygs + gsb + jw * (csb + cds + cm)],
     ])
 
 
@@ -316,12 +317,17 @@ def unit_elements(y, omega):
     cm = b[1, 0] + cgd
     cds = -b[1, 2] - cm
     cdb = b[1, 1] - cgd - cds
+    csd = b[2, 1] + cds
+    csg = b[2, 0] + cgs + cm
     csb = b[2, 2] - cgs - cds - cm
     gm = y[1, 0].real
     gds = y[1, 1].real
     gmb = -y[1, 2].real - gm - gds
-    elements = {"gm": gm, "gmb": gmb, "gds": gds, "cgs": cgs, "cgd": cgd, "cgb": cgb,
-                "cdb": cdb, "csb": csb, "cds": cds, "cm": cm}
+    ggs = -y[0, 2].real
+    gsd = y[2, 1].real + gds
+    gsb = y[2, 2].real - gm - gmb - gds - ggs
+    elements = {"gm": gm, "gmb": gmb, "gds": gds, "ggs": ggs, "gsd": gsd, "gsb": gsb,
+                "cgs": cgs, "cgd": cgd, "cgb": cgb, "cdb": cdb, "csb": csb, "cds": cds, "cm": cm, "csd": csd, "csg": csg}
     rebuilt = unit_admittance(omega=omega, **elements)
     mismatch = np.max(np.abs(rebuilt - y)) / np.max(np.abs(y))
     return elements, mismatch
