@@ -5,6 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clean
+.PHONY: model-iip3 model-calibration
 
 all: rtl
 
@@ -80,6 +81,17 @@ crossings: setup rtl layout
 # conventional input network against the built one, recorded in doc/input_network.rst
 input-network: setup rtl layout
 	$(PYTHON) tools/input_network.py --out build/input_network --jobs 2
+
+# records on the Verilog-A model, in doc/model.rst (they read build/gds/lna_core.gds)
+model-iip3: setup
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-iip3/bench
+	$(PYTHON) model/iip3.py --params build/model-iip3/bench/spec/model/tt/model_params.spice \
+	  --out build/model-iip3
+
+model-calibration: setup
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-calibration/bench
+	$(PYTHON) model/calibration.py --run build/model-calibration/bench/spec/model/tt \
+	  --out build/model-calibration --jobs 3
 
 clean:
 	rm -rf build

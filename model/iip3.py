@@ -16,7 +16,7 @@ TONES = (2.440e9, 2.441e9)
 STEP = 10e-12
 SETTLE = 100e-9
 WINDOW = 1e-6
-POWERS = (-45, -40, -35, -30, -25, -20, -15, -10)
+POWERS = (-40, -35, -30, -25, -20, -15, -10)
 
 
 def progress(message):
