@@ -284,7 +284,6 @@ def block_parameters(env, folder, core, op):
     for name, suffix in (("m1", "1"), ("m2", "2")):
         for key in ("gm", "gmb", "gds", "ggs", "gsd", "gsb", "cgs", "cgd", "cgb", "cdb", "csb", "cds", "cm", "csd", "csg"):
             params[key + suffix] = totals[name][key]
-        params["rg" + suffix] = 0.0
 
     params["sid2"] = totals["m2"]["sid"]
 
@@ -423,13 +422,15 @@ def write_curves(path, model, transistors):
 
 
 def report_parameters(params):
-    units = {"c": "F", "l": "H", "r": "ohm", "g": "S"}
+    units = {"c": "F", "l": "H", "r": "ohm", "g": "S", "b": "S"}
     for name in sorted(params):
         unit = units.get(name[0], "")
         if name.startswith("gm3"):
             unit = "A/V^3"
         elif name == "fnoise":
             unit = "Hz"
+        elif name == "sid2":
+            unit = "A^2/Hz"
         print(f"  parameter {name:<16} {params[name]: .5e} {unit}")
 
 

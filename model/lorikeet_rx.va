@@ -6,7 +6,7 @@
 module lorikeet_rx(rfin, rfout, gnd);
     inout rfin, rfout, gnd;
     electrical rfin, rfout, gnd;
-    electrical padg, g1, gx, gi1, s1, d1, s2, g2, gi2, d2, vddrf;
+    electrical padg, g1, gx, s1, d1, s2, g2, d2, vddrf;
     electrical lgm, lsm, l1m, ldm, bondm;
     electrical vnode, inode;
 
@@ -53,7 +53,6 @@ module lorikeet_rx(rfin, rfout, gnd);
     parameter real gsd1 = 0;
     parameter real gsb1 = 0;
     parameter real csb1 = 0 from [0:inf);
-    parameter real rg1 = 0 from [0:inf);
 
     // replica units on S1, gate at VB1
     parameter real gsr = 0 from [0:inf);
@@ -77,7 +76,6 @@ module lorikeet_rx(rfin, rfout, gnd);
     parameter real gsd2 = 0;
     parameter real gsb2 = 0;
     parameter real csb2 = 0 from [0:inf);
-    parameter real rg2 = 0 from [0:inf);
 
     // wiring to ground, extracted
     parameter real cp_rfin = 0 from [0:inf);
@@ -118,8 +116,8 @@ module lorikeet_rx(rfin, rfout, gnd);
     real vgs1, vgs2, kv, ki, ccor;
 
     analog begin
-        vgs1 = V(gi1, s1);
-        vgs2 = V(gi2, s2);
+        vgs1 = V(gx, s1);
+        vgs2 = V(g2, s2);
         kv = sqrt(4 * `P_K * 290 * rn);
         ki = sqrt(4 * `P_K * 290 * gu);
         ccor = bcor / (2 * `M_PI * fnoise);
@@ -141,18 +139,17 @@ module lorikeet_rx(rfin, rfout, gnd);
         V(gx, g1) <+ kv * V(vnode, gnd);
         I(gnd, gx) <+ ki * V(inode, gnd) + kv * (gcor * V(vnode, gnd) + ccor * ddt(V(vnode, gnd)));
 
-        // M1 with RB1, Cgs, Cgd and gm3
+        // M1 with RB1
         I(gx, gnd) <+ V(gx, gnd) / rb1;
-        I(gx, gi1) <+ V(gx, gi1) / max(rg1, 1e-3);
-        I(gi1, s1) <+ ggs1 * vgs1 + cgs1 * ddt(vgs1);
-        I(gi1, d1) <+ cgd1 * ddt(V(gi1, d1));
-        I(gi1, gnd) <+ cgb1 * ddt(V(gi1, gnd));
+        I(gx, s1) <+ ggs1 * vgs1 + cgs1 * ddt(vgs1);
+        I(gx, d1) <+ cgd1 * ddt(V(gx, d1));
+        I(gx, gnd) <+ cgb1 * ddt(V(gx, gnd));
         I(d1, s1) <+ gm1 * vgs1 + gm3_1 * vgs1 * vgs1 * vgs1 - gmb1 * V(s1, gnd) + gds1 * V(d1, s1);
         I(d1, s1) <+ cds1 * ddt(V(d1, s1)) + cm1 * ddt(vgs1);
         I(d1, gnd) <+ (cdb1 + cp_d1) * ddt(V(d1, gnd));
         I(s1, gnd) <+ (csb1 + csr + cp_s1) * ddt(V(s1, gnd)) + gsr * V(s1, gnd);
         I(s1, gnd) <+ gsd1 * V(d1, gnd) + csd1 * ddt(V(d1, gnd)) + gsb1 * V(s1, gnd);
-        I(s1, gnd) <+ csg1 * ddt(V(gi1, gnd));
+        I(s1, gnd) <+ csg1 * ddt(V(gx, gnd));
 
         // interstage network
         V(s2, l1m) <+ l1 * ddt(I(s2, l1m));
@@ -163,16 +160,15 @@ module lorikeet_rx(rfin, rfout, gnd);
         I(g2, gnd) <+ white_noise(4 * `P_K * $temperature / rb2, "rb2");
 
         // M2
-        I(g2, gi2) <+ V(g2, gi2) / max(rg2, 1e-3);
-        I(gi2, s2) <+ ggs2 * vgs2 + cgs2 * ddt(vgs2);
-        I(gi2, d2) <+ cgd2 * ddt(V(gi2, d2));
-        I(gi2, gnd) <+ cgb2 * ddt(V(gi2, gnd));
+        I(g2, s2) <+ ggs2 * vgs2 + cgs2 * ddt(vgs2);
+        I(g2, d2) <+ cgd2 * ddt(V(g2, d2));
+        I(g2, gnd) <+ cgb2 * ddt(V(g2, gnd));
         I(d2, s2) <+ gm2 * vgs2 + gm3_2 * vgs2 * vgs2 * vgs2 - gmb2 * V(s2, gnd) + gds2 * V(d2, s2);
         I(d2, s2) <+ cds2 * ddt(V(d2, s2)) + cm2 * ddt(vgs2);
         I(d2, s2) <+ white_noise(sid2, "m2");
         I(d2, gnd) <+ (cdb2 + cp_d2) * ddt(V(d2, gnd));
         I(s2, gnd) <+ gsd2 * V(d2, gnd) + csd2 * ddt(V(d2, gnd)) + gsb2 * V(s2, gnd);
-        I(s2, gnd) <+ csg2 * ddt(V(gi2, gnd));
+        I(s2, gnd) <+ csg2 * ddt(V(g2, gnd));
 
         // output network, decoupling and bond wire
         V(vddrf, ldm) <+ ld * ddt(I(vddrf, ldm));
