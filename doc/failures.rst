@@ -310,3 +310,38 @@ average. M1r's sources were moved onto S1, which removed the resistor. Rrep's
 rounding offset was then cut from 0.28% to 0.1% for the 0.2% by which the
 core still reads above ten replicas. Best after the fixes: -0.19% to +0.17% at the five
 corners (CI run, extracted core).
+
+Model capacitances from the NQS operating point
+-----------------------------------------------
+
+The first cut of the Verilog-A model took Cgs, Cgd, Cgb, Cdb and Csb of M1
+and M2 from the ``op`` values of their units. The units are ``rfmode=1``
+devices, PSP's non-quasi-static variant, whose ``op`` values hold only the
+quasi-static part of the gate charge: 2.6 fF of the 5.1 fF that a unit of M1
+shows at its gate at 2.44 GHz. The model's input missed its resonance, and S21
+read 4.13 dB above the transistors with the model's S11 at -1.35 dB
+(``model`` bench, tt). The bench now drives each unit's gate, drain and source
+in turn at the whole circuit's terminal voltages and reads the element values
+from the 3 x 3 admittance at 2.44 GHz. Best after the fix: -0.013 dB at tt.
+
+Model without the units' own losses and source terms
+-----------------------------------------------------
+
+With gm, gmb, gds, Cgs, Cgd, Cgb, Cdb, Cds and the drain's transcapacitance
+taken from the admittance, the element model was within 1.6% of each unit's
+admittance, and S21 read 0.13 to 0.41 dB above the transistors over five
+corners (0.41 dB at ff_hot, model S11 -12.4 dB against -16.3 dB at tt). The
+real part of the gate-source admittance (2.5 uS a unit of M1, the NQS channel
+loss) brought tt to -0.15 dB. The source's response to the drain voltage and
+its conductance to the bulk brought it to +0.001 dB, and the source's own
+response to the gate left the element model within 0.04% of the admittance.
+Best after the fix: -0.045 to +0.015 dB over five corners.
+
+First stage noise without the loss of Ls
+----------------------------------------
+
+The model keeps Ls's resistor noiseless because the first stage's noise pair
+holds its noise, but the noisy ``.sp`` of the first stage alone had the
+resistor noiseless too. The model's NF read 2.39 dB against 2.53 dB on the
+transistors at tt. The first stage deck now gives Ls its thermal noise. Best
+after the fix: model NF 2.59 dB against 2.53 dB at tt.
