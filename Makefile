@@ -83,6 +83,8 @@ input-network: setup rtl layout
 	$(PYTHON) tools/input_network.py --out build/input_network --jobs 2
 
 # records on the Verilog-A model, in doc/model.rst (they read build/gds/lna_core.gds)
+MODEL_JOBS ?= 3
+
 model-iip3: setup
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-iip3/bench
 	$(PYTHON) model/iip3.py --params build/model-iip3/bench/spec/model/tt/model_params.spice \
@@ -91,7 +93,7 @@ model-iip3: setup
 model-calibration: setup
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-calibration/bench
 	$(PYTHON) model/calibration.py --run build/model-calibration/bench/spec/model/tt \
-	  --out build/model-calibration --jobs 3
+	  --out build/model-calibration --jobs $(MODEL_JOBS)
 
 clean:
 	rm -rf build
