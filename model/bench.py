@@ -78,7 +78,6 @@ def run_ngspice(folder, deck_name, deck):
     path = folder / deck_name
     path.write_text(deck)
     log = path.with_suffix(".log")
-    started = time.process_time()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
@@ -307,7 +306,7 @@ def block_parameters(env, folder, core, op):
     return params, stack
 
 
-def first_stage_deck(env, core, op, params, wiring, coils):
+def first_stage_deck(env, core, op, wiring, coils):
     """M1 and its replica units on S1, RB1 and Ls, ports at G1 and D1, noisy .sp."""
     lines = ["lorikeet-rx first stage noise", f".include {env['SIGNOFF_HEADER']}"]
     lines.append(f"vvb1 nvb1 0 {op['op_vb1']:.9g}")
@@ -353,8 +352,8 @@ def first_stage_deck(env, core, op, params, wiring, coils):
     return "\n".join(lines) + "\n"
 
 
-def noise_parameters(env, folder, core, op, params, wiring, coils):
-    log = run_ngspice(folder, "first_stage.sp", first_stage_deck(env, core, op, params, wiring, coils))
+def noise_parameters(env, folder, core, op, wiring, coils):
+    log = run_ngspice(folder, "first_stage.sp", first_stage_deck(env, core, op, wiring, coils))
     values = lnamodel.read_prints(log, ["nfmin_db", "rn_ohm", "sopt_re", "sopt_im"])
     kelvin = env["temp"] + 273.15
 
@@ -461,7 +460,7 @@ def main():
              f"M2 {stack['m2'] * 1e3:.4f} mA; wiring left out {dropped * 1e15:.2f} fF")
 
     progress("first stage alone: noisy .sp at G1")
-    noise, fmin, yopt = noise_parameters(env, folder, core, op, params, wiring, coils)
+    noise, fmin, yopt = noise_parameters(env, folder, core, op, wiring, coils)
     params.update(noise)
     progress(f"first stage NFmin {10 * math.log10(fmin):.3f} dB, Rn {noise['rn']:.2f} ohm, "
              f"Zopt {1 / yopt:.1f} ohm")

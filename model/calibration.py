@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import re
 import statistics
 import sys
@@ -105,7 +106,7 @@ def resistor_chain(core, top, end):
 
 
 def mirror_lines(netlist):
-    body = lnamodel._subckt(Path(netlist).read_text(), "bias_dac")
+    body = lnamodel.subckt_body(Path(netlist).read_text(), "bias_dac")
     wanted = {"xmn0": None, "xmna": None, "xmc0": None, "xmca": None}
     for line in body:
         words = line.split(" $")[0].split()
@@ -148,7 +149,7 @@ def mismatch_deck(env, seed, core, mirror, op):
     for name, words in mirror.items():
         position = words.index("sg13_lv_nmos")
         mapped = [nets[net.lower()] for net in words[1:position]]
-        params = lnamodel._params(words[position + 1:])
+        params = lnamodel.parse_params(words[position + 1:])
         lines.append(bench.instance(name, mapped, "sg13_lv_nmos", params))
 
     lines += [".control", "op",
@@ -225,7 +226,7 @@ def main():
     args = parser.parse_args()
     run = Path(args.run).resolve()
     env = {"SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
-           "pdk": bench.os.environ.get("PDK_ROOT", "/opt/pdk")}
+           "pdk": os.environ.get("PDK_ROOT", "/opt/pdk")}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(env[name]).is_file():
             progress(f"error: no {env[name]}, run the model bench at tt first")

@@ -127,7 +127,7 @@ def _logical_lines(text):
     return lines
 
 
-def _subckt(text, name):
+def subckt_body(text, name):
     lines = _logical_lines(text)
     body = None
     for line in lines:
@@ -147,7 +147,7 @@ def read_inductors(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    body = _subckt(path.read_text(), "inductors")
+    body = subckt_body(path.read_text(), "inductors")
     names = {}
     values = {}
     for line in body:
@@ -170,7 +170,7 @@ def read_inductors(path):
     return values
 
 
-def _params(words):
+def parse_params(words):
     params = {}
     for word in words:
         if "=" not in word:
@@ -185,7 +185,7 @@ def read_core(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    body = _subckt(path.read_text(), "lna_core")
+    body = subckt_body(path.read_text(), "lna_core")
     core = {"mims": [], "wires": [], "mos": [], "resistors": []}
     for line in body:
         words = line.split()
@@ -201,7 +201,7 @@ def read_core(path):
                 raise ModelError(f"{path}: unknown device in {line!r}")
             position = words.index(model)
             nodes = [w.lower() for w in words[1:position]]
-            params = _params(words[position + 1:])
+            params = parse_params(words[position + 1:])
             if model == "cap_cmim":
                 core["mims"].append({"name": words[0], "nodes": nodes,
                                      "w": params["w"], "l": params["l"]})

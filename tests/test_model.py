@@ -12,6 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import calibration  # noqa: E402
 import lnamodel  # noqa: E402
 import measure  # noqa: E402
 
@@ -383,3 +385,50 @@ def test_bad_calibration_input_fails():
         measure.spread([0.01, float("nan")], 0.08)
     with pytest.raises(measure.MeasureError):
         measure.spread([0.01], 0.08)
+
+
+# calibration block runs
+
+def test_offset_from_a_rising_staircase():
+    print("comparator offset from its decisions")
+    steps = np.array(calibration.STEPS)
+    levels = np.where(steps > 0.3e-3, 1.2, 0.0)
+    assert calibration.offset_from_decisions(levels, 0.6) == pytest.approx(0.375e-3)
+    levels = np.where(steps > -0.6e-3, 1.2, 0.0)
+    assert calibration.offset_from_decisions(levels, 0.6) == pytest.approx(-0.625e-3)
+
+
+def test_offset_outside_or_unsteady_fails():
+    steps = np.array(calibration.STEPS)
+    with pytest.raises(bench.BenchError, match="outside"):
+        calibration.offset_from_decisions(np.full(steps.size, 1.2), 0.6)
+    with pytest.raises(bench.BenchError, match="outside"):
+        calibration.offset_from_decisions(np.zeros(steps.size), 0.6)
+    levels = np.where(steps > 0, 1.2, 0.0)
+    levels[-3] = 0.0
+    with pytest.raises(bench.BenchError, match="more than once"):
+        calibration.offset_from_decisions(levels, 0.6)
+    with pytest.raises(bench.BenchError):
+        calibration.offset_from_decisions(levels[:-1], 0.6)
+
+
+def test_crossing_code_between_neighbours():
+    print("REP meets REF between codes")
+    values = {"code": 35, "lower_diff": 2e-3, "centre_diff": 1e-3, "upper_diff": -3e-3}
+    assert calibration.crossing_code(values) == pytest.approx(35.25)
+    values = {"code": 35, "lower_diff": 1e-3, "centre_diff": -3e-3, "upper_diff": -5e-3}
+    assert calibration.crossing_code(values) == pytest.approx(34.25)
+    with pytest.raises(bench.BenchError):
+        calibration.crossing_code({"code": 35, "lower_diff": 3e-3, "centre_diff": 2e-3, "upper_diff": 1e-3})
+
+
+def test_mismatch_header_switches_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /k/cornerMOSlv.lib mos_tt\n.lib /k/cornerRES.lib res_typ\n"
+                      ".lib /k/cornerCAP.lib cap_typ\n.option seed=1 method=gear\n")
+    text = calibration.mismatch_header(header, 7)
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
+    assert "cap_typ\n" in text and "seed=7" in text
+    header.write_text(".lib /k/cornerMOSlv.lib mos_tt\n.option seed=1\n")
+    with pytest.raises(bench.BenchError):
+        calibration.mismatch_header(header, 7)
