@@ -156,7 +156,7 @@ Figures against the transistors
 -------------------------------
 
 ``signoff sim signoff/lorikeet_rx.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on the extracted core:
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` on the extracted core:
 
 .. list-table:: Model against transistors, extracted core
    :header-rows: 1
@@ -178,7 +178,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on the extracted core:
      - 2.526
      - -15.84
      - -16.25
-     - 44
+     - 47
    * - ss_cold
      - -0.045
      - 17.522
@@ -187,7 +187,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on the extracted core:
      - 2.102
      - -14.46
      - -14.89
-     - 66
+     - 67
    * - ss_hot
      - -0.016
      - 15.541
@@ -196,16 +196,16 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on the extracted core:
      - 3.063
      - -19.80
      - -19.39
-     - 66
+     - 69
    * - ff_cold
      - -0.009
-     - 17.739
+     - 17.740
      - 17.748
      - 2.195
      - 2.133
      - -13.25
      - -13.44
-     - 40
+     - 46
    * - ff_hot
      - +0.015
      - 15.255
@@ -214,7 +214,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`` on the extracted core:
      - 3.116
      - -14.25
      - -13.74
-     - 42
+     - 44
 
 The CPU time is the bench's own and its ngspice runs', at one core each. The
 model's NF reads 0.06 dB high at every corner, a cause that has not been
