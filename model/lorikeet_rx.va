@@ -38,21 +38,21 @@ module lorikeet_rx(rfin, rfout, gnd);
 
     // M1, all units together
     parameter real gm1 = 19e-3 from [0:inf);
-    parameter real gmb1 = 0 from [0:inf);
+    parameter real gmb1 = 0;
     parameter real gm3_1 = 0;
     parameter real gds1 = 1e-3 from [0:inf);
     parameter real cgs1 = 0.38e-12 from [0:inf);
     parameter real cgd1 = 0.125e-12 from [0:inf);
-    parameter real cgb1 = 0 from [0:inf);
-    parameter real cdb1 = 0 from [0:inf);
+    parameter real cgb1 = 0;
+    parameter real cdb1 = 0;
     parameter real cds1 = 0;
-    parameter real ggs1 = 0 from [0:inf);
+    parameter real ggs1 = 0;
     parameter real cm1 = 0;
     parameter real csd1 = 0;
     parameter real csg1 = 0;
     parameter real gsd1 = 0;
     parameter real gsb1 = 0;
-    parameter real csb1 = 0 from [0:inf);
+    parameter real csb1 = 0;
 
     // replica units on S1, gate at VB1
     parameter real gsr = 0 from [0:inf);
@@ -60,22 +60,22 @@ module lorikeet_rx(rfin, rfout, gnd);
 
     // M2, all units together
     parameter real gm2 = 30e-3 from [0:inf);
-    parameter real gmb2 = 0 from [0:inf);
+    parameter real gmb2 = 0;
     parameter real gm3_2 = 0;
     parameter real gds2 = 1e-3 from [0:inf);
     parameter real cgs2 = 0.3e-12 from [0:inf);
     parameter real cgd2 = 0.1e-12 from [0:inf);
-    parameter real cgb2 = 0 from [0:inf);
-    parameter real cdb2 = 0 from [0:inf);
+    parameter real cgb2 = 0;
+    parameter real cdb2 = 0;
     parameter real cds2 = 0;
-    parameter real ggs2 = 0 from [0:inf);
+    parameter real ggs2 = 0;
     parameter real cm2 = 0;
     parameter real csd2 = 0;
     parameter real sid2 = 0 from [0:inf);
     parameter real csg2 = 0;
     parameter real gsd2 = 0;
     parameter real gsb2 = 0;
-    parameter real csb2 = 0 from [0:inf);
+    parameter real csb2 = 0;
 
     // wiring to ground, extracted
     parameter real cp_rfin = 0 from [0:inf);
