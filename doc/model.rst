@@ -24,8 +24,9 @@ Each transistor is all of its units together, with its gate-source voltage
    i(drain, ground)  = Cdb·dvd/dt
    i(source, ground) = Csb·dvs/dt + gsb·vs + gsd·vd + Csd·dvd/dt + Csg·dvg/dt
 
-Cm is the drain's transcapacitance (the lag of gm), and the three source terms
-are where the source row of a unit's admittance departs from the drain row.
+Cm is the drain's transcapacitance (the lag of gm), and the source's own terms
+(gsb, gsd, Csd, Csg) are where the source row of a unit's admittance departs
+from the drain row.
 The passives are the drawn ones: C0 in series, C1 and the PADG wiring at the pad
 side of Lg, C2 and the G1 wiring at the gate, Ls with its series resistance
 from S1, L1 from S2 to D1, C3 from S2, C4 from D1 to G2, RB2 from G2, Ld from
