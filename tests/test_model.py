@@ -432,3 +432,35 @@ def test_mismatch_header_switches_sections(tmp_path):
     header.write_text(".lib /k/cornerMOSlv.lib mos_tt\n.option seed=1\n")
     with pytest.raises(bench.BenchError):
         calibration.mismatch_header(header, 7)
+
+
+# wrdata readers
+def test_sweep_reader_gives_drain_current(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 0.40 -1.0e-5\n 0.41 -1.2e-5\n")
+    voltage, current = bench.read_sweep(path)
+    assert list(voltage) == [0.40, 0.41]
+    assert current[1] == pytest.approx(1.2e-5)
+    path.write_text(" 0.40 -1.0e-5\n 0.41 x\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_sweep(path)
+    path.write_text(" 0.40 -1.0e-5 3\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_sweep(path)
+    with pytest.raises(bench.BenchError):
+        bench.read_sweep(tmp_path / "none.txt")
+
+
+def test_wave_reader_needs_the_whole_window(tmp_path):
+    import iip3
+    path = tmp_path / "wave.txt"
+    count = int(round(iip3.WINDOW / iip3.STEP))
+    times = np.arange(count + 5) * iip3.STEP
+    np.savetxt(path, np.column_stack([times, np.sin(times * 1e9)]))
+    got_times, _ = iip3.read_wave(path)
+    assert got_times.size == count
+    np.savetxt(path, np.column_stack([times[:100], times[:100]]))
+    with pytest.raises(measure.MeasureError, match="fewer"):
+        iip3.read_wave(path)
+    with pytest.raises(measure.MeasureError):
+        iip3.read_wave(tmp_path / "none.txt")
