@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import calibration  # noqa: E402
+import iip3  # noqa: E402
 import lnamodel  # noqa: E402
 import measure  # noqa: E402
 
@@ -452,7 +453,6 @@ def test_sweep_reader_gives_drain_current(tmp_path):
 
 
 def test_wave_reader_needs_the_whole_window(tmp_path):
-    import iip3
     path = tmp_path / "wave.txt"
     count = int(round(iip3.WINDOW / iip3.STEP))
     times = np.arange(count + 5) * iip3.STEP
