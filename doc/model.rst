@@ -227,7 +227,15 @@ Planted fault
 ``tests/cases/fault_l1_unit.patch`` types L1 as 7.1 pH instead of 7.1 nH in
 ``spice/inductors.spice``. The model reads the coil from that file, so its S21
 collapses with the transistors' and ``model_gain`` fails at every corner
-(-35.4 to -32.2 dB, ``signoff run signoff/lorikeet_rx.toml --only faults -j 3``).
+(-35.4 to -32.2 dB in the patched copy). Without the patch the row holds at
+every corner (15.26 dB at ff_hot, the least).
+
+``signoff run signoff/lorikeet_rx.toml --only faults -j 3`` did not finish.
+Its clean run of the whole specification runs on one core and passed the
+60 minute time-out, so the check reported an error for all three faults. A
+configuration outside the project that holds only the ``model`` bench, the
+``model_gain`` row, the five corners and this fault passed the check (caught
+by ``spec:model_gain`` in 170 s).
 
 Two-tone intercept (``make model-iip3``)
 ----------------------------------------
