@@ -5,6 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
+.PHONY: model-iip3 model-calibration
 
 all: rtl
 
@@ -92,6 +93,19 @@ flow:
 .PHONY: iip3
 iip3: setup rtl layout
 	signoff sim signoff/offline/iip3.toml iip3 --corner tt --samples 0 --out build/iip3
+
+# records on the Verilog-A model, in doc/model.rst
+MODEL_JOBS ?= 3
+
+model-iip3: setup rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-iip3/bench
+	$(PYTHON) model/iip3.py --params build/model-iip3/bench/spec/model/tt/model_params.spice \
+	  --out build/model-iip3
+
+model-calibration: setup rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-calibration/bench
+	$(PYTHON) model/calibration.py --run build/model-calibration/bench/spec/model/tt \
+	  --out build/model-calibration --jobs $(MODEL_JOBS)
 
 clean:
 	rm -rf build
