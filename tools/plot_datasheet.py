@@ -104,6 +104,45 @@ def plot_calibration(runs, output, corner="tt"):
     finish(figure, f"Start-up at {corner}, search co-simulated, extracted core (bench startup)", output)
 
 
+def read_model_curves(path):
+    """Model and transistor S21 over frequency from the model bench."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().strip().split(",")
+            data = np.loadtxt(stream, delimiter=",", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise rfmeas.MeasurementError(f"cannot read {path}: {error}") from error
+    if names != ["frequency_hz", "model_s21_db", "transistor_s21_db"] or len(data) < 2:
+        raise rfmeas.MeasurementError(f"{path}: expected frequency, model and transistor columns")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def plot_model(runs, output):
+    figure, (gain_axes, error_axes) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+
+    # draw each corner, transistors solid and model dashed, and their difference
+    for index, corner in enumerate(CORNERS):
+        path = runs / "model" / corner / "s21_curves.csv"
+        print(f"plot_datasheet: reading {path}")
+        frequency, model, transistors = read_model_curves(path)
+        ghz = frequency / 1e9
+        shown = (ghz >= 1.0) & (ghz <= 4.0)
+        colour = f"C{index}"
+        gain_axes.plot(ghz[shown], transistors[shown], color=colour, label=corner)
+        gain_axes.plot(ghz[shown], model[shown], color=colour, linestyle="--", linewidth=0.9)
+        error_axes.plot(ghz[shown], model[shown] - transistors[shown], color=colour, label=corner)
+
+    mark_band(gain_axes, 11)
+    gain_axes.set_ylabel("S21 (dB), solid transistors, dashed model")
+    mark_band(error_axes)
+    for bound in (-0.5, 0.5):
+        error_axes.axhline(bound, color="k", linewidth=0.8, linestyle="--")
+    error_axes.set_ylim(-1.5, 1.5)
+    error_axes.set_ylabel("model S21 - transistor S21 (dB)")
+    error_axes.legend(fontsize=8)
+    finish(figure, "Verilog-A model against the extracted core (bench model)", output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/lorikeet_rx/spec"),
@@ -115,6 +154,7 @@ def main():
         plot_sparams(args.runs, args.doc / "sparams.png")
         plot_noise(args.runs, args.doc / "nf.png")
         plot_calibration(args.runs, args.doc / "calibration.png")
+        plot_model(args.runs, args.doc / "model.png")
     except (rfmeas.MeasurementError, startup_post.MeasureError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
