@@ -217,9 +217,10 @@ added to the corners from it.
      - The host's IREF error passes one for one to the core current (-8.8%
        and +11.5% at 135 and 165 uA).
      - low
-     - A host condition: the README states the IREF accuracy that the 8%
+     - A host condition: the datasheet states the IREF accuracy that the 8%
        row needs.
-     - README, port table.
+     - ``make iref-accuracy`` (IREF at -3.5%, 0 and +3.5% at tt) and the
+       IREF accuracy section of ``doc/datasheet.md``.
 
 Review of the input network
 ---------------------------

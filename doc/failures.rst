@@ -367,3 +367,15 @@ product there read -98.9 dBm, on the numerical floor of the transient, and the
 fit over the three lowest powers gave an IM3 slope of 2.49 and an IIP3 of
 -8.0 dBm (``model/iip3.py`` at tt). The sweep now starts at -40 dBm. Best
 after the fix: slope 2.92 and IIP3 -7.1 dBm (``make model-iip3``).
+
+Model IIP3 above the transistors'
+---------------------------------
+
+``make model-iip3`` gave an IIP3 of -7.08 dBm at tt, where ``make iip3`` on
+the extracted core gave -14.20 dBm. The model's only nonlinearity is the
+cubic term of each stage, from a DC sweep of one unit. The transistors'
+intercept rises by 3.4 dB when the tones move from 1 MHz to 40 MHz apart, so
+second-order products that mix through the difference frequency (the shared
+S2 node of the stack) are the likely cause; this was not isolated. Not
+fixed: the datasheet takes linearity from the transistors, and no row reads
+the model's IIP3. Best figure: 7.1 dB apart.

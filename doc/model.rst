@@ -230,12 +230,11 @@ collapses with the transistors' and ``model_gain`` fails at every corner
 (-35.4 to -32.2 dB in the patched copy). Without the patch the row holds at
 every corner (15.26 dB at ff_hot, the least).
 
-``signoff run signoff/lorikeet_rx.toml --only faults -j 3`` did not finish.
-Its clean run of the whole specification runs on one core and passed the
-60 minute time-out, so the check reported an error for all three faults. A
-configuration outside the project that holds only the ``model`` bench, the
-``model_gain`` row, the five corners and this fault passed the check (caught
-by ``spec:model_gain`` in 170 s).
+The whole run ``signoff run signoff/lorikeet_rx.toml`` (``make signoff``, on
+8 cores) catches it with the other two faults of the configuration in 136 s.
+Run alone with ``--only faults``, the check first remakes its clean run of the
+whole specification on one core, and passed its 60-minute time-out, so use the
+whole run.
 
 Two-tone intercept (``make model-iip3``)
 ----------------------------------------
@@ -264,7 +263,12 @@ three lowest powers. The record from ``make model-iip3``:
    model_iip3_dbm = -7.08
    model_oip3_dbm = 9.87
 
-IIP3 is -7.1 dBm per tone on the model at tt. M1 and M2 sit near weak
+IIP3 is -7.1 dBm per tone on the model at tt, 7 dB above the -14.2 dBm that
+``make iip3`` measures on the extracted core (``doc/iip3.rst``). The model
+holds no second-order terms, and the transistors' intercept rises by 3.4 dB
+when the tones are 40 MHz apart in place of 1 MHz, so products that mix
+through the difference frequency are the likely cause. That has not been
+isolated, so take linearity from the transistors. M1 and M2 sit near weak
 inversion, where gm3 is positive, so the model's gain expands above -30 dBm
 instead of compressing. A first sweep of ``model/iip3.py`` on the same
 parameters started at -45 dBm, put its lowest

@@ -27,6 +27,10 @@ SOURCES = {
 }
 
 
+# benches that run once, with no corner
+ONCE = {"sar_tb", "sar_flow", "layout_rules"}
+
+
 class TableError(Exception):
     pass
 
@@ -104,7 +108,7 @@ def build_table(rows, values):
         name = row["name"]
         if name not in values:
             lines.append(f"| {row['about']} | {limit_text(row)} | | | | {row.get('unit', '')} "
-                         f"| `{row['figure'].split('.')[0]}` | | not measured |")
+                         f"| `{row['figure'].split('.')[0]}` | | not run |")
             unmet.append(name)
             continue
         found = values[name]
@@ -117,7 +121,10 @@ def build_table(rows, values):
         state = status(row, found)
         if state.startswith("unmet"):
             unmet.append(name)
-        where = f"{len(found)} runs" if len(found) > 1 else found[0][0]
+        if bench in ONCE:
+            where = "once"
+        else:
+            where = f"{len(found)} runs" if len(found) > 1 else found[0][0]
         lines.append(f"| {row['about']} | {limit_text(row)} | {number(low)} "
                      f"| {number(typical[0]) if typical else ''} | {number(high)} | {row.get('unit', '')} "
                      f"| `{bench}`, {where} | {SOURCES[bench]} | {state} |")
@@ -151,7 +158,7 @@ def main():
         return 1
     if not args.documents:
         print(table, end="")
-    print(f"datasheet_table: unmet or not measured: {', '.join(unmet) if unmet else 'none'}")
+    print(f"datasheet_table: unmet or not run: {', '.join(unmet) if unmet else 'none'}")
     return 0
 
 

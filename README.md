@@ -42,48 +42,80 @@ schematics.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/lorikeet_rx.toml`
-that `make check` makes (CI, a clean clone, 12.5 minutes on 8 cores), unless a
-row names another run. The core is its extracted layout (capacitance only);
-the DAC, the comparator, the std cells and the off-core coils are schematics,
-and the search runs in Icarus. The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot
-(1.08 V, 85 C).
+The table below is written by `tools/datasheet_table.py` from the run
+`signoff run signoff/lorikeet_rx.toml` that `make check` makes (CI, a clean
+clone). The core is its extracted layout (capacitance only); the DAC, the
+comparator, the std cells and the off-core coils are schematics, and the
+search runs in Icarus. Min and max are over the corners tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and
+ff_hot (1.08 V, 85 C), or over the 10 mismatch samples at tt where a row has
+them. The datasheet (`doc/datasheet.md`) carries the same table.
 
-| Figure | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 16.91 dB | 15.24 dB (ff_hot) | `sp` |
-| NF at 2.44 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.53 dB | 3.12 dB (ff_hot) | `noise` |
-| Worst S11, 2.40 to 2.4835 GHz | at most -10 dB | -16.25 dB | -13.44 dB (ff_cold) | `sp` |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 1.76 | 1.60 (ss_cold) | `sp` |
-| Worst S22, 2.40 to 2.4835 GHz | none | -16.24 dB | -11.89 dB (ff_hot) | `sp` |
-| Calibration time after the ramp | at most 40 cycles | 23.5 cycles | 23.5 cycles | `startup` |
-| Core current error before calibration (code 32) | printed | -1.60% | -5.53% (ss_cold) | `startup` |
-| Core current error after calibration | within 8% | -0.19% | -0.19% to +0.17% | `startup` |
-| The same, 10 mismatch samples at tt | within 8% | -2.19% to +4.21% | | `startup` |
-| Final code | 1 to 62 (project row) | 34 | 30 to 40; 30 to 45 over the samples | `startup` |
-| Supply power after calibration | at most 4.0 mW at tt | 2.40 mW | | `startup` |
-| Transducer gain of a -40 dBm tone after start-up | at least 11 dB | 16.26 dB | 14.73 dB (ff_hot) | `startup` |
-| DAC code ramp monotonic, and over 10 samples | 1 | 1 | 1 | `dac_ramp` |
-| Comparator errors at +/-1 mV, and over 10 samples | 0 | 0 | 0 | `comparator` |
-| Calibration logic bench failures, unknown outputs after reset | 0 | 0, 0 | | `sar_tb` |
-| LU.b and wide-line spacing violations, own script | 0 | 0 | | `layout_rules` |
+<!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
+| Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz after calibration | at least 11 | 15.24 | 16.91 | 17.75 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.102 | 2.526 | 3.116 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -19.39 | -16.25 | -13.44 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.603 | 1.76 | 2.094 |  | `sp`, 5 runs | extracted core | met |
+| 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.1903 | -0.1903 | 0.1713 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -2.194 |  | 4.209 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -5.526 | -1.6 | 1.261 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.398 | 2.398 | 2.398 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 16.26 | 16.26 | 16.26 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 14.73 | 16.26 | 17.2 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.045 | -0.013 | 0.015 | dB | `model`, 5 runs | model against extracted core | met |
+| Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
+| Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.526 | 2.526 | 2.526 | dB | `noise`, tt | extracted core | met |
+| IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
+| Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
+| Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
+| Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
+| Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
+| Trim code after calibration | at least 1, at most 62 | 30 | 34 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 30 |  | 45 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 15.26 | 16.9 | 17.74 | dB | `model`, 5 runs | model against extracted core | met |
+| N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal2 to Metal5 gaps under 0.24 um beside a line wider than 0.39 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal2 to Metal5 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| TopMetal2 gaps under 5 um beside a line wider than 5 um over a run above 50 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+<!-- end of results table -->
 
 `signoff run signoff/lna_core.toml` in the same CI run passes the drawn core:
 DRC clean, LVS match, core_s21 at least 14.75 dB at every corner (its own
 trim search), and the planted layout fault caught. The core is 439 x 202 um
-(88,600 um2) with 757 fF of extracted wiring capacitance. The planted VB2
-resistor fault and the inverted-decision logic fault are caught as well.
+(88,600 um2) with 757 fF of extracted wiring capacitance. The planted faults
+of `signoff/lorikeet_rx.toml` are caught as well: the VB2 resistor a tenth
+long (row `s21`), L1 typed in pH (row `model_gain`, on the model's S21) and
+the inverted decision in the logic (row `logic_bench`).
 
-Outside CI, on the design before its last input-network change (C1 40 fF,
-Lg 4.05 nH, L1 7.1 nH, which moved D1 by about 1 mV), `make
-mismatch-ss-cold` gave -3.29% to +3.31% with codes 36 to 47, and `make
-mismatch-ff-hot` gave -2.83% to +2.70% with codes 28 to 36 (10 samples each,
-extracted core). `make crossings` ran every block's shortest bench at nine
-crossings of the ranges, and `startup` at two of them, and met every limit
-(`doc/crossings.rst`). A
-`startup` run takes about 2.7 minutes at one corner with eight runs on the
-machine.
+These runs are outside CI, on the extracted core:
+
+| Run | Result | Record |
+|---|---|---|
+| `make mismatch-ss-cold` | 10 samples at ss_cold: -2.52% to +4.58%, codes 35 to 52 | this page |
+| `make mismatch-ff-hot` | 10 samples at ff_hot: -2.57% to +3.48%, codes 27 to 40 | this page |
+| `make iip3` | IIP3 -14.20 dBm at tt, IM3 slope 3.05 (stretch limit -15 dBm) | `doc/iip3.rst` |
+| `make clock-range` | same code 34 at 2, 4 and 8 MHz, 23.5 to 24.5 cycles | `doc/datasheet.md` |
+| `make iref-accuracy` | -3.48% and +3.71% for IREF 3.5% low and high | `doc/datasheet.md` |
+| `make model-iip3` | model IIP3 -7.08 dBm at tt, 7 dB above the transistors | `doc/model.rst` |
+| `make model-calibration` | model, 10,000 draws at tt: sigma 2.69%, 0.30% outside 8% | `doc/model.rst` |
+| `make crossings` | every limit met at nine crossings | `doc/crossings.rst` |
+| `make input-network` | built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
+| `make iref-late` | RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
+
+The two mismatch runs were made with `signoff sim signoff/lorikeet_rx.toml
+startup --corner ss_cold --samples 10 -j 2 --out build/mismatch-ss-cold`,
+the make target's command with two cores in place of four, and the same at
+ff_hot. A `startup` run takes about 2.7 minutes at one corner with eight runs
+on the machine.
 
 The `sp` and `noise` benches choose the trim code with a DC search that uses
 an ideal decision on REP against REF, so they need no clock. The `startup`
@@ -104,18 +136,17 @@ two only to show what extraction adds.
 | ff_cold | 17.55 / 17.75 dB | 2.24 / 2.13 dB | -6.9 / -13.4 dB | 1.18 / 1.69 | 1.499 / 1.499 |
 | ff_hot | 14.91 / 15.24 dB | 3.25 / 3.12 dB | -7.0 / -13.7 dB | 1.45 / 2.09 | 1.500 / 1.500 |
 
-![S21 and S11 of the extracted core at the five corners](doc/sparams.png)
+![S21, S11 and S22 of the extracted core at the five corners](doc/sparams.png)
 
 The plot is made by `make plots` from the CI run above (extracted core,
-bench `sp`).
+bench `sp`). The datasheet holds the other curves.
 
-Rows not yet measured are listed in `signoff/pending`, which CI prints. They
-are the model's S21 (no Verilog-A model yet), the search's OpenROAD flow
-(setup, hold and routing), IIP3 (stretch, no two-tone bench yet) and the
-planted circuit fault that must move a figure of the model. Two aims of the
-repairs are not met and are recorded in `doc/failures.rst`: NF is 0.36 dB
-above NFmin at tt (aim 0.3 dB), and the interstage tank sits at 2.29 GHz,
-below the band, because centring it costs 0.3 dB of NF and S22.
+The one row that CI does not judge is the stretch row `iip3`, whose
+two-tone bench takes 23 CPU-minutes; it is listed in `signoff/pending` with
+its result from `make iip3`. Two aims of the repairs are not met and are
+recorded in `doc/failures.rst`: NF is 0.36 dB above NFmin at tt (aim 0.3 dB),
+and the interstage tank sits at 2.29 GHz, below the band, because centring
+it costs 0.3 dB of NF and S22.
 
 ## Ports
 
@@ -144,8 +175,8 @@ feed it from a cascoded PMOS mirror on the host's supply
 The calibration makes the core current ten times the replica's, and the
 replica follows IREF, so an error of IREF passes one for one to the core
 current. The core current must stay within 8% of 1.5 mA, and the calibrated
-error reaches -3.3% to +4.2% over the mismatch runs below, so IREF must be
-accurate to about +/-3.5%.
+error reaches -2.57% to +4.58% over the mismatch runs above, so IREF must be
+accurate to +/-3% (`doc/datasheet.md`).
 
 ## Calibration
 
@@ -164,8 +195,9 @@ search holds code 32.
 The project needs these tools on the PATH: `signoff` (the sign-off command,
 installed on the design machines), ngspice 45 with its XSPICE code models
 and `ivlng.so`, Icarus Verilog 13, KLayout, Magic and netgen (which
-`signoff` runs for DRC, LVS and extraction), Python 3 and the IHP SG13G2 PDK
-under `PDK_ROOT`. The make targets install the Python packages first (numpy,
+`signoff` runs for DRC, LVS and extraction), OpenVAF (the model), OpenROAD,
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (the logic's flow), Python 3
+and the IHP SG13G2 PDK under `PDK_ROOT`. The make targets install the Python packages first (numpy,
 scikit-rf, matplotlib, pytest, gdstk, klayout), compile the search and draw
 the core. This one runs the main job, the whole-circuit start-up at tt:
 
@@ -185,8 +217,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. `make sp` and `make noise` run one RF bench at tt while
 you work, and `make layout` draws the core into `build/gds/lna_core.gds`.
-The runs outside CI are `make input-network`, `make crossings`, `make
-mismatch-ss-cold`, `make mismatch-ff-hot` and `make iref-late`.
+`make flow` runs the logic's flow alone. The runs outside CI are listed under
+Results.
 
 ## Files
 
@@ -201,12 +233,20 @@ mismatch-ss-cold`, `make mismatch-ff-hot` and `make iref-late`.
 | `rtl/sar_cal.sv` | the calibration search |
 | `layout/lna_core.py`, `layout/pcells.py` | the core's layout script and the kit PCells it places |
 | `benches/` | ngspice testbenches, the start-up harness, the host's IREF source and the post-processing scripts |
-| `tools/plot_sp.py` | the S-parameter plot `doc/sparams.png` |
+| `model/` | the Verilog-A model (`lorikeet_rx.va`), its command bench and parameter extraction, and the model's two records |
+| `flow/` | the search through the stock OpenROAD flow (`run_flow.py`, its configuration, SDC and reports) |
+| `signoff/offline/iip3.toml` | a configuration outside CI with the two-tone bench alone (`make iip3`) |
+| `tools/plot_datasheet.py` | the datasheet's curves, from a signoff run (`make plots`) |
+| `tools/datasheet_table.py` | the results table of this page and the datasheet, from a signoff run |
 | `tools/plot_layout.py` | the layout picture `doc/lna_core_layout.png` |
 | `tools/gmid.py` | gm/ID tables and the M1 sizing table (`doc/m1_sizing.rst`) |
 | `tools/layout_rules.py` | own check of LU.b and the wide-line spacing rules on a GDS (`make layout-rules`) |
 | `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |
+| `doc/datasheet.md` | the datasheet |
+| `doc/model.rst` | the model's equations, parameters and use |
+| `doc/sar_flow.rst` | the logic's flow, constraints and figures |
+| `doc/iip3.rst` | the two-tone IIP3 run |
 | `doc/input_network.rst` | design note of the input network |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |

@@ -59,7 +59,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 |---|---|---|---|
 | Supply VDD = VDDRF | 1.08 V | 1.2 V | 1.32 V |
 | Temperature | -20 C | 27 C | 85 C |
-| IREF | 144.75 uA | 150 uA | 155.25 uA |
+| IREF | 145.5 uA | 150 uA | 154.5 uA |
 | IREF source compliance | VDD - 0.4 V | | |
 | CLK frequency | 2 MHz | 4 MHz | 8 MHz |
 | Source and load impedance | | 50 ohm | |
@@ -85,6 +85,40 @@ and the coils as schematics. signoff itself labels such a mixed run "on the
 schematic", because some of its blocks are schematics.
 
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
+| Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz after calibration | at least 11 | 15.24 | 16.91 | 17.75 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.102 | 2.526 | 3.116 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -19.39 | -16.25 | -13.44 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.603 | 1.76 | 2.094 |  | `sp`, 5 runs | extracted core | met |
+| 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.1903 | -0.1903 | 0.1713 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -2.194 |  | 4.209 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -5.526 | -1.6 | 1.261 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.398 | 2.398 | 2.398 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 16.26 | 16.26 | 16.26 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 14.73 | 16.26 | 17.2 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.045 | -0.013 | 0.015 | dB | `model`, 5 runs | model against extracted core | met |
+| Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
+| Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.526 | 2.526 | 2.526 | dB | `noise`, tt | extracted core | met |
+| IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
+| Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
+| Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
+| Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
+| Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
+| Trim code after calibration | at least 1, at most 62 | 30 | 34 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 30 |  | 45 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 15.26 | 16.9 | 17.74 | dB | `model`, 5 runs | model against extracted core | met |
+| N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal2 to Metal5 gaps under 0.24 um beside a line wider than 0.39 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Metal2 to Metal5 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| TopMetal2 gaps under 5 um beside a line wider than 5 um over a run above 50 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 <!-- end of results table -->
 
 Notes on the table:
@@ -97,6 +131,8 @@ Notes on the table:
 - The supply power excludes the calibration logic, which draws no current in
   ngspice's co-simulation. The routed logic draws 7.6 uW at 4 MHz during a
   calibration (see Area and logic).
+- The IIP3 row is not run in CI. `make iip3` gave -14.20 dBm at tt (see
+  Linearity).
 - ngspice has no periodic noise analysis, so the noise figure is that of the
   calibrated amplifier with its clock stopped. After DONE the comparator is
   never clocked again.
@@ -159,7 +195,84 @@ tt --samples 0 --at iref_final=135u,150u,165u` gave -10.2% at 135 uA and
 IREF. That run exits with a missed `bias_error` row, as it should.
 
 The core current must stay within 8% of 1.5 mA. The calibrated error
-against ten times IREF reaches -3.29% to +4.21% over the mismatch runs
-(10 samples each at tt in CI, and at ss_cold and ff_hot by `make
-mismatch-ss-cold` and `make mismatch-ff-hot`), so your IREF must be accurate
-to +/-3.5%.
+against ten times IREF reaches -2.57% to +4.58% over the mismatch runs
+(10 samples each, at tt in CI and at ss_cold and ff_hot by `make
+mismatch-ss-cold` and `make mismatch-ff-hot`). IREF may then be 3.27% high
+or 5.57% low, so your IREF must be accurate to +/-3%. The draws of `make
+model-calibration` (see Behavioural model) show that even an exact IREF
+leaves about three parts in a thousand outside 8%.
+
+## Linearity
+
+`make iip3` runs a two-tone transient on the extracted core at tt, with two
+tones of equal available power at 2.440 and 2.441 GHz from 50 ohm into a
+50 ohm load, at -45 and -35 dBm a tone. It gave an IIP3 of -14.20 dBm at the
+lower level and -14.54 dBm at the higher one, with an IM3 slope of 3.05 and
+a two-tone gain of 16.79 dB. That meets the specification's stretch limit of
+-15 dBm. The run takes 23 CPU-minutes, so CI does not judge the stretch row
+`iip3`, which stays in `signoff/pending` with this result. The setup and the
+integration error are in `doc/iip3.rst`.
+
+The model gives -7.08 dBm at tt (`make model-iip3`), 7 dB above the
+transistors. Its only nonlinearity is the cubic term of M1 and M2 (from a DC
+sweep of one unit), so it leaves out the second-order products that mix
+through the networks. On the transistors, tones 40 MHz apart read 3.4 dB
+higher than tones 1 MHz apart, which points at the difference frequency,
+though that cause has not been isolated. Use the transistor figure for
+linearity.
+
+## Area and logic
+
+| Item | Figure | Source |
+|---|---|---|
+| Drawn core `lna_core` | 439 um x 202 um, 88,600 um2 | `layout/lna_core.py`, `make layout` |
+| Core wiring capacitance | 757 fF | extraction by signoff |
+| Calibration logic, cells | 141 cells, 2,235 um2 of cell area | `make flow` (routed) |
+| Calibration logic, block | 135 um x 135 um, set by the kit's power ring | `make flow` |
+| Logic power at 4 MHz during a calibration | 7.6 uW | `make flow`, typical Liberty, 0.15 toggles a cycle on every net |
+
+The coils Lg, Ls, L1 and Ld are off the core. The logic goes through the
+kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5%
+derate, constrained at 8 MHz. It routes with no violation, with a worst
+setup slack of 9.63 ns and a worst hold slack of 0.193 ns (`doc/sar_flow.rst`).
+
+![The drawn core](lna_core_layout.png)
+
+## Behavioural model
+
+`model/lorikeet_rx.va` is a small-signal two-port of the calibrated
+amplifier in Verilog-A, for system simulation. It holds the input network,
+M1 and M2 with their capacitances and a cubic term each, the interstage and
+output networks, and an equivalent input noise pair with its correlation.
+Compile it with `openvaf model/lorikeet_rx.va -o build/lorikeet_rx.osdi`,
+load the OSDI file in ngspice, and instantiate it as `nlna rfin rfout 0 lna`
+with the parameter card that the `model` bench writes for a corner
+(`model_params.spice`). Every parameter comes from block runs at that
+corner, and none from the amplifier's S21. The equations and the source of
+each parameter are in `doc/model.rst`.
+
+The model's S21 at 2.44 GHz lies within -0.045 to +0.015 dB of the
+extracted core's at the five corners (row `model_s21`). Its NF reads about
+0.06 dB above the transistors', and its worst S11 within 0.5 dB. It holds no
+large-signal behaviour, so its figures above about -25 dBm of input are not
+the amplifier's.
+
+![Model against the transistors](model.png)
+
+`make model-calibration` draws the calibrated core current 10,000 times at
+tt from the spreads that block runs give (M1r against M1 2.53%, Rrep against
+Rref 0.74%, the DAC mirror 0.31%, the comparator's offset 0.11%, each a
+sigma), with the DAC's LSB (0.66%) and the search's rounding. The calibrated
+current has a sigma of 2.69%, and 30 draws in 10,000 (0.30%) fall outside
+8%. The replica's and the sense resistors' terms are above their planned
+budgets of 2.4% and 0.3%, so expect about three parts in a thousand to miss
+the 8% bias row with an exact IREF.
+
+## Curves
+
+![S-parameters at five corners](sparams.png)
+
+![Noise figure at five corners](nf.png)
+
+The plots are made by `make plots` (`tools/plot_datasheet.py`) from the CI
+run `signoff run signoff/lorikeet_rx.toml`, on the extracted core.
