@@ -99,7 +99,7 @@ MODEL_JOBS ?= 3
 
 model-iip3: setup rtl layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-iip3/bench
-	$(PYTHON) model/iip3.py --params build/model-iip3/bench/spec/model/tt/model_params.spice \
+	$(PYTHON) model/two_tone.py --params build/model-iip3/bench/spec/model/tt/model_params.spice \
 	  --out build/model-iip3
 
 model-calibration: setup rtl layout

@@ -365,7 +365,7 @@ Two-tone sweep below the transient's floor
 The first two-tone sweep on the model started at -45 dBm a tone. Its IM3
 product there read -98.9 dBm, on the numerical floor of the transient, and the
 fit over the three lowest powers gave an IM3 slope of 2.49 and an IIP3 of
--8.0 dBm (``model/iip3.py`` at tt). The sweep now starts at -40 dBm. Best
+-8.0 dBm (``model/two_tone.py`` at tt). The sweep now starts at -40 dBm. Best
 after the fix: slope 2.92 and IIP3 -7.1 dBm (``make model-iip3``).
 
 Model IIP3 above the transistors'

@@ -270,7 +270,7 @@ when the tones are 40 MHz apart in place of 1 MHz, so products that mix
 through the difference frequency are the likely cause. That has not been
 isolated, so take linearity from the transistors. M1 and M2 sit near weak
 inversion, where gm3 is positive, so the model's gain expands above -30 dBm
-instead of compressing. A first sweep of ``model/iip3.py`` on the same
+instead of compressing. A first sweep of ``model/two_tone.py`` on the same
 parameters started at -45 dBm, put its lowest
 IM3 point (-98.9 dBm) on the transient's numerical floor and fitted a slope of
 2.49, so the sweep now starts at -40 dBm.

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import calibration  # noqa: E402
-import iip3  # noqa: E402
+import two_tone  # noqa: E402
 import lnamodel  # noqa: E402
 import measure  # noqa: E402
 
@@ -454,13 +454,13 @@ def test_sweep_reader_gives_drain_current(tmp_path):
 
 def test_wave_reader_needs_the_whole_window(tmp_path):
     path = tmp_path / "wave.txt"
-    count = int(round(iip3.WINDOW / iip3.STEP))
-    times = np.arange(count + 5) * iip3.STEP
+    count = int(round(two_tone.WINDOW / two_tone.STEP))
+    times = np.arange(count + 5) * two_tone.STEP
     np.savetxt(path, np.column_stack([times, np.sin(times * 1e9)]))
-    got_times, _ = iip3.read_wave(path)
+    got_times, _ = two_tone.read_wave(path)
     assert got_times.size == count
     np.savetxt(path, np.column_stack([times[:100], times[:100]]))
     with pytest.raises(measure.MeasureError, match="fewer"):
-        iip3.read_wave(path)
+        two_tone.read_wave(path)
     with pytest.raises(measure.MeasureError):
-        iip3.read_wave(tmp_path / "none.txt")
+        two_tone.read_wave(tmp_path / "none.txt")
