@@ -126,7 +126,10 @@ about 30 steps a period (`doc/failures.rst`).
 The input network was chosen on the extracted core. The schematic alone,
 which no longer carries estimated wire loads, misses S11 (`signoff sim ...
 sp noise --schematic`, -6.9 dB at ff_cold), so the table below compares the
-two only to show what extraction adds.
+two only to show what extraction adds. The extracted figures are from the CI
+run above; the schematic ones from `signoff sim signoff/lorikeet_rx.toml sp
+noise --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on
+the same design.
 
 | Corner | S21 schematic / extracted | NF | Worst S11 | Least K | Core current (mA) |
 |---|---|---|---|---|---|

@@ -2,8 +2,8 @@
 
 lorikeet-rx is a 2.4 GHz low-noise amplifier hard macro for IHP SG13G2. It
 amplifies the antenna filter's output for the mixer of a wearable telemetry
-receiver, with 50 ohm at both ports, a noise figure near 2.5 dB and 2.4 mW
-from a 1.2 V supply. Two common-source stages share one DC current of
+receiver, with 50 ohm at both ports, a noise figure of 2.53 dB and 2.40 mW
+from a 1.2 V supply at tt (CI run, extracted core). Two common-source stages share one DC current of
 1.5 mA. At power-up the macro sets that current itself: a 1:10 replica of the
 amplifier's stack is compared with a reference current from the host, and a
 successive-approximation search trims a 6-bit current DAC until the two
@@ -68,7 +68,8 @@ You must apply IREF no earlier than VDD, and release RST_N only after both
 the supply and IREF have settled. The search cannot see IREF. A search that
 runs without it ends near code 0 or 63 with DONE high, and the core current
 stays far from its target until the next reset (`make iref-late`). The IREF
-pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot), so your source needs a
+pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot) after calibration (`startup`
+in the CI run, extracted core), so your source needs a
 compliance of at least VDD - 0.4 V. The testbenches feed it from a cascoded
 PMOS mirror on the host's supply (`benches/host_iref.spice`).
 
@@ -233,8 +234,9 @@ linearity.
 
 The coils Lg, Ls, L1 and Ld are off the core. The logic goes through the
 kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5%
-derate, constrained at 8 MHz. It routes with no violation, with a worst
-setup slack of 9.63 ns and a worst hold slack of 0.193 ns (`doc/sar_flow.rst`).
+derate, constrained at 8 MHz. In the CI run (bench `sar_flow`, routed logic)
+it routes with no violation, with a worst setup slack of 9.63 ns and a worst
+hold slack of 0.193 ns (`doc/sar_flow.rst`).
 
 ![The drawn core](lna_core_layout.png)
 
@@ -252,7 +254,8 @@ corner, and none from the amplifier's S21. The equations and the source of
 each parameter are in `doc/model.rst`.
 
 The model's S21 at 2.44 GHz lies within -0.045 to +0.015 dB of the
-extracted core's at the five corners (row `model_s21`). Its NF reads about
+extracted core's at the five corners (bench `model` in the CI run, row
+`model_s21`). Its NF reads about
 0.06 dB above the transistors', and its worst S11 within 0.5 dB. It holds no
 large-signal behaviour, so its figures above about -25 dBm of input are not
 the amplifier's.
