@@ -5,7 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
-.PHONY: model-iip3 model-calibration
+.PHONY: model-iip3 model-calibration rc-check layout-antenna
 
 all: rtl
 
@@ -70,6 +70,10 @@ layout-png: layout
 layout-rules: layout
 	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds --cell lna_core
 
+# the kit's antenna deck on the drawn core, one thread
+layout-antenna: layout
+	$(PYTHON) tools/antenna.py build/gds/lna_core.gds lna_core --out build/antenna
+
 # block testbenches at the crossings, written to doc/crossings.rst
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
@@ -88,6 +92,21 @@ FLOW_OUT ?= build/flow
 
 flow:
 	$(PYTHON) flow/run_flow.py --out $(FLOW_OUT)
+
+# the core with wire resistance against capacitance alone, outside CI, in doc/rc_check.rst
+RC_JOBS ?= 2
+RC_OUT ?= build/rc-check
+RC_RUN := build/signoff/lna_core_rc
+RC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+rc-check: setup rtl layout
+	mkdir -p $(RC_OUT)
+	signoff run signoff/offline/lna_core_rc.toml -j $(RC_JOBS)
+	signoff sim $(CONFIG) sp noise --corner $(RC_CORNERS) --samples 0 -j $(RC_JOBS) --out $(RC_OUT)/c
+	$(PYTHON) tools/net_resistance.py $(RC_RUN)/netlists/lna_core.spice > $(RC_OUT)/net_resistance.txt
+	$(PYTHON) tools/net_resistance.py --rst $(RC_RUN)/netlists/lna_core.spice > $(RC_OUT)/net_resistance.rst
+	cat $(RC_OUT)/net_resistance.txt
+	$(PYTHON) tools/rc_compare.py --c $(RC_OUT)/c --rc $(RC_RUN) --out $(RC_OUT)/compare.md
 
 # two-tone IIP3 on the extracted core at tt, outside CI, recorded in doc/iip3.rst
 .PHONY: iip3
