@@ -379,3 +379,26 @@ second-order products that mix through the difference frequency (the shared
 S2 node of the stack) are the likely cause; this was not isolated. Not
 fixed: the datasheet takes linearity from the transistors, and no row reads
 the model's IIP3. Best figure: 7.1 dB apart.
+
+Wire resistance of the first drawn core
+---------------------------------------
+
+With resistance extracted as well as capacitance (``make rc-check``), the
+first drawn core gave S21 of 6.04 to 8.86 dB against 11 dB and NF of 4.21 to
+5.90 dB against 4.5 dB over the five corners, 9.2 dB and 2.4 dB worse than
+its capacitance-only extraction at tt. The trim search also moved from code
+35 to 57 at tt and reached 63 at ss_cold, because the drop across the source
+and ground wiring takes headroom from the stack. The RF paths were drawn as
+1 um Metal4 tracks with via stacks of 4 to 6 cuts and a thin VSS. Not fixed
+yet: the core is being redrawn with wide top-metal paths, and the rows stay
+in ``signoff/pending``. Best figure: the one above.
+
+Antenna ratio of the replica gates
+----------------------------------
+
+The kit's antenna deck (``tools/antenna.py``) marks 32 Ant.b violations on
+the first drawn core, 16 gates each at TopMetal1 and TopMetal2. The gates
+carry no protection diode, and the MIM plates wired to them (CB1 on M1r's
+gates, CB2 on M2r's) bring the cumulative metal ratio to 257 to 343 against
+200. Not fixed yet: the redrawn core must split the plate connection on the
+top metal or add a diode on each gate net. Best figure: 32 markers.

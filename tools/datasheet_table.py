@@ -24,11 +24,12 @@ SOURCES = {
     "sar_tb": "RTL in Icarus",
     "sar_flow": "routed logic",
     "layout_rules": "drawn core",
+    "layout_antenna": "drawn core",
 }
 
 
 # benches that run once, with no corner
-ONCE = {"sar_tb", "sar_flow", "layout_rules"}
+ONCE = {"sar_tb", "sar_flow", "layout_rules", "layout_antenna"}
 
 
 class TableError(Exception):

@@ -239,17 +239,21 @@ Results.
 | `model/` | the Verilog-A model (`lorikeet_rx.va`), its command bench and parameter extraction, and the model's two records |
 | `flow/` | the search through the stock OpenROAD flow (`run_flow.py`, its configuration, SDC and reports) |
 | `signoff/offline/iip3.toml` | a configuration outside CI with the two-tone bench alone (`make iip3`) |
+| `signoff/offline/lna_core_rc.toml` | the core's configuration with wire resistance extracted, outside CI (`make rc-check`, `doc/rc_check.rst`) |
 | `tools/plot_datasheet.py` | the datasheet's curves, from a signoff run (`make plots`) |
 | `tools/datasheet_table.py` | the results table of this page and the datasheet, from a signoff run |
 | `tools/plot_layout.py` | the layout picture `doc/lna_core_layout.png` |
 | `tools/gmid.py` | gm/ID tables and the M1 sizing table (`doc/m1_sizing.rst`) |
 | `tools/layout_rules.py` | own check of LU.b and the wide-line spacing rules on a GDS (`make layout-rules`) |
+| `tools/antenna.py` | the kit's antenna deck on GDS cells, markers counted by rule (`make layout-antenna`, bench `layout_antenna`) |
+| `tools/rc_compare.py` | the capacitance-only and rc runs of the core side by side (`make rc-check`) |
 | `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |
 | `doc/datasheet.md` | the datasheet |
 | `doc/model.rst` | the model's equations, parameters and use |
 | `doc/sar_flow.rst` | the logic's flow, constraints and figures |
 | `doc/iip3.rst` | the two-tone IIP3 run |
+| `doc/rc_check.rst` | the core judged with wire resistance, and how to run it |
 | `doc/input_network.rst` | design note of the input network |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
