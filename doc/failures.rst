@@ -387,17 +387,19 @@ With resistance extracted as well as capacitance (``make rc-check``), the
 first drawn core gave S21 of 6.04 to 8.86 dB against 11 dB and NF of 4.21 to
 5.90 dB against 4.5 dB over the five corners, 9.2 dB and 2.4 dB worse than
 its capacitance-only extraction at tt. The trim search also moved from code
-35 to 57 at tt and reached 63 at ss_cold, because the drop across the source
-and ground wiring takes headroom from the stack. The RF paths were drawn as
-1 um Metal4 tracks with via stacks of 4 to 6 cuts and a thin VSS. Not fixed
-yet: the core is being redrawn with wide top-metal paths, and the rows stay
-in ``signoff/pending``. Best figure: the one above.
+35 to 57 at tt and reached 63, the end of its range, at ss_cold, where the
+core current was 1.483 mA; the cause of the shift was not isolated. The RF
+paths were drawn as 1 um Metal4 tracks with via stacks of 4 to 6 cuts and a
+thin VSS, and ``tools/net_resistance.py`` gives, for example, 11.7 ohm from
+the G1 pin to M1's gates and 17.2 ohm from the VSS pin to M1's substrate
+ties. Not fixed yet: the core is to be redrawn for low wire resistance, and
+the two rows stay in ``signoff/pending``. Best figure: the one above.
 
 Antenna ratio of the replica gates
 ----------------------------------
 
 The kit's antenna deck (``tools/antenna.py``) marks 32 Ant.b violations on
-the first drawn core, 16 gates each at TopMetal1 and TopMetal2. The gates
+the first drawn core, 16 gate areas each at TopMetal1 and TopMetal2. The gates
 carry no protection diode, and the MIM plates wired to them (CB1 on M1r's
 gates, CB2 on M2r's) bring the cumulative metal ratio to 257 to 343 against
 200. Not fixed yet: the redrawn core must split the plate connection on the

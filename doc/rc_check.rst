@@ -87,9 +87,9 @@ Note that ``make signoff`` runs only the configurations in ``signoff/``, so
 Run time
 --------
 
-The times below were measured with ``make rc-check`` on the first drawn core
-(2119 wire resistors in the rc netlist), two cores, on a machine shared with
-other runs.
+The whole check took 12.3 CPU-minutes (6.7 minutes on two cores) with
+``make rc-check`` on the first drawn core, whose rc netlist holds 2119 wire
+resistors. Run apart on the same core, the parts took:
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,9 @@ other runs.
      - under 0.1
      - under 0.1
 
-An rc run of ``sp`` or ``noise`` at one corner takes about 1 CPU-minute,
-against 0.5 for the capacitance-only run.
+The machine was shared with other runs, so CPU times vary by about 20%
+between runs. An rc run of ``sp`` or ``noise`` at one corner takes about
+1 CPU-minute, against 0.5 for the capacitance-only run.
 
 Outputs
 -------
