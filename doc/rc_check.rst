@@ -87,9 +87,9 @@ Note that ``make signoff`` runs only the configurations in ``signoff/``, so
 Run time
 --------
 
-The whole check took 12.3 CPU-minutes (6.7 minutes on two cores) with
-``make rc-check`` on the first drawn core, whose rc netlist holds 2119 wire
-resistors. Run apart on the same core, the parts took:
+Two runs of ``make rc-check`` on the first drawn core, whose rc netlist holds
+2119 wire resistors, took 12.3 and 13.2 CPU-minutes (6.7 and 7.1 minutes on
+two cores). Run apart on the same core, the parts took:
 
 .. list-table::
    :header-rows: 1
