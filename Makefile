@@ -72,7 +72,7 @@ layout-rules: layout
 
 # the kit's antenna deck on the drawn core, one thread
 layout-antenna: layout
-	$(PYTHON) tools/antenna.py build/gds/lna_core.gds lna_core --out build/antenna
+	$(PYTHON) tools/antenna.py build/gds/lna_core.gds lna_core --out build/layout-antenna
 
 # block testbenches at the crossings, written to doc/crossings.rst
 CROSSINGS_OUT ?= build/crossings
