@@ -5,7 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
-.PHONY: model-iip3 model-calibration
+.PHONY: model-iip3 model-calibration ground-sweep
 
 all: rtl
 
@@ -120,3 +120,14 @@ clock-range: rtl layout
 iref-accuracy: rtl layout
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --at iref_final=144.75u,150u,155.25u \
 	  -j $(HOST_JOBS) --out build/iref-accuracy
+
+# K against the inductance of VSS with RFOUT's load on the board, recorded in doc/ground.rst
+# The larger inductances miss the row on purpose, so each corner's exit status is ignored.
+GROUND_JOBS ?= 2
+VSS_L ?= 0,50p,100p,150p,200p,300p,500p,1n,2n,3n
+
+ground-sweep: setup rtl layout
+	for corner in ff_cold ss_cold; do \
+	  signoff sim $(CONFIG) sp_package --corner $$corner --samples 0 --at load_on_board=1 \
+	    --at vss_l=$(VSS_L) -j $(GROUND_JOBS) --out build/ground-sweep/$$corner || true; \
+	done
