@@ -23,7 +23,7 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 {vdd}
 
-x1 vdd vddrf 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 lorikeet_rx_afe
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 lorikeet_rx_afe
 
 .control
 op

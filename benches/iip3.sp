@@ -43,7 +43,7 @@ rload rfout 0 50
 * halves the time of each step.
 .option method=trap klu
 
-x1 vdd vddrf 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
 + lorikeet_rx_afe
 
 .control

@@ -39,7 +39,7 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-x1 vdd vddrf 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
 + lorikeet_rx_afe
 
 .control

@@ -35,7 +35,7 @@ vcode5 code5 0 0
 vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50
 vport2 rfout 0 dc 0 portnum=2 z0=50
 
-x1 vdd vddrf 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
 + lorikeet_rx_afe
 
 .control

@@ -43,12 +43,13 @@ vcode4 code4 vss 0
 vcode5 code5 vss 0
 
 * RF ports, 50 ohm, the source on the board and the load as a mixer on the chip
+* Ls returns on VSSLS, bonded to the board beside the source. Its wire is part of Ls.
 vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50
 vport2 rfout load_return dc 0 portnum=2 z0=50
 rreturn_macro load_return vss {1m + 1g * load_on_board}
 rreturn_board load_return 0 {1m + 1g * (1 - load_on_board)}
 
-x1 vdd vddrf vss rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf vss 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
 + lorikeet_rx_afe
 
 .control

@@ -29,7 +29,7 @@ vrf rf_source 0 sin(0 6.32m 2.44g {tone_start} 0 0)
 rrf rf_source rfin 50
 rload rfout 0 50
 
-x1 vdd vddrf 0 rfin rfout iref clk rst_n done lorikeet_rx
+x1 vdd vddrf 0 0 rfin rfout iref clk rst_n done lorikeet_rx
 
 * measured nodes only
 .save v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)

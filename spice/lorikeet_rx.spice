@@ -3,14 +3,16 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * analog front end with its logic drivers, code bits as CMOS levels
-.subckt lorikeet_rx_afe VDD VDDRF VSS RFIN RFOUT IREF CLK EN DEC
+.subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 
 * amplifier, replica and its sense resistors
 xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VDD VSS lna_core
 
 * off-core inductors
-xind PADG G1 S1 D1 S2 D2 VDDRF VSS inductors
+* Ls returns on its own ground pin, VSSLS, so the input loop closes on the
+* source's ground and not through the impedance of VSS (doc/ground.rst)
+xind PADG G1 S1 D1 S2 D2 VDDRF VSSLS inductors
 
 * bias and trim
 xdac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS bias_dac
@@ -58,8 +60,8 @@ xwvb2 VB2 VSS cparasitic c=40f
 .ends lorikeet_rx_afe
 
 * the macro, with the search co-simulated
-.subckt lorikeet_rx VDD VDDRF VSS RFIN RFOUT IREF CLK RST_N DONE
-xafe VDD VDDRF VSS RFIN RFOUT IREF CLK EN DEC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+.subckt lorikeet_rx VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK RST_N DONE
+xafe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + lorikeet_rx_afe
 xcal CLK RST_N DECL DONEL EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 sar_cal_cosim
 

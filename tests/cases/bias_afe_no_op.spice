@@ -1,6 +1,6 @@
 * stand-in front end with no operating point
 
-.subckt lorikeet_rx_afe VDD VDDRF VSS RFIN RFOUT IREF CLK EN DEC
+.subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 * two sources that disagree on one node, so every op fails
 vloop1 NLOOP VSS 1
