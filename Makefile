@@ -124,7 +124,7 @@ iref-accuracy: rtl layout
 # K against the inductance of VSS with RFOUT's load on the board, recorded in doc/ground.rst
 # The larger inductances miss the row on purpose, so each corner's exit status is ignored.
 GROUND_JOBS ?= 2
-VSS_L ?= 0,50p,100p,150p,200p,300p,500p,1n,2n,3n
+VSS_L ?= 0,100p,200p,300p,350p,400p,500p,700p,1n,1.5n,2n,3n
 
 ground-sweep: setup rtl layout
 	for corner in ff_cold ss_cold; do \

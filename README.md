@@ -25,11 +25,13 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
                   |                                  |      sar_cal --> code, EN, DONE
                  Ls                                  S1
                   |
-                 VSS
+                VSSLS
 ```
 
 Lg, Ls, L1 and Ld are off the core. They are modelled as lumped coils with a
 Q of 10 at 2.44 GHz, whose series resistance is also their DC resistance.
+Ls returns on its own ground pin, VSSLS, so that the input loop closes on
+the source's ground (`doc/ground.rst`).
 M1, its replica M1r and the mirror diode MB are separate instances of one
 unit (w = 2 um, l = 0.3 um), whose length comes from the sizing table in
 `doc/m1_sizing.rst`. M1r's sources share S1 with M1, so the replica sees
@@ -110,6 +112,7 @@ These runs are outside CI, on the extracted core:
 | `make crossings` | every limit met at nine crossings | `doc/crossings.rst` |
 | `make input-network` | built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
 | `make iref-late` | RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
+| `make ground-sweep` | load on the board's ground: K at least 1 up to 0.3 nH in VSS at ff_cold and ss_cold | `doc/ground.rst` |
 
 The two mismatch runs were made with `signoff sim signoff/lorikeet_rx.toml
 startup --corner ss_cold --samples 10 -j 2 --out build/mismatch-ss-cold`,
@@ -157,7 +160,8 @@ it costs 0.3 dB of NF and S22.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | bias, DAC, replica, comparator, logic |
 | VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 40 pF |
-| VSS | ground | 0 | one ground, tied to the substrate |
+| VSS | ground | 0 | the macro's ground, tied to the substrate, and the return of RFOUT's load |
+| VSSLS | ground | 0 | bottom of Ls alone, bonded to the board's ground beside the RF source |
 | RFIN | input | 50 ohm | antenna filter side, DC-blocked by C0 |
 | RFOUT | output | 50 ohm | mixer side, from the tap of C5 and C6 |
 | IREF | input | 150 uA sourced into a diode at 0.54 to 0.68 V | calibration and DAC reference |
@@ -250,6 +254,7 @@ Results.
 | `doc/model.rst` | the model's equations, parameters and use |
 | `doc/sar_flow.rst` | the logic's flow, constraints and figures |
 | `doc/iip3.rst` | the two-tone IIP3 run |
+| `doc/ground.rst` | the ground scheme, the package bench and the VSS sweep |
 | `doc/input_network.rst` | design note of the input network |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |

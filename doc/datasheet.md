@@ -28,7 +28,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
                   |                                  |      sar_cal --> code, EN, DONE
                  Ls                                  S1
                   |
-                 VSS
+                VSSLS
 ```
 
 | Block | Contents |
@@ -45,7 +45,8 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | bias, DAC, replica, comparator, logic |
 | VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 40 pF |
-| VSS | ground | 0 | one ground, tied to the substrate |
+| VSS | ground | 0 | the macro's ground, tied to the substrate, and the return of RFOUT's load |
+| VSSLS | ground | 0 | bottom of Ls alone, bonded to the board's ground beside the RF source |
 | RFIN | input | 50 ohm | from the antenna filter, DC-blocked by C0 |
 | RFOUT | output | 50 ohm | to the mixer, from the tap of C5 and C6 |
 | IREF | input | 150 uA sourced into the pin, which sits at 0.54 to 0.68 V | calibration and DAC reference |
@@ -63,6 +64,8 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | IREF source compliance | VDD - 0.4 V | | |
 | CLK frequency | 2 MHz | 4 MHz | 8 MHz |
 | Source and load impedance | | 50 ohm | |
+| Inductance of VSS to the board, load on VSS | | | 1 nH, 0.5 ohm |
+| Inductance of VSS to the board, load on the board | | | 0.3 nH, 0.15 ohm |
 
 You must apply IREF no earlier than VDD, and release RST_N only after both
 the supply and IREF have settled. The search cannot see IREF. A search that
@@ -72,6 +75,36 @@ pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot) after calibration (`startup`
 in the CI run, extracted core), so your source needs a
 compliance of at least VDD - 0.4 V. The testbenches feed it from a cascoded
 PMOS mirror on the host's supply (`benches/host_iref.spice`).
+
+## Ground and package
+
+Ls returns on its own pin, VSSLS, which you bond to the board's ground beside
+the ground of the RF source. That bond wire is part of Ls's 3.0 nH. Every
+other return of the macro is on VSS, and RFOUT's load must return on VSS too,
+as a mixer on the same chip does. The input loop then closes on the source's
+ground, and the output loop on the core. The scheme is described in
+`doc/ground.rst`.
+
+With the load on VSS, the macro is stable with 1 nH and 0.5 ohm in VSS and in
+each supply. If your load returns on the board's ground instead, for example
+on a test chip that drives an instrument, the load's current flows through
+the VSS connection, and that connection must stay at or below 0.3 nH and
+0.15 ohm. Above it, K falls below 1 near 2 GHz. A single bond wire is
+about three times too much, so use several parallel down-bonds or a bumped
+ground.
+
+| Load returned on | VSS to the board | Least K from 0.1 to 10 GHz | Run |
+|---|---|---|---|
+| the macro's VSS | 1 nH, 0.5 ohm | 1.51 (ss_cold) to 1.90 (ff_hot), 1.64 at tt | `sp_package`, 5 corners |
+| the board's ground | 0.3 nH, 0.15 ohm | 1.15 (ff_cold), 1.16 (ss_cold) | `make ground-sweep` |
+| the board's ground | 0.35 nH, 0.175 ohm | 0.97 (ff_cold), 0.98 (ss_cold) | `make ground-sweep` |
+| the board's ground | 1 nH, 0.5 ohm | 0.32 (ff_cold), 0.33 (ss_cold) | `make ground-sweep` |
+
+These figures are from `signoff sim signoff/lorikeet_rx.toml sp_package
+--corner CORNER --samples 0` and `make ground-sweep`, on the extracted core
+(capacitance only), with 1 nH and 0.5 ohm in VDD and VDDRF and the source on
+the board's ground. The VDDRF decoupling must stay at 30 pF or more for these
+figures to hold (`doc/ground.rst`).
 
 ## Electrical characteristics
 
