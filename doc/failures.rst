@@ -379,3 +379,17 @@ second-order products that mix through the difference frequency (the shared
 S2 node of the stack) are the likely cause; this was not isolated. Not
 fixed: the datasheet takes linearity from the transistors, and no row reads
 the model's IIP3. Best figure: 7.1 dB apart.
+
+Unstable in the package with Ls returned on VSS
+-----------------------------------------------
+
+Every RF bench tied VSS to the simulator's ground. With 1 nH and 0.5 ohm
+in VSS and in each supply (``sp_package``, extracted core, load on VSS), the
+least K was 1.13 at tt, 0.98 at ss_cold and 0.79 at ff_cold, with S11 at
++0.02 dB near 0.56 GHz at ff_cold. The VDDRF decoupling resonates with the
+VDDRF and VSS bond wires there, and Ls returned on VSS put that swing into
+the input loop. With the load on the board's ground and 2 nH in VSS, K was
+-0.25 at ff_cold. Ls now returns on its own pin, VSSLS, bonded beside the
+source (``doc/ground.rst``). Best after the fix: least K 1.51 (ss_cold) to
+1.90 (ff_hot) with the load on VSS, and at least 1.15 up to 0.3 nH in VSS
+with the load on the board's ground (``make ground-sweep``).

@@ -189,9 +189,10 @@ bench with ``load_on_board=1`` at ff_cold and ss_cold, with VSS from 0 to
      - 0.081
      - 0.095
 
-The least K then sits near 2 GHz. The largest inductance for which K stays above 1 at both corners is
-0.3 nH with 0.15 ohm, about a third of one bond wire. The run is on
-today's extracted core (capacitance only), and takes about 10 CPU-minutes.
+The least K then sits near 2 GHz. The largest inductance for which K stays
+above 1 at both corners is 0.3 nH with 0.15 ohm, about a third of one bond
+wire. The run is on today's extracted core (capacitance only), and takes
+about 10 CPU-minutes.
 
 VDDRF decoupling
 ----------------
