@@ -128,6 +128,11 @@ are the worst from 2.40 to 2.4835 GHz.
      - -14.1 dB
      - -10.1 dB
 
+With the load on VSS, more inductance in VSS can be tolerated. ``signoff sim
+signoff/lorikeet_rx.toml sp_package --corner CORNER --samples 0 --at
+vss_l=2n,3n`` gave 1.09 (ff_cold) and 1.04 (ss_cold) at 2 nH with 1 ohm, and
+0.98 and 0.91 at 3 nH with 1.5 ohm.
+
 A run takes 0.4 CPU-minutes at tt. S22 at tt reads 3.4 dB higher than in
 the ``sp`` bench (-16.2 dB), which ties VSS to the simulator's ground.
 
