@@ -6,11 +6,12 @@ lorikeet-rx S-parameters in a package, after the trim search
 .include $ROOT/spice/inductors.spice
 .include $ROOT/benches/host_iref.spice
 
-* package: node 0 is the board's ground, vss the macro's
+* package model, node 0 is the board's ground and vss the macro's
 * vss_l is swept by make ground-sweep, with a bond wire's 0.5 ohm a nH
 .param vss_l=1n
 .param vss_r={0.5 * vss_l / 1n}
-* load_on_board=1 returns RFOUT's load on the board's ground instead of vss
+* load_on_board=1 returns RFOUT's load on the board's ground instead of vss,
+* through a pair of 1 mohm and 1 Gohm resistors below
 .param load_on_board=0
 
 * supplies and ground through bond wires, 1 nH and 0.5 ohm each
@@ -20,7 +21,7 @@ rvdd vdd_wire vdd 0.5
 vvddrf vddrf_source 0 {vdd}
 lvddrf vddrf_source vddrf_wire 1n
 rvddrf vddrf_wire vddrf 0.5
-* ngspice refuses a zero inductance, so the sweep's 0 nH is kept at 1 fH
+* keep 1 fH and 1 uohm at the sweep's 0 nH, to avoid zero-valued elements
 lvss 0 vss_wire {max(vss_l, 1e-15)}
 rvss vss_wire vss {max(vss_r, 1e-6)}
 
