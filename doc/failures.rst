@@ -404,3 +404,17 @@ carry no protection diode, and the MIM plates wired to them (CB1 on M1r's
 gates, CB2 on M2r's) bring the cumulative metal ratio to 257 to 343 against
 200. Not fixed yet: the redrawn core must split the plate connection on the
 top metal or add a diode on each gate net. Best figure: 32 markers.
+
+Unstable in the package with Ls returned on VSS
+-----------------------------------------------
+
+Every RF bench tied VSS to the simulator's ground. With 1 nH and 0.5 ohm
+in VSS and in each supply (``sp_package``, extracted core, load on VSS), the
+least K was 1.13 at tt, 0.98 at ss_cold and 0.79 at ff_cold, with S11 at
++0.02 dB near 0.56 GHz at ff_cold. The VDDRF decoupling resonates with the
+VDDRF and VSS bond wires there, and Ls returned on VSS put that swing into
+the input loop. With the load on the board's ground and 2 nH in VSS, K was
+-0.25 at ff_cold. Ls now returns on its own pin, VSSLS, bonded beside the
+source (``doc/ground.rst``). Best after the fix: least K 1.51 (ss_cold) to
+1.90 (ff_hot) with the load on VSS, and at least 1.15 up to 0.3 nH in VSS
+with the load on the board's ground (``make ground-sweep``).
