@@ -16,6 +16,7 @@ END = "<!-- end of results table -->"
 SOURCES = {
     "sp": "extracted core",
     "noise": "extracted core",
+    "sp_package": "extracted core, package model",
     "startup": "extracted core, search co-simulated",
     "dac_ramp": "schematic DAC, extracted core",
     "comparator": "schematic",
