@@ -8,75 +8,47 @@ from pathlib import Path
 
 import gdstk
 
-# device sizes, as in spice/lna_core.spice (um)
-MOS = {
-    "m1": dict(w=2.0, l=0.3, ng=1, count=100),
-    "m1r": dict(w=2.0, l=0.3, ng=1, count=10),
-    "m2": dict(w=12.0, l=0.35, ng=6, count=10),
-    "m2r": dict(w=12.0, l=0.35, ng=6, count=1),
-}
-# MIM plates (w, l) of each capacitor, top plate net first
-# An empty plate list leaves a capacitor of the device row out of the drawing.
-MIM = {
-    "c0": ("RFIN", "PADG", [(57.7, 57.7)]),
-    "c1": ("PADG", "VSS", [(5.2, 5.2)]),
-    "c2": ("G1", "VSS", [(7.0, 7.0)]),
-    "c3": ("S2", "VSS", [(57.7, 57.7)] * 4),
-    "c4": ("D1", "G2", [(30.5, 30.5)]),
-    "c5": ("D2", "RFOUT", [(27.03, 27.03)]),
-    "c6": ("RFOUT", "VSS", [(27.03, 27.03)]),
-    "cb1": ("VB1", "VSS", [(36.5, 36.5)]),
-    "cb2": ("VB2", "VSS", [(36.5, 36.5)]),
-    "crep": ("REP", "VSS", [(25.8, 25.8)]),
-    "cref": ("REF", "VSS", [(25.8, 25.8)]),
-    "cdec": ("VDDRF", "VSS", [(57.7, 57.7)] * 8),
-}
-# resistors: kind, w, l, top head net, bottom head net
-RES = {
-    "rb1": ("rhigh", 0.5, 10.0, "VB1", "G1"),
-    "rb2": ("rhigh", 0.5, 6.0, "VB2", "G2"),
-    "rdr": ("rppd", 10.0, 0.5, "S2R", "S2RD"),
-}
-# Rref and Rrep, two segments each (w, l)
-RREF = (1.0, 5.0)
-RREP = (1.0, 4.995)
-
-# M1 array: rows of active units between two dummies, with the
-# active columns of M1r's units in each row (common centroid)
-M1_ROWS = 5
-M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
-
-# floorplan, left to right
-DEVICE_ROW = ["c1", "c2", "cb1", "rb1", "m1_array", "rdr", "c4",
-              "m2_row", "rb2", "r_sense", "cb2", "crep", "cref"]
-# plate rows above the channel, bottom to top, where "key:n" takes the next n
-# plates of a capacitor and a bare key the rest. Only the first row reaches
-# the channel. Each upper row is right-aligned on the one below, so a
-# capacitor that ends both rows joins on TopMetal1 straight up.
-PLATE_ROWS = [
-    ["c0", "c3", "c5", "c6", "cdec:1"],
-    ["cdec"],
-]
-# channel tracks, bottom to top
-TRACKS = ["VSS", "S2RD", "S2R", "S1", "VDD", "REF", "REP", "VB2",
-          "VB1", "G1", "G2", "D1", "PADG", "D2", "RFOUT", "S2", "VSS_TOP"]
-PORTS = ["RFIN", "PADG", "G1", "S1", "D1", "S2", "D2", "RFOUT", "VB1", "VB2",
-         "REP", "REF", "VDDRF", "VDD", "VSS"]
-
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 
 # layers
 GATPOLY = (5, 0)
 CONT = (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 LABEL = 25
+# cut, space and enclosure of each via level (Via1 to Via4, TopVia1, TopVia2)
+CUT = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05),
+       4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
 
-GAP = 3.0
-TRACK_WIDTH = 1.0
-TRACK_PITCH = 2.0
-CAP_GAP = 4.0
+# M1 array: 22 active columns of 2 um units in 5 rows, a dummy at each row end,
+# and the active columns of M1r's units in each row (common centroid)
+M1_ROWS = 5
+M1_COLUMNS = 24
+M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
+COLUMN_PITCH = 1.6
+ROW_PITCH = 8.4
+# row buses on Metal2, bottom and top of each M2 bus, from the row's diffusion edge
+ROW_BUS = {"S1": (-1.3, -0.3), "G1": (2.8, 3.8), "VB1": (4.1, 4.6), "D1": (4.9, 5.9),
+           "S2RD": (6.2, 6.7)}
+# Metal3 straps over the columns, one net a column in turn
+STRAP_NETS = ["G1", "D1", "S1"]
+
+# M2 row: dummy, ten M2 units, M2r, dummy (w=12u l=0.35u ng=6 each)
+M2_UNITS = ["dummy"] + ["m2"] * 10 + ["m2r", "dummy"]
+UNIT_PITCH = 5.4
+
+# MIM plates, 57.7 um squares in a 3 x 3 block with a shared Metal5 ground
+PLATE = 57.7
+PLATE_PITCH = 61.5
+BLOCK = {(2, 0): "c0", (1, 0): "cdec", (0, 0): "cdec", (0, 1): "cdec", (0, 2): "cdec",
+         (1, 1): "c3", (2, 1): "c3", (1, 2): "c3", (2, 2): "c3"}
+NETS = {"c0": ("RFIN", "PADG"), "c3": ("S2", "VSS"), "cdec": ("VDDRF", "VSS")}
+BLOCK_ORIGIN = (11.0, 11.0)
+
+
+def um(value):
+    return f"{value:g}u"
 
 
 def name_of(pcell, params):
@@ -84,8 +56,8 @@ def name_of(pcell, params):
     return f"{pcell}_{text}".replace(".", "p")
 
 
-def um(value):
-    return f"{value:g}u"
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
 
 
 class Kit:
@@ -130,46 +102,67 @@ class Kit:
             if (polygon.layer, polygon.datatype) == METAL[1]:
                 (x0, y0), (x1, y1) = polygon.bounding_box()
                 boxes.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-        return sorted(boxes, key=lambda box: (box[1], box[0]))
+        return sorted(set(boxes), key=lambda box: (box[1], box[0]))
 
 
 class Canvas:
     def __init__(self, kit, cell):
         self.kit = kit
         self.cell = cell
+        self.cuts = {level: 0 for level in VIA}
+        self.grid = {level: {} for level in VIA}
+
+    def free_cut(self, level, x, y):
+        """True, and the cut taken, unless it lands on or too near one already drawn."""
+        size, space, _ = CUT[level]
+        pitch = size + space
+        key = (int(x // pitch), int(y // pitch))
+        cells = self.grid[level]
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                for ox, oy in cells.get((key[0] + i, key[1] + j), ()):
+                    if abs(ox - x) < pitch - 1e-6 and abs(oy - y) < pitch - 1e-6:
+                        return False
+        cells.setdefault(key, []).append((x, y))
+        return True
 
     def place(self, name, x, y):
         self.kit.placements.append((self.cell, name, x, y))
 
     def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((round(x0, 3), round(x1, 3)))
-        y0, y1 = sorted((round(y0, 3), round(y1, 3)))
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def metal(self, level, x0, y0, x1, y1):
         self.rect(METAL[level], x0, y0, x1, y1)
 
+    def cut(self, level, x, y):
+        half = CUT[level][0] / 2
+        if self.free_cut(level, snap(x - half), snap(y - half)):
+            self.rect(VIA[level], x - half, y - half, x + half, y + half)
+            self.cuts[level] += 1
+
     def vias(self, level, x0, y0, x1, y1, side=None):
-        """Fill a box with vias of one level, the metal enclosure kept inside the box."""
-        if level == 5:
-            size, space, margin = 0.42, 0.42, 0.42
-        else:
-            size, space, margin = 0.19, 0.29, 0.05
+        """Fill a box with cuts of one level, the enclosure kept inside the box."""
+        size, space, margin = CUT[level]
         side = margin if side is None else side
         columns = int((x1 - x0 - 2 * side + space + 1e-6) // (size + space))
         rows = int((y1 - y0 - 2 * margin + space + 1e-6) // (size + space))
         if columns < 1 or rows < 1:
             raise ValueError(f"via{level} does not fit in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
-        # snap to the 5 nm grid
-        left = round(round(left / 0.005) * 0.005, 3)
-        bottom = round(round(bottom / 0.005) * 0.005, 3)
+        left = snap((x0 + x1 - columns * size - (columns - 1) * space) / 2)
+        bottom = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
+        count = 0
         for column in range(columns):
             for row in range(rows):
-                x = left + column * (size + space)
-                y = bottom + row * (size + space)
-                self.rect(VIA[level], x, y, x + size, y + size)
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                if self.free_cut(level, x, y):
+                    self.rect(VIA[level], x, y, x + size, y + size)
+                    count += 1
+        self.cuts[level] += count
+        return count
 
     def stack(self, low, high, x0, y0, x1, y1):
         for level in range(low, high + 1):
@@ -177,24 +170,18 @@ class Canvas:
         for level in range(low, high):
             self.vias(level, x0, y0, x1, y1)
 
+    def wire(self, level, width, points):
+        """Manhattan wire through the points, ends extended by half its width."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.metal(level, min(xa, xb) - half, min(ya, yb) - half,
+                       max(xa, xb) + half, max(ya, yb) + half)
+
     def label(self, level, text, x, y):
-        self.cell.add(gdstk.Label(text, (x, y), layer=METAL[level][0], texttype=LABEL))
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level][0], texttype=LABEL))
 
-
-class Block(Canvas):
-    """A device group in its own cell, with the M3 stubs that leave through its top."""
-
-    def __init__(self, kit, name):
-        super().__init__(kit, kit.library.new_cell(name))
-        self.exits = []
-        self.left = self.right = self.top = 0.0
-
-    def exit(self, net, x0, x1, y):
-        self.exits.append((net, x0, x1, y))
-
-    def ring(self, x0, y0, x1, y1):
-        """Substrate tie ring of ptap1 strips around the inner box."""
-        side = 0.78
+    def ring(self, x0, y0, x1, y1, side=1.3):
+        """Substrate tie ring of ptap1 strips around the inner box, Metal1 on it."""
         gap = 0.5
         across = self.kit.want("ptap1", w=round(x1 - x0 + 2 * side, 3), l=side)
         upright = self.kit.want("ptap1", w=side, l=round(y1 - y0 - 2 * gap, 3))
@@ -203,197 +190,242 @@ class Block(Canvas):
         self.place(upright, x0 - side, y0 + gap)
         self.place(upright, x1, y0 + gap)
         inner = 0.14
-        self.metal(1, x0 - side + inner, y0 - side + inner, x1 + side - inner, y0 - inner)
-        self.metal(1, x0 - side + inner, y1 + inner, x1 + side - inner, y1 + side - inner)
-        self.metal(1, x0 - side + inner, y0 - side + inner, x0 - inner, y1 + side - inner)
-        self.metal(1, x1 + inner, y0 - side + inner, x1 + side - inner, y1 + side - inner)
+        sides = {"south": (x0 - side + inner, y0 - side + inner, x1 + side - inner, y0 - inner),
+                 "north": (x0 - side + inner, y1 + inner, x1 + side - inner, y1 + side - inner),
+                 "west": (x0 - side + inner, y0 - side + inner, x0 - inner, y1 + side - inner),
+                 "east": (x1 + inner, y0 - side + inner, x1 + side - inner, y1 + side - inner)}
+        for box in sides.values():
+            self.metal(1, *box)
+        return sides
 
 
-def mos_geometry(size):
-    pitch = size["l"] + 0.38
-    finger = size["w"] / size["ng"]
-    strips = [0.15 + k * pitch for k in range(size["ng"] + 1)]
-    gates = [(0.34 + j * pitch, 0.34 + j * pitch + size["l"]) for j in range(size["ng"])]
-    width = size["ng"] * pitch + 0.3
-    return finger, strips, gates, width
+class Capacitor:
+    def __init__(self, kit, key, top_net, bottom_net, size, x, y):
+        self.key = key
+        self.top_net = top_net
+        self.bottom_net = bottom_net
+        self.w = self.l = size
+        self.name = kit.want("cmim", w=size, l=size)
+        self.x, self.y = x, y
+
+    @property
+    def mim(self):
+        return (self.x, self.y, self.x + self.w, self.y + self.l)
+
+    @property
+    def m5(self):
+        return (self.x - 0.6, self.y - 0.6, self.x + self.w + 0.6, self.y + self.l + 0.6)
+
+    @property
+    def tm1(self):
+        """Inside the kit's TopMetal1 plate of every size."""
+        return (self.x + 0.5, self.y + 0.5, self.x + self.w - 0.5, self.y + self.l - 0.5)
+
+    @property
+    def edge(self):
+        """Outside it, for spacing."""
+        return (self.x - 0.02, self.y - 0.02, self.x + self.w + 0.02, self.y + self.l + 0.02)
 
 
-def m1_array(kit):
-    """M1 and M1r units in rows between dummies, row buses on Metal2, trunks on Metal3."""
-    size = MOS["m1"]
-    unit = kit.want("nmos", w=size["w"], l=size["l"], ng=1)
-    height, strips, gates, width = mos_geometry(dict(size, ng=1))
-    active_columns = (size["count"] + MOS["m1r"]["count"]) // M1_ROWS
-    assert active_columns * M1_ROWS == size["count"] + MOS["m1r"]["count"]
-    assert sum(len(columns) for columns in M1R_COLUMNS) == MOS["m1r"]["count"]
-    columns = active_columns + 2
-    column_pitch = 1.6
+def m1_array(kit, core, x0, y0):
+    """M1 and M1r units, Metal2 row buses, Metal3 straps, S1 sheets above.
 
-    # M1r's centroid must sit on the array's
+    G1 straps end in a collector below the rows, D1 straps in one above."""
+    unit = kit.want("nmos", w=2.0, l=0.3, ng=1)
+    height = 2.0
+    right = (M1_COLUMNS - 1) * COLUMN_PITCH + 0.98
+    top_bus = (M1_ROWS - 1) * ROW_PITCH + ROW_BUS["S2RD"][1]
+    bottom_bus = ROW_BUS["S1"][0]
+    collector = {"G1": (bottom_bus - 3.6, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 3.6)}
+    ring = (x0 - 0.82, y0 + collector["G1"][0] - 0.6, x0 + right + 0.82, y0 + collector["D1"][1] + 0.6)
+    sides = core.ring(*ring)
+    trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 4.8, x0 - 4.0)}
+
+    # units, stubs and row buses
     placed = [(row, column) for row, chosen in enumerate(M1R_COLUMNS) for column in chosen]
-    centre = ((M1_ROWS - 1) / 2, (active_columns - 1) / 2)
+    middle = ((M1_ROWS - 1) / 2, (M1_COLUMNS - 3) / 2)
     for axis in (0, 1):
         mean = sum(place[axis] for place in placed) / len(placed)
-        assert abs(mean - centre[axis]) < 1e-9, "M1r is off the array's centroid"
-    bus = {}
-    top_buses = ["G1", "VB1", "D1", "S2RD"]
-    bottom_buses = ["S1"]
-    for k, net in enumerate(top_buses):
-        bus[net] = height + 0.9 + 0.8 * k
-    for k, net in enumerate(bottom_buses):
-        bus[net] = -1.0 - 0.8 * k
-    row_pitch = bus[top_buses[-1]] + 0.5 - bus[bottom_buses[-1]] + 0.4
-    gate_right = gates[0][1]
-    block = Block(kit, "m1_array")
-    block.strips = (unit, strips)
-
-    # ring hugging the dummies, trunks outside it
-    right_edge = (columns - 1) * column_pitch + width
-    ring = (-0.82, bus[bottom_buses[-1]] - 0.42, right_edge + 0.82,
-            (M1_ROWS - 1) * row_pitch + bus[top_buses[-1]] + 0.5 + 0.6)
-    block.ring(*ring)
-    trunks = {"G1": -3.2, "VB1": -4.8}
-    for k, net in enumerate(["D1", "S1", "S2RD"]):
-        trunks[net] = ring[2] + 0.78 + 0.8 + 1.6 * k
-
-    spans = {}
+        assert abs(mean - middle[axis]) < 1e-9, "M1r is off the array's centroid"
     for row in range(M1_ROWS):
-        base = row * row_pitch
-        for column in range(columns):
-            left = column * column_pitch
-            block.place(unit, left, base)
-            block.rect(GATPOLY, left, base + height + 0.16, left + gate_right, base + height + 0.46)
-            block.rect(CONT, left + 0.07, base + height + 0.23, left + 0.23, base + height + 0.39)
-            if column in (0, columns - 1):
+        base = y0 + row * ROW_PITCH
+        bus = {net: (base + low, base + high) for net, (low, high) in ROW_BUS.items()}
+        replica_right = 0.0
+        for column in range(M1_COLUMNS):
+            left = x0 + column * COLUMN_PITCH
+            core.place(unit, left, base)
+            core.rect(GATPOLY, left, base + height + 0.16, left + 0.64, base + height + 0.46)
+            core.rect(CONT, left + 0.07, base + height + 0.23, left + 0.23, base + height + 0.39)
+            if column in (0, M1_COLUMNS - 1):
                 # dummy with every terminal on the ring
                 outer = ring[0] - 0.5 if column == 0 else ring[2] + 0.5
-                block.metal(1, left + 0.02, base + height + 0.23, left + 0.28, base + height + 0.75)
-                block.metal(1, left + 0.75, base + height, left + 0.91, base + height + 0.75)
-                block.metal(1, min(outer, left + 0.02), base + height + 0.5,
-                            max(outer, left + 0.91), base + height + 0.75)
-                block.metal(1, left + 0.07, base - 0.45, left + 0.23, base)
-                block.metal(1, min(outer, left + 0.07), base - 0.45,
-                            max(outer, left + 0.23), base - 0.2)
+                core.metal(1, left + 0.02, base + height + 0.23, left + 0.28, base + height + 0.75)
+                core.metal(1, left + 0.75, base + height, left + 0.91, base + height + 0.75)
+                core.metal(1, min(outer, left + 0.02), base + height + 0.5,
+                           max(outer, left + 0.91), base + height + 0.75)
+                core.metal(1, left + 0.07, base - 0.45, left + 0.23, base)
+                core.metal(1, min(outer, left + 0.07), base - 0.45,
+                           max(outer, left + 0.23), base - 0.2)
                 continue
             replica = (column - 1) in M1R_COLUMNS[row]
-            nets = ("VB1", "S2RD", "S1") if replica else ("G1", "D1", "S1")
-            gate_net, drain_net, source_net = nets
-            # gate stub up to its bus
-            top = base + bus[gate_net] + 0.25 + 0.145
-            block.metal(1, left + 0.02, base + height + 0.23, left + 0.28, top)
-            block.vias(1, left + 0.02, top - 0.29, left + 0.28, top, side=0.03)
-            # drain stub up to its bus
-            centre = base + bus[drain_net] + 0.25
-            block.metal(1, left + 0.75, base + height, left + 0.91, centre + 0.145)
-            block.metal(1, left + 0.715, centre - 0.145, left + 0.945, centre + 0.145)
-            block.vias(1, left + 0.715, centre - 0.145, left + 0.945, centre + 0.145, side=0.02)
-            # source stub down to its bus
-            centre = base + bus[source_net] + 0.25
-            block.metal(1, left + 0.07, centre - 0.145, left + 0.23, base)
-            block.metal(1, left + 0.035, centre - 0.145, left + 0.265, centre + 0.145)
-            block.vias(1, left + 0.035, centre - 0.145, left + 0.265, centre + 0.145, side=0.02)
-            for net in nets:
-                low, high = spans.get((row, net), (left, left + 1.0))
-                spans[(row, net)] = (min(low, left), max(high, left + 1.0))
+            gate_net, drain_net, source_net = ("VB1", "S2RD", "S1") if replica else ("G1", "D1", "S1")
+            if replica:
+                replica_right = max(replica_right, left + 0.98)
+            low, high = bus[gate_net]
+            core.metal(1, left + 0.02, base + height + 0.23, left + 0.28, high)
+            core.vias(1, left + 0.02, low, left + 0.28, high, side=0.035)
+            low, high = bus[drain_net]
+            core.metal(1, left + 0.715, base + height - 0.5, left + 0.945, high)
+            core.vias(1, left + 0.715, low, left + 0.945, high, side=0.02)
+            low, high = bus[source_net]
+            core.metal(1, left + 0.035, low, left + 0.265, base + 0.5)
+            core.vias(1, left + 0.035, low, left + 0.265, high, side=0.02)
+        for net in ("S1", "G1", "D1"):
+            core.metal(2, x0 - 0.01, bus[net][0], x0 + right + 0.01, bus[net][1])
+        for net in ("VB1", "S2RD"):
+            core.metal(2, trunk[net][0], bus[net][0], replica_right, bus[net][1])
+            core.vias(2, trunk[net][0], bus[net][0], trunk[net][1], bus[net][1], side=0.05)
 
-    # row buses out to the trunks
-    lowest = {}
-    for (row, net), (low, high) in spans.items():
-        bottom = row * row_pitch + bus[net]
-        trunk = trunks[net]
-        if trunk < low:
-            block.metal(2, trunk, bottom, high, bottom + 0.5)
+    # straps, one net a column, joined to their own row buses
+    for column in range(M1_COLUMNS):
+        net = STRAP_NETS[column % 3]
+        sx0 = x0 + column * COLUMN_PITCH - 0.01
+        sx1 = sx0 + 1.0
+        low = y0 + (collector["G1"][0] if net == "G1" else bottom_bus)
+        high = y0 + (collector["D1"][1] if net == "D1" else top_bus)
+        core.metal(3, sx0, low, sx1, high)
+        for row in range(M1_ROWS):
+            bus_low, bus_high = ROW_BUS[net]
+            base = y0 + row * ROW_PITCH
+            core.vias(2, sx0, base + bus_low, sx1, base + bus_high)
+        if net == "S1":
+            core.vias(3, sx0, y0 + bottom_bus, sx1, y0 + top_bus)
+
+    # collectors, Metal3 up to TopMetal1 along the whole array
+    for net, (low, high) in collector.items():
+        core.stack(3, 6, x0 - 0.01, y0 + low, x0 + right + 0.01, y0 + high)
+
+    # S1 sheets on Metal4, Metal5 and TopMetal1, each cut in two at a G1 column
+    # so that no plate is wider than 30 um (Slt.c); the cuts sit at different columns
+    sheet = (x0 - 0.01, y0 + bottom_bus, x0 + right + 0.01, y0 + top_bus)
+    pieces = {}
+    for level, column, space in ((4, 12, 0.6), (5, 9, 0.6), (6, 15, 1.64)):
+        cut = x0 + column * COLUMN_PITCH + 0.49
+        low, high = sheet[1], sheet[3]
+        if level == 6:
+            low, high = low + 1.04, high - 1.04
+        right_edge = sheet[2] - (2.0 if level == 6 else 0.0)
+        pieces[level] = [(sheet[0], low, cut - space / 2, high), (cut + space / 2, low, right_edge, high)]
+        for box in pieces[level]:
+            core.metal(level, *box)
+    for level in (4, 5):
+        for a in pieces[level]:
+            for b in pieces[level + 1]:
+                box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+                if box[2] - box[0] > 1.0 and box[3] - box[1] > 1.0:
+                    core.vias(level, *box)
+    s1_top = pieces[6][1]
+
+    # ring up to Metal5 on three sides; the west side carries the M2 buses out
+    for name in ("south", "north", "east"):
+        core.stack(1, 5, *sides[name])
+
+    # trunks of VB1 and S2RD on Metal3, out past the top of the ring
+    top = ring[3] + 1.3 + 2.0
+    for net, (a, b) in trunk.items():
+        core.metal(3, a, y0 + bottom_bus, b, top)
+    return dict(ring=ring, sides=sides, trunk=trunk, top=top,
+                g1=(x0 - 0.01, y0 + collector["G1"][0], x0 + right + 0.01, y0 + collector["G1"][1]),
+                d1=(x0 - 0.01, y0 + collector["D1"][0], x0 + right + 0.01, y0 + collector["D1"][1]),
+                s1=s1_top)
+
+
+def m2_row(kit, core, x0, y0):
+    """M2 units in one row between dummies, M2r at the east end.
+
+    Gates are joined by poly bars at both ends of the fingers, drains leave
+    upward and sources downward on Metal2 fingers, and the two gate bars meet
+    in a connector at the west end."""
+    unit = kit.want("nmos", w=12.0, l=0.35, ng=6)
+    strips = [0.15 + 0.73 * k for k in range(7)]
+    gates = [0.34 + 0.73 * k for k in range(6)]
+    width = 4.68
+    last = (len(M2_UNITS) - 1) * UNIT_PITCH + width
+    m2_first = UNIT_PITCH
+    m2_last = 10 * UNIT_PITCH + width
+    replica = 11 * UNIT_PITCH
+    ring = (x0 - 4.0, y0 - 6.6, x0 + last + 0.6, y0 + 8.6)
+    sides = core.ring(*ring)
+
+    def gate_bar(left, top):
+        if top:
+            core.rect(GATPOLY, left + gates[0], y0 + 2.12, left + gates[-1] + 0.35, y0 + 2.5)
+            core.metal(1, left + 0.005, y0 + 2.22, left + width - 0.005, y0 + 2.48)
+            for gate in gates:
+                core.rect(CONT, left + gate + 0.095, y0 + 2.27, left + gate + 0.255, y0 + 2.43)
         else:
-            block.metal(2, low, bottom, trunk + 1.0, bottom + 0.5)
-        block.vias(2, trunk, bottom, trunk + 1.0, bottom + 0.5)
-        lowest[net] = min(lowest.get(net, bottom), bottom)
-    top = ring[3] + 0.78
-    for net, trunk in trunks.items():
-        block.metal(3, trunk, lowest[net], trunk + 1.0, top)
-        block.exit(net, trunk, trunk + 1.0, top)
+            core.rect(GATPOLY, left + gates[0], y0 - 0.5, left + gates[-1] + 0.35, y0 - 0.12)
+            core.metal(1, left + 0.005, y0 - 0.48, left + width - 0.005, y0 - 0.22)
+            for gate in gates:
+                core.rect(CONT, left + gate + 0.095, y0 - 0.43, left + gate + 0.255, y0 - 0.27)
 
-    # ground from the top of the ring
-    middle = right_edge / 2
-    block.stack(1, 3, middle - 0.5, ring[3] + 0.14, middle + 0.5, ring[3] + 0.64)
-    block.metal(3, middle - 0.5, ring[3] + 0.14, middle + 0.5, top)
-    block.exit("VSS", middle - 0.5, middle + 0.5, top)
-    block.left = min(trunks.values())
-    block.right = max(trunks.values()) + 1.0
-    block.top = top
-    return block
+    for index, kind in enumerate(M2_UNITS):
+        left = x0 + index * UNIT_PITCH
+        core.place(unit, left, y0)
+        gate_bar(left, True)
+        if kind == "dummy":
+            # dummy: strips and gates on the ring
+            for centre in strips:
+                core.metal(1, left + centre - 0.145, y0, left + centre + 0.145, y0 + 2.48)
+            outer = ring[0] - 0.6 if index == 0 else ring[2] + 0.6
+            core.metal(1, min(outer, left), y0 + 2.22, max(outer, left + width), y0 + 2.48)
+            continue
+        if kind == "m2":
+            gate_bar(left, False)
+        for k, centre in enumerate(strips):
+            x = left + centre
+            core.metal(1, x - 0.145, y0, x + 0.145, y0 + 2.0)
+            core.vias(1, x - 0.145, y0, x + 0.145, y0 + 2.0)
+            if k % 2:
+                core.metal(2, x - 0.145, y0, x + 0.145, y0 + (7.9 if kind == "m2" else 5.4))
+                if kind == "m2":
+                    # bottom gate pad between the source fingers
+                    core.metal(2, x - 0.145, y0 - 0.755, x + 0.145, y0 - 0.235)
+                    core.cut(1, x, y0 - 0.35)
+                    core.cut(2, x, y0 - 0.35)
+            else:
+                core.metal(2, x - 0.145, y0 - (5.9 if kind == "m2" else 3.4), x + 0.145, y0 + 2.0)
+                # top gate pad between the drain fingers
+                core.metal(2, x - 0.145, y0 + 2.235, x + 0.145, y0 + 2.755)
+                core.cut(1, x, y0 + 2.35)
+                core.cut(2, x, y0 + 2.35)
 
+    # G2: both gate bands and the west connector, Metal3 to Metal5
+    east = x0 + m2_last + 0.22
+    bands = [(x0 - 3.2, y0 + 2.2, east, y0 + 4.6), (x0 - 3.2, y0 - 2.6, east, y0 - 0.2),
+             (x0 - 3.2, y0 - 2.6, x0 - 0.4, y0 + 4.6)]
+    for box in bands:
+        core.stack(3, 5, *box)
 
-def m2_row(kit):
-    """M2 units side by side, M2r beside them, gates joined along the top."""
-    size = MOS["m2"]
-    unit = kit.want("nmos", w=size["w"], l=size["l"], ng=size["ng"])
-    height, strips, gates, width = mos_geometry(size)
-    unit_pitch = width + 0.72
-    groups = [("G2", "D2", "S2", [unit_pitch * k for k in range(size["count"])])]
-    replica_left = unit_pitch * size["count"] + 1.6
-    groups.append(("VB2", "REP", "S2R",
-                   [replica_left + unit_pitch * k for k in range(MOS["m2r"]["count"])]))
-    block = Block(kit, "m2_row")
-    block.strips = (unit, strips)
-    last_right = groups[-1][3][-1] + width
-    ring = (-2.4, -1.82, last_right + 2.4, height + 2.3)
-    block.ring(*ring)
-    top = ring[3] + 0.78
-    middle_stub = strips[len(strips) // 2 if (len(strips) // 2) % 2 else len(strips) // 2 - 1]
+    # D2 above and S2 below, Metal2 to TopMetal1
+    d2 = (x0 + m2_first + strips[1] - 0.145, y0 + 4.9, x0 + m2_last - width + strips[5] + 0.145, y0 + 7.9)
+    s2 = (x0 + m2_first + strips[0] - 0.145, y0 - 5.9, x0 + m2_last - width + strips[6] + 0.145, y0 - 2.9)
+    for box in (d2, s2):
+        core.stack(2, 6, *box)
 
-    for group, (gate_net, drain_net, source_net, lefts) in enumerate(groups):
-        first, last = lefts[0], lefts[-1]
-        for left in lefts:
-            block.place(unit, left, 0)
-            for g0, g1 in gates:
-                centre = left + (g0 + g1) / 2
-                block.rect(CONT, centre - 0.08, height + 0.27, centre + 0.08, height + 0.43)
-            block.rect(GATPOLY, left + gates[0][0], height + 0.12, left + gates[-1][1], height + 0.5)
-            for k, centre in enumerate(strips):
-                centre += left
-                if k % 2 == 0:
-                    block.metal(1, centre - 0.08, -0.4, centre + 0.08, 0.0)
-                else:
-                    block.metal(1, centre - 0.145, 0.0, centre + 0.145, height)
-                    block.vias(1, centre - 0.145, 0.0, centre + 0.145, height)
-                    block.metal(2, centre - 0.145, 0.0, centre + 0.145, height + 0.8)
-            # source and drain stubs through the top
-            source = left + strips[0]
-            block.vias(2, source - 0.25, -1.0, source + 0.25, -0.4)
-            block.metal(3, source - 0.25, -1.0, source + 0.25, top)
-            block.exit(source_net, source - 0.25, source + 0.25, top)
-            drain = left + middle_stub
-            block.vias(2, drain - 0.25, height + 0.7, drain + 0.25, height + 1.5)
-            block.metal(3, drain - 0.25, height + 0.7, drain + 0.25, top)
-            block.exit(drain_net, drain - 0.25, drain + 0.25, top)
-        # buses of the group
-        low = first + strips[0] - 0.4
-        high = last + strips[-1] + 0.4
-        block.metal(1, low, -1.0, high, -0.4)
-        block.metal(2, low, -1.0, high, -0.4)
-        block.vias(1, low, -1.0, high, -0.4)
-        drains = strips[1::2]
-        block.metal(2, first + drains[0] - 0.145, height + 0.7, last + drains[-1] + 0.145, height + 1.5)
-        if group == 0:
-            pad = (first - 1.6, first - 0.9)
-            bar = (pad[0], last + gates[-1][1])
-        else:
-            pad = (last + width + 0.9, last + width + 1.6)
-            bar = (first + gates[0][0], pad[1])
-        block.metal(1, bar[0], height + 0.22, bar[1], height + 0.48)
-        block.stack(1, 3, pad[0], height - 0.1, pad[1], height + 0.6)
-        block.metal(3, pad[0] + 0.1, height - 0.1, pad[1] - 0.1, top)
-        block.exit(gate_net, pad[0] + 0.1, pad[1] - 0.1, top)
+    # M2r: VB2 on Metal3 over its top pads, REP and S2R on Metal2, all out to the east
+    exit_x = ring[2] + 1.3 + 1.0
+    left = x0 + replica
+    core.metal(3, left, y0 + 2.2, exit_x, y0 + 2.7)
+    core.metal(2, left + strips[1] - 0.145, y0 + 4.9, exit_x, y0 + 5.4)
+    core.metal(2, left + strips[0] - 0.145, y0 - 3.4, exit_x, y0 - 2.9)
 
-    # ground from the top of the ring, between M2 and M2r
-    middle = (groups[0][3][-1] + width + replica_left) / 2
-    block.stack(1, 3, middle - 0.5, ring[3] + 0.14, middle + 0.5, ring[3] + 0.64)
-    block.metal(3, middle - 0.5, ring[3] + 0.14, middle + 0.5, top)
-    block.exit("VSS", middle - 0.5, middle + 0.5, top)
-    block.left = ring[0] - 0.78
-    block.right = ring[2] + 0.78
-    block.top = top
-    return block
+    # ring: Metal5 north and south, Metal4 on the west (G2 leaves on Metal5)
+    core.stack(1, 5, *sides["north"])
+    core.stack(1, 5, *sides["south"])
+    core.stack(1, 4, *sides["west"])
+    return dict(ring=ring, sides=sides, d2=d2, s2=s2, g2=bands[2], exit_x=exit_x,
+                vb2=(exit_x, y0 + 2.45), rep=(exit_x, y0 + 5.15), s2r=(exit_x, y0 - 3.15))
 
 
 def resistor_heads(kind, w, l):
@@ -402,369 +434,317 @@ def resistor_heads(kind, w, l):
     return (0.02, -0.41, w - 0.02, -0.15), (0.02, l + 0.15, w - 0.02, l + 0.41)
 
 
-def resistor(kit, key):
-    """One resistor: top head straight up, bottom head out to the right and up."""
-    kind, w, l, top_net, bottom_net = RES[key]
-    name = kit.want(kind, w=w, l=l)
-    block = Block(kit, key)
-    block.check = [(name, resistor_heads(kind, w, l))]
-    bottom_head, top_head = resistor_heads(kind, w, l)
-    top = top_head[3] + 1.0
-    block.place(name, 0, 0)
-    x0, y0, x1, y1 = top_head
-    y1 = max(y1, y0 + 0.36)
-    stub = min(x1 - x0, 1.0)
-    block.stack(1, 3, x0, y0, x0 + stub, y1)
-    block.metal(3, x0, y0, x0 + stub, top)
-    block.exit(top_net, x0, x0 + stub, top)
-    x0, y0, x1, y1 = bottom_head
-    y0 = min(y0, y1 - 0.36)
-    block.metal(1, x0, y0, x1, y1)
-    block.vias(1, x0, y0, x0 + min(x1 - x0, 1.0), y1)
-    block.metal(2, x0, y0, w + 1.1, y1)
-    block.vias(2, w + 0.6, y0, w + 1.1, y1)
-    block.metal(3, w + 0.6, y0, w + 1.1, top)
-    block.exit(bottom_net, w + 0.6, w + 1.1, top)
-    block.left = -0.2
-    block.right = w + 1.1
-    block.top = top
-    return block
+def head_up(core, box, level):
+    """Metal1 head up to a Metal level, cuts as many as fit."""
+    x0, y0, x1, y1 = box
+    y0, y1 = min(y0, y1 - 0.36), max(y1, y0 + 0.36)
+    for k in range(1, level):
+        core.metal(k, x0, y0, x1, y1)
+    core.metal(level, x0, y0, x1, y1)
+    for k in range(1, level):
+        core.vias(k, x0, y0, x1, y1, side=0.03)
+    return (x0, y0, x1, y1)
 
 
-def r_sense(kit):
-    """Rref and Rrep as A B B A between two dummies."""
-    segments = [RREF, RREF, RREP, RREP, RREF, RREF]
+def r_sense(kit, core, ox, oy):
+    """Rref, Rrep, Rrep, Rref between two dummies; only heads carry metal."""
+    segments = [(1.0, 5.0), (1.0, 5.0), (1.0, 4.995), (1.0, 4.995), (1.0, 5.0), (1.0, 5.0)]
     spacing = 2.4
-    block = Block(kit, "r_sense")
-    block.check = []
-    head_sets = []
+    heads = []
     for k, (w, l) in enumerate(segments):
-        name = kit.want("rppd", w=w, l=l)
-        block.place(name, k * spacing, 0)
-        pair = resistor_heads("rppd", w, l)
-        block.check.append((name, pair))
-        head_sets.append([(x0 + k * spacing, y0, x1 + k * spacing, y1) for x0, y0, x1, y1 in pair])
-    top = max(h[1][3] for h in head_sets) + 1.4
-    lowest = min(h[0][1] for h in head_sets)
-    bar = (lowest - 0.9, lowest - 0.5)
+        core.place(kit.want("rppd", w=w, l=l), ox + k * spacing, oy)
+        low, high = resistor_heads("rppd", w, l)
+        x = ox + k * spacing
+        heads.append(((x + low[0], oy + low[1], x + low[2], oy + low[3]),
+                      (x + high[0], oy + high[1], x + high[2], oy + high[3])))
 
-    # dummies to ground
-    for k in (0, 5):
-        x0, _, x1, _ = head_sets[k][0]
-        block.metal(1, x0, bar[0], x1, head_sets[k][1][3])
-    block.metal(1, head_sets[0][0][0], bar[0], head_sets[5][0][2], bar[1])
-    x0, _, x1, _ = head_sets[0][0]
-    block.stack(1, 3, x0, bar[0], x1, bar[1])
-    block.metal(3, x0 + 0.2, bar[0], x1 - 0.2, top)
-    block.exit("VSS", x0 + 0.2, x1 - 0.2, top)
-    # REPM joins the Rrep segments, REFM runs over them on Metal2
-    a, b = head_sets[2][1], head_sets[3][1]
-    block.metal(1, a[0], a[1], b[2], b[3])
-    for k in (1, 4):
-        block.stack(1, 2, *head_sets[k][1])
-    a, b = head_sets[1][1], head_sets[4][1]
-    block.metal(2, a[0], a[1], b[2], a[3])
-    # VDD joins the first segments, the ends go up
-    a, b = head_sets[1][0], head_sets[2][0]
-    block.metal(1, a[0], a[1], b[2], a[3])
-    for k, net in [(1, "VDD"), (3, "REP"), (4, "REF")]:
-        x0, y0, x1, y1 = head_sets[k][0]
-        block.stack(1, 3, x0, y0, x1, y1)
-        block.metal(3, x0 + 0.2, y0, x1 - 0.2, top)
-        block.exit(net, x0 + 0.2, x1 - 0.2, top)
-    block.left = head_sets[0][0][0] - 0.2
-    block.right = head_sets[5][0][2] + 0.2
-    block.top = top
-    return block
+    # dummies: top head round the outside to the bottom head, bottom heads to a ground bar
+    bar = (oy - 1.6, oy - 1.0)
+    for k, outer in ((0, -1), (5, 1)):
+        low, high = heads[k]
+        edge = low[0] - 0.6 if outer < 0 else low[2] + 0.3
+        core.metal(1, min(edge, low[0]), low[1], max(edge + 0.3, low[2]), low[3])
+        core.metal(1, min(edge, high[0]), high[1], max(edge + 0.3, high[2]), high[3])
+        core.metal(1, edge, bar[0], edge + 0.3, high[3])
+    core.metal(1, heads[0][0][0] - 2.6, bar[0], heads[5][0][2] + 0.6, bar[1])
 
+    # REPM joins the Rrep segments' bottom heads, REFM the Rref ones' on Metal2
+    a, b = heads[2][0], heads[3][0]
+    core.metal(1, a[0], a[1], b[2], b[3])
+    a, b = heads[1][0], heads[4][0]
+    for box in (a, b):
+        core.metal(2, *box)
+        core.vias(1, *box, side=0.1)
+    core.metal(2, a[0], a[1], b[2], a[3])
+    # VDD on the top heads of one Rref and one Rrep segment
+    a, b = heads[1][1], heads[2][1]
+    core.metal(1, a[0], a[1], b[2], b[3])
 
-class Capacitor:
-    def __init__(self, kit, key, index):
-        self.key = key
-        self.index = index
-        self.top_net, self.bottom_net, plates = MIM[key]
-        self.w, self.l = plates[index]
-        self.name = kit.want("cmim", w=self.w, l=self.l)
-        self.x = self.y = 0.0
-
-    @property
-    def m5(self):
-        return (self.x - 0.6, self.y - 0.6, self.x + self.w + 0.6, self.y + self.l + 0.6)
-
-    @property
-    def tm1(self):
-        return (self.x + 0.5, self.y + 0.5, self.x + self.w - 0.5, self.y + self.l - 0.5)
-
-
-def capacitors(kit, key):
-    return [Capacitor(kit, key, k) for k in range(len(MIM[key][2]))]
-
-
-def plate_rows(kit):
-    taken = {}
-    rows = []
-    for entries in PLATE_ROWS:
-        row = []
-        for entry in entries:
-            key, _, count = entry.partition(":")
-            first = taken.get(key, 0)
-            taken[key] = first + int(count) if count else len(MIM[key][2])
-            row += [Capacitor(kit, key, k) for k in range(first, taken[key])]
-        rows.append(row)
-    for key in MIM:
-        if key not in DEVICE_ROW and taken.get(key) != len(MIM[key][2]):
-            raise SystemExit(f"lna_core: {key} has {len(MIM[key][2])} plates, "
-                             f"the plate rows place {taken.get(key, 0)}")
-    return rows
-
-
-class Channel:
-    """Horizontal Metal4 tracks between the device row and the plates above."""
-
-    SPACE = {3: 0.4, 5: 0.6, 6: 1.8}
-
-    def __init__(self, canvas, bottom):
-        self.canvas = canvas
-        self.track = {net: bottom + 1.0 + TRACK_PITCH * k for k, net in enumerate(TRACKS)}
-        self.top = self.track[TRACKS[-1]] + TRACK_WIDTH
-        self.claims = []
-        self.reach = {}
-
-    def y(self, net):
-        return self.track[net]
-
-    def touch(self, net, x0, x1):
-        low, high = self.reach.get(net, (x0, x1))
-        self.reach[net] = (min(low, x0), max(high, x1))
-
-    def free(self, level, net, box):
-        space = self.SPACE[level]
-        for other in self.claims:
-            if other[0] != level or other[1] == net:
-                continue
-            o = other[2]
-            if box[0] < o[2] + space and o[0] < box[2] + space and box[1] < o[3] + space and o[1] < box[3] + space:
-                return False
-        return True
-
-    def claim(self, level, net, box):
-        if not self.free(level, net, box):
-            raise ValueError(f"channel: {net} on level {level} at {box} clashes")
-        self.claims.append((level, net, box))
-
-    def stub(self, net, x0, x1, y):
-        """Metal3 from a block's top up to its track."""
-        track = self.y(net)
-        self.claim(3, net, (x0, y, x1, track + TRACK_WIDTH))
-        self.canvas.metal(3, x0, y, x1, track + TRACK_WIDTH)
-        self.canvas.vias(3, x0, track, x1, track + TRACK_WIDTH)
-        self.touch(net, x0, x1)
-
-    def tab(self, net, plate, from_above, low, high, preferred):
-        """Plate edge (TopMetal1 box, or Metal5 box of a bottom plate) to a track."""
-        level, box = plate
-        track = self.y(net)
-        centre = track + TRACK_WIDTH / 2
-        if from_above:
-            y0, y1 = centre - 1.05, box[1] + 1.0
-        else:
-            y0, y1 = box[3] - 1.0, centre + 1.05
-        low, high = max(low, box[0]), min(high, box[2])
-
-        def shapes(x):
-            pad = (x + 0.32, centre - 0.73, x + 1.78, centre + 0.73)
-            if level == 6:
-                return [(6, (x, y0, x + 2.1, y1)), (5, pad)]
-            return [(5, (pad[0], min(y0, pad[1]), pad[2], max(y1, pad[3])))]
-
-        for step in range(400):
-            x = round(preferred + (step // 2) * 0.5 * (1 if step % 2 == 0 else -1), 3)
-            if x < low or x + 2.1 > high:
-                continue
-            if all(self.free(lv, net, shape) for lv, shape in shapes(x)):
-                break
-        else:
-            raise ValueError(f"channel: no room for {net} near {preferred}")
-        for lv, shape in shapes(x):
-            self.claim(lv, net, shape)
-            self.canvas.metal(lv, *shape)
-        if level == 6:
-            self.canvas.vias(5, x, centre - 1.05, x + 2.1, centre + 1.05)
-        pad = (x + 0.32, centre - 0.73, x + 1.78, centre + 0.73)
-        self.canvas.vias(4, pad[0], track, pad[2], track + TRACK_WIDTH)
-        self.touch(net, pad[0], pad[2])
-
-    def draw_tracks(self, left, right):
-        for net, y in self.track.items():
-            if net.startswith("VSS"):
-                x0, x1 = left, right
-            else:
-                x0, x1 = self.reach[net]
-                x0, x1 = x0 - 0.5, x1 + 0.5
-            self.canvas.metal(4, x0, y, x1, y + TRACK_WIDTH)
-            self.reach[net] = (x0, x1)
-        # ties between the two ground tracks at both ends
-        for x in (left, right - 1.0):
-            self.canvas.metal(3, x, self.track["VSS"], x + 1.0, self.track["VSS_TOP"] + TRACK_WIDTH)
-            self.canvas.vias(3, x, self.track["VSS"], x + 1.0, self.track["VSS"] + TRACK_WIDTH)
-            self.canvas.vias(3, x, self.track["VSS_TOP"], x + 1.0, self.track["VSS_TOP"] + TRACK_WIDTH)
+    # sense heads up to Metal3 pads above the row
+    ports = {}
+    for k, net in ((3, "REP"), (4, "REF")):
+        x0, y0, x1, y1 = heads[k][1]
+        core.metal(1, x0, y0, x1, y1 + 1.6)
+        core.stack(1, 3, x0, y1 + 0.6, x1, y1 + 1.6)
+        ports[net] = ((x0 + x1) / 2, y1 + 1.1)
+    x0, y0, x1, y1 = heads[1][1]
+    ports["VDD"] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    ports["VSS"] = (heads[0][0][0] - 1.6, (bar[0] + bar[1]) / 2)
+    return ports
 
 
 def build():
     library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
     kit = Kit(library)
     core = Canvas(kit, library.new_cell("lna_core"))
-    makers = {"m1_array": m1_array, "m2_row": m2_row, "r_sense": r_sense}
+    checks = []
 
-    # device row, top edges on one line below the channel
-    row_top = -GAP
-    cursor = 0.0
-    blocks = []
-    device_caps = []
-    for key in DEVICE_ROW:
-        if key in MIM:
-            for cap in capacitors(kit, key):
-                cap.x = cursor + 0.6
-                cap.y = row_top - 0.6 - cap.l
-                device_caps.append(cap)
-                cursor += cap.w + 1.2 + GAP
-            continue
-        block = makers[key](kit) if key in makers else resistor(kit, key)
-        x = cursor - block.left
-        y = row_top - block.top
-        core.cell.add(gdstk.Reference(block.cell, (x, y)))
-        blocks.append((block, x, y))
-        cursor = x + block.right + GAP
-    width = cursor - GAP
-
-    # channel above the device row
-    channel = Channel(core, 0.0)
-    for block, x, y in blocks:
-        for net, x0, x1, top in block.exits:
-            channel.stub(net, x + x0, x + x1, y + top)
-
-    # plate rows above the channel
-    rows = plate_rows(kit)
-    bottom = channel.top + CAP_GAP
-    right = None
-    for row in rows:
-        cursor = 0.6
-        for cap in row:
-            cap.x = cursor
-            cap.y = bottom
-            cursor += cap.w + 1.2 + GAP
-        shift = 0.0 if right is None else right - (row[-1].x + row[-1].w)
-        for cap in row:
-            cap.x = round(cap.x + shift, 3)
-        right = row[-1].x + row[-1].w
-        bottom += max(cap.l for cap in row) + 1.2 + GAP
-        width = max(width, right + 1.2)
-    top_caps = rows[0]
-    plates = [cap for row in rows for cap in row]
-
-    for cap in device_caps + plates:
+    # plate block
+    bx, by = BLOCK_ORIGIN
+    plates = {}
+    for (i, j), key in BLOCK.items():
+        top, bottom = NETS[key]
+        cap = Capacitor(kit, key, top, bottom, PLATE, bx + PLATE_PITCH * i, by + PLATE_PITCH * j)
+        plates[(i, j)] = cap
         core.place(cap.name, cap.x, cap.y)
+    block_m5 = (bx - 0.6, by - 0.6, bx + 2 * PLATE_PITCH + PLATE + 0.6, by + 2 * PLATE_PITCH + PLATE + 0.6)
+    c0 = plates[(2, 0)]
 
-    # bottom plates of the device row to the lower ground track
-    ground = channel.y("VSS")
-    for cap in device_caps:
-        if cap.bottom_net == "VSS":
-            x0, _, x1, y1 = cap.m5
-            channel.claim(5, "VSS", (x0, y1, x1, ground + TRACK_WIDTH + 0.05))
-            core.metal(5, x0, y1, x1, ground + TRACK_WIDTH + 0.05)
-            core.vias(4, x0 + 0.5, ground, x1 - 0.5, ground + TRACK_WIDTH)
+    # ground sheet on Metal5 over the block, around C0 and its PADG tab
+    padg_m5 = (c0.m5[0], 1.0, c0.m5[2], c0.m5[3])
+    ground = [gdstk.rectangle(block_m5[:2], block_m5[2:])]
+    keep_out = [gdstk.rectangle((padg_m5[0] - 1.0, padg_m5[1] - 1.0), (padg_m5[2] + 1.0, padg_m5[3] + 1.0))]
 
-    # plate tabs into the channel
-    for cap in device_caps:
-        middle = (cap.x + cap.w / 2) - 1.05
-        channel.tab(cap.top_net, (6, cap.tm1), False, cap.tm1[0], cap.tm1[2], middle)
-        if cap.bottom_net != "VSS":
-            channel.tab(cap.bottom_net, (5, cap.m5), False, cap.m5[0], cap.m5[2], middle + 4.0)
-    for cap in top_caps:
-        middle = (cap.x + cap.w / 2) - 1.05
-        if cap.top_net in channel.track:
-            channel.tab(cap.top_net, (6, cap.tm1), True, cap.tm1[0], cap.tm1[2], middle)
-        if cap.bottom_net != "VSS":
-            channel.tab(cap.bottom_net, (5, cap.m5), True, cap.m5[0], cap.m5[2], middle + 4.0)
-    channel.draw_tracks(-4.0, width + 4.0)
+    # PADG: C0's bottom plate out below it, TopVia1 up to the PADG TopMetal1
+    core.metal(5, *padg_m5)
+    farm = (c0.m5[0], 1.0, c0.m5[2], c0.edge[1] - 1.64)
+    core.metal(6, *farm)
+    core.vias(5, *farm)
+    core.label(6, "PADG", farm[0] + 20.0, (farm[1] + farm[3]) / 2)
+    core.label(6, "RFIN", c0.x + PLATE / 2, c0.y + PLATE / 2)
+    c1 = Capacitor(kit, "c1", "PADG", "VSS", 5.2, c0.x - 10.0, 2.5)
+    core.place(c1.name, c1.x, c1.y)
+    core.metal(6, c1.tm1[0] + 1.0, c1.tm1[1], farm[0] + 2.0, c1.tm1[3])
+    ground.append(gdstk.rectangle((c1.m5[0], c1.m5[1]), (c1.m5[2], by)))
 
-    # ground sheet: rings round the grounded plates, merged, plus their strips
-    # down to the upper ground track. A plain sheet would need slits (Slt.c).
-    ground = channel.y("VSS_TOP")
-    grounded = [c for c in plates if c.bottom_net == "VSS"]
-    sheet = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in grounded]
-    sheet = gdstk.offset(sheet, 2.2, join="miter")
-    sheet += [gdstk.rectangle((c.m5[0], ground - 0.05), (c.m5[2], c.m5[1]))
-              for c in grounded if c in top_caps]
-    # a band under every upper row, and risers to it from the shorter plates below
-    for lower, upper in zip(rows, rows[1:]):
-        above = min(c.m5[1] for c in upper)
-        sheet.append(gdstk.rectangle((min(c.m5[0] for c in upper), above - 2.2),
-                                     (max(c.m5[2] for c in upper), above)))
-        sheet += [gdstk.rectangle((c.m5[0], c.m5[3]), (c.m5[2], above - 1.0))
-                  for c in lower if c.bottom_net == "VSS" and c.m5[3] < above - 1.0]
-    holes = [gdstk.rectangle(c.m5[:2], c.m5[2:]) for c in plates if c.bottom_net != "VSS"]
-    holes += [gdstk.rectangle(box[:2], box[2:]) for level, net, box in channel.claims
-              if level == 5 and net != "VSS" and box[3] > ground - 0.65]
-    holes = gdstk.offset(holes, 1.0, join="miter")
-    sheet = gdstk.boolean(sheet, [], "or")
-    for polygon in gdstk.boolean(sheet, holes, "not", layer=METAL[5][0], datatype=METAL[5][1]):
+    # C3 and the decoupling plates joined on TopMetal1
+    for (i, j), cap in plates.items():
+        for di, dj in ((1, 0), (0, 1)):
+            other = plates.get((i + di, j + dj))
+            if other is None or other.key != cap.key or cap.key == "c0":
+                continue
+            if di:
+                middle = cap.y + PLATE / 2
+                core.metal(6, cap.tm1[2] - 1.0, middle - 15.0, other.tm1[0] + 1.0, middle + 15.0)
+            else:
+                middle = cap.x + PLATE / 2
+                core.metal(6, middle - 15.0, cap.tm1[3] - 1.0, middle + 15.0, other.tm1[1] + 1.0)
+    vddrf = [cap for cap in plates.values() if cap.key == "cdec"]
+    core.label(6, "VDDRF", plates[(0, 1)].x + 10.0, plates[(0, 1)].y + 10.0)
+
+    # M1 array on the block's top edge
+    m1x = bx + 7.0
+    m1y = block_m5[3] - 0.5 + 1.3 + 5.8 + 0.6 + 3.6 - 0.3
+    m1 = m1_array(kit, core, m1x, m1y)
+    ground.append(gdstk.rectangle((m1["sides"]["south"][0], block_m5[3] - 1.0),
+                                  (m1["sides"]["south"][2], m1["sides"]["south"][3])))
+
+    # G1: collector out to the west over C2, the pin on the collector
+    g1 = m1["g1"]
+    c2 = Capacitor(kit, "c2", "G1", "VSS", 7.0, 2.4, g1[1] - 0.5)
+    core.place(c2.name, c2.x, c2.y)
+    core.metal(6, c2.tm1[0], g1[1], g1[2], g1[3])
+    ground.append(gdstk.rectangle((c2.m5[0], block_m5[3] - 1.5), (bx + 2.0, c2.m5[3])))
+    core.label(6, "G1", g1[0] + 10.0, (g1[1] + g1[3]) / 2)
+    core.label(6, "S1", m1["s1"][0] + 4.0, m1["s1"][1] + 4.0)
+
+    # C4 east of M1, D1 collector over to its top plate
+    d1 = m1["d1"]
+    c4 = Capacitor(kit, "c4", "D1", "G2", 30.5, m1["ring"][2] + 1.3 + 1.6, block_m5[3] + 2.6)
+    core.place(c4.name, c4.x, c4.y)
+    core.metal(6, d1[0], d1[1], c4.tm1[0] + 2.0, d1[3])
+    core.metal(6, m1["ring"][2] + 0.9, c4.tm1[1], c4.tm1[0] + 2.0, d1[3])
+    core.label(6, "D1", d1[0] + 10.0, (d1[1] + d1[3]) / 2)
+
+    # M2 row on the top edge of C3
+    m2x = c4.m5[2] + 0.6 + 5.3
+    m2y = block_m5[3] - 0.5 + 1.3 + 6.6
+    m2 = m2_row(kit, core, m2x, m2y)
+    g2 = m2["g2"]
+    core.metal(5, c4.m5[2] - 1.0, g2[1], g2[2], g2[3])
+    for name in ("south",):
+        side = m2["sides"][name]
+        ground.append(gdstk.rectangle((side[0], block_m5[3] - 1.0), (side[2], side[3])))
+
+    # S2 down onto C3's upper plates
+    s2 = m2["s2"]
+    core.metal(6, s2[0], plates[(1, 2)].tm1[3] - 3.0, s2[2], s2[3])
+    core.label(6, "S2", s2[0] + 5.0, (s2[1] + s2[3]) / 2)
+
+    # right column: bias bypass, sense filters and C6, grounds merged into the sheet
+    rx = block_m5[2] + 1.6
+    cb1 = Capacitor(kit, "cb1", "VB1", "VSS", 36.5, rx, by)
+    cb2 = Capacitor(kit, "cb2", "VB2", "VSS", 36.5, rx, cb1.m5[3] + 1.2)
+    cref = Capacitor(kit, "cref", "REF", "VSS", 25.8, rx, cb2.m5[3] + 1.2)
+    crep = Capacitor(kit, "crep", "REP", "VSS", 25.8, rx, cref.m5[3] + 1.2)
+    c6 = Capacitor(kit, "c6", "RFOUT", "VSS", 27.03, rx, block_m5[3] - 27.03 - 0.6)
+    column = [cb1, cb2, cref, crep, c6]
+    for cap in column:
+        core.place(cap.name, cap.x, cap.y)
+        ground.append(gdstk.rectangle(cap.m5[:2], cap.m5[2:]))
+    ground.append(gdstk.rectangle((block_m5[2] - 1.0, by - 0.6), (rx + 2.0, c6.m5[3])))
+    for low, high in zip(column, column[1:]):
+        ground.append(gdstk.rectangle((rx - 0.6, low.m5[3] - 0.5), (rx + 20.0, high.m5[1] + 0.5)))
+
+    # C5 above C6, D2 over to its top plate, RFOUT from C5's bottom to C6's top
+    c5 = Capacitor(kit, "c5", "D2", "RFOUT", 27.03, rx, block_m5[3] + 2.6)
+    core.place(c5.name, c5.x, c5.y)
+    d2 = m2["d2"]
+    core.metal(6, d2[0], d2[1], c5.tm1[0] + 2.0, d2[3] + 6.0)
+    core.label(6, "D2", d2[0] + 5.0, (d2[1] + d2[3]) / 2)
+    farm = (c5.edge[2] + 1.64, c5.m5[1], c5.edge[2] + 1.64 + 6.0, c5.m5[3])
+    core.metal(5, c5.m5[0], c5.m5[1], farm[2], c5.m5[3])
+    core.metal(6, *farm)
+    core.vias(5, *farm)
+    core.metal(6, farm[0], c6.tm1[1] + 4.0, farm[2], farm[3])
+    core.metal(6, c6.tm1[2] - 2.0, c6.tm1[1] + 4.0, farm[2], c6.tm1[3] - 4.0)
+    core.label(6, "RFOUT", (farm[0] + farm[2]) / 2, c5.y + 10.0)
+
+    # G1 bias resistor west of the array: G1 end into the collector on Metal3,
+    # VB1 end to the VB1 trunk on Metal2
+    trunk = m1["trunk"]
+    rb1 = kit.want("rhigh", w=0.5, l=10.0)
+    rb1_x, rb1_y = 5.0, g1[3] + 4.0
+    core.place(rb1, rb1_x, rb1_y)
+    low, high = resistor_heads("rhigh", 0.5, 10.0)
+    head = head_up(core, (rb1_x + low[0], rb1_y + low[1], rb1_x + low[2], rb1_y + low[3]), 3)
+    core.wire(3, 0.5, [((head[0] + head[2]) / 2, head[1] + 0.25), ((head[0] + head[2]) / 2, (g1[1] + g1[3]) / 2),
+                       (g1[0] + 1.0, (g1[1] + g1[3]) / 2)])
+    head = head_up(core, (rb1_x + high[0], rb1_y + high[1], rb1_x + high[2], rb1_y + high[3]), 2)
+    middle = (head[1] + head[3]) / 2
+    core.wire(2, 0.5, [(head[0] + 0.25, middle), (trunk["VB1"][1], middle)])
+    core.vias(2, trunk["VB1"][0], middle - 0.25, trunk["VB1"][1], middle + 0.25, side=0.05)
+
+    # antenna diode on VB1 beside the array's ring
+    diode = kit.want("dantenna", w=0.78, l=0.78)
+    dx, dy = 8.0, head[3] + 6.0
+    core.place(diode, dx, dy)
+    core.metal(1, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
+    core.cut(1, dx + 0.39, dy + 0.39)
+    core.wire(2, 0.5, [(dx + 0.39, dy + 0.39), (trunk["VB1"][1], dy + 0.39)])
+    core.vias(2, trunk["VB1"][0], dy + 0.14, trunk["VB1"][1], dy + 0.64, side=0.05)
+
+    # M2r's source through RDR to M1r's drains; S2R up on Metal4, S2RD back on Metal4 over the top
+    ex = m2["exit_x"]
+    rdr = kit.want("rppd", w=10.0, l=0.5)
+    rdr_x, rdr_y = ex + 2.0, m2["rep"][1] + 6.0
+    core.place(rdr, rdr_x, rdr_y)
+    low, high = resistor_heads("rppd", 10.0, 0.5)
+    head = head_up(core, (rdr_x + low[0], rdr_y + low[1] - 0.2, rdr_x + 2.0, rdr_y + low[3]), 4)
+    s2r_y = m2["s2r"][1]
+    core.metal(2, ex - 1.0, s2r_y - 0.25, rdr_x + 1.0, s2r_y + 0.25)
+    core.stack(2, 4, rdr_x, s2r_y - 0.25 - 0.3, rdr_x + 1.0, s2r_y + 0.25)
+    core.metal(4, rdr_x, s2r_y - 0.55, rdr_x + 1.0, head[3])
+    head = head_up(core, (rdr_x + 8.0, rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 0.2), 3)
+    band = m1["top"] + 6.0
+    core.wire(3, 1.0, [(rdr_x + 9.0, head[1] + 0.5), (rdr_x + 9.0, band)])
+    core.vias(3, rdr_x + 8.5, band - 0.5, rdr_x + 9.5, band + 0.5)
+    core.wire(4, 1.0, [(rdr_x + 9.0, band), ((trunk["S2RD"][0] + trunk["S2RD"][1]) / 2, band)])
+    core.metal(3, trunk["S2RD"][0], m1["top"] - 2.0, trunk["S2RD"][1], band + 0.5)
+    core.vias(3, trunk["S2RD"][0], band - 0.5, trunk["S2RD"][1], band + 0.5)
+
+    # bias plates' top plates out to the east on TopMetal1 pads
+    east = cb1.edge[2] + 1.7
+    rails = {"VB1": east + 8.0, "VB2": east + 11.0, "REP": east + 14.0}
+    for cap in (cb1, cb2):
+        middle = cap.y + cap.l / 2
+        pad = (east, middle - 2.0, east + 3.0, middle + 2.0)
+        core.stack(2, 6, *pad)
+        core.metal(6, cap.tm1[2] - 2.0, pad[1], pad[2], pad[3])
+        rail = rails[cap.top_net]
+        core.wire(2, 1.0, [(pad[2] - 0.5, middle), (rail, middle)])
+        core.vias(2, rail - 0.5, middle - 0.5, rail + 0.5, middle + 0.5)
+
+    # VB1 and VB2 rails up the east side, over the top on Metal4
+    vb1_band, vb2_band = m1["top"] + 2.0, m1["top"] + 4.0
+    for net, band in (("VB1", vb1_band), ("VB2", vb2_band)):
+        rail = rails[net]
+        start = cb1.y + cb1.l / 2 if net == "VB1" else cb2.y + cb2.l / 2
+        core.wire(3, 1.0, [(rail, start), (rail, band)])
+        core.vias(3, rail - 0.5, band - 0.5, rail + 0.5, band + 0.5)
+    core.wire(4, 1.0, [(rails["VB1"], vb1_band), ((trunk["VB1"][0] + trunk["VB1"][1]) / 2, vb1_band)])
+    core.metal(3, trunk["VB1"][0], m1["top"] - 2.0, trunk["VB1"][1], vb1_band + 0.5)
+    core.vias(3, trunk["VB1"][0], vb1_band - 0.5, trunk["VB1"][1], vb1_band + 0.5)
+    core.label(4, "VB1", rails["VB1"] - 20.0, vb1_band)
+
+    # VB2 from M2r east to its rail, with its antenna diode
+    vb2_y = m2["vb2"][1]
+    core.vias(2, ex - 1.0, vb2_y - 0.25, ex, vb2_y + 0.25, side=0.05)
+    core.metal(2, ex - 1.0, vb2_y - 0.25, rails["VB2"] + 0.5, vb2_y + 0.25)
+    core.vias(2, rails["VB2"] - 0.5, vb2_y - 0.25, rails["VB2"] + 0.5, vb2_y + 0.25, side=0.05)
+    dx, dy = ex + 14.0, vb2_y - 0.39
+    core.place(diode, dx, dy)
+    core.metal(1, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
+    core.cut(1, dx + 0.39, dy + 0.39)
+    core.metal(2, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
+
+    # RB2 above C4: G2 end on a Metal5 tab of C4's bottom plate, VB2 end up to the band
+    rb2 = kit.want("rhigh", w=0.5, l=6.0)
+    rb2_x, rb2_y = c4.x + 10.0, c4.m5[3] + 2.0
+    core.place(rb2, rb2_x, rb2_y)
+    low, high = resistor_heads("rhigh", 0.5, 6.0)
+    head = head_up(core, (rb2_x + low[0], rb2_y + low[1] - 0.2, rb2_x + low[2], rb2_y + low[3]), 5)
+    core.metal(5, head[0], c4.m5[3] - 1.0, head[2], head[3])
+    head = head_up(core, (rb2_x + high[0], rb2_y + high[1], rb2_x + high[2], rb2_y + high[3] + 0.2), 3)
+    core.wire(3, 1.0, [(rb2_x + 0.25, head[1] + 0.25), (rb2_x + 0.25, vb2_band)])
+    core.vias(3, rb2_x - 0.25, vb2_band - 0.5, rb2_x + 0.75, vb2_band + 0.5, side=0.05)
+    core.wire(4, 1.0, [(rails["VB2"], vb2_band), (rb2_x, vb2_band)])
+    core.label(4, "VB2", rails["VB2"] - 20.0, vb2_band)
+
+    # Rref and Rrep as A B B A between dummies, east of the rails, sensed at their heads
+    rail = rails["REP"]
+    level = cref.y + cref.l / 2
+    sense = r_sense(kit, core, rail + 4.0, level - 8.0)
+    rep_y = m2["rep"][1]
+    core.metal(2, ex - 1.0, rep_y - 0.25, rail + 0.5, rep_y + 0.25)
+    core.vias(2, rail - 0.5, rep_y - 0.25, rail + 0.5, rep_y + 0.25, side=0.05)
+    core.wire(3, 1.0, [(rail, rep_y), (rail, sense["REP"][1] + 3.0),
+                       (sense["REP"][0], sense["REP"][1] + 3.0), sense["REP"]])
+    for cap, net in ((cref, "REF"), (crep, "REP")):
+        middle = cap.y + cap.l / 2
+        pad = (east, middle - 2.0, east + 3.0, middle + 2.0)
+        core.stack(2, 6, *pad)
+        core.metal(6, cap.tm1[2] - 2.0, pad[1], pad[2], pad[3])
+        target = sense["REF"][0] if net == "REF" else rail
+        core.wire(2, 1.0, [(pad[2] - 0.5, middle), (target, middle)])
+        core.vias(2, target - 0.5, middle - 0.5, target + 0.5, middle + 0.5)
+    core.wire(3, 1.0, [sense["REF"], (sense["REF"][0], level)])
+    core.label(3, "REP", *sense["REP"])
+    core.label(3, "REF", *sense["REF"])
+    core.label(1, "VDD", *sense["VDD"])
+    x, y = sense["VSS"]
+    core.stack(1, 5, x - 1.0, y - 0.3, x + 1.0, y + 0.3)
+    ground.append(gdstk.rectangle((cref.m5[0], y - 0.3), (x + 1.0, y + 0.3)))
+
+    # VSS pin on the sheet, in the gap at the middle of the block
+    core.label(5, "VSS", bx + PLATE_PITCH * 1.5 - 1.9, by + PLATE_PITCH * 1.5 - 1.9)
+
+    # ground sheet, merged and drawn
+    sheet = gdstk.boolean(ground, keep_out, "not")
+    for polygon in gdstk.boolean(sheet, [], "or", layer=METAL[5][0], datatype=METAL[5][1]):
         core.cell.add(polygon)
-    for cap in grounded:
-        if cap in top_caps:
-            core.vias(4, cap.m5[0] + 0.5, ground, cap.m5[2] - 0.5, ground + TRACK_WIDTH)
 
-    # plates of one capacitor joined on TopMetal1, along a row and up to the next
-    for row in rows + [device_caps]:
-        for left, right in zip(row, row[1:]):
-            if left.key == right.key:
-                middle = (left.y + left.l / 2)
-                core.metal(6, left.tm1[2] - 1.0, middle - 5.0, right.tm1[0] + 1.0, middle + 5.0)
-    for lower, upper in zip(rows, rows[1:]):
-        for key in {cap.key for cap in lower} & {cap.key for cap in upper}:
-            below = [cap for cap in lower if cap.key == key][-1]
-            over = [cap for cap in upper if cap.key == key][-1]
-            low, high = max(below.tm1[0], over.tm1[0]), min(below.tm1[2], over.tm1[2])
-            if high - low < 10.0:
-                raise SystemExit(f"lna_core: {key} must end both plate rows to join up")
-            middle = (low + high) / 2
-            core.metal(6, middle - 5.0, below.tm1[3] - 1.0, middle + 5.0, over.tm1[1] + 1.0)
-
-    # port labels
-    for net in PORTS:
-        if net in channel.reach:
-            x0, _ = channel.reach[net]
-            core.label(4, net, x0 + 0.5, channel.y(net) + TRACK_WIDTH / 2)
-    for cap in plates:
-        if cap.index == 0 and cap.top_net in ("RFIN", "VDDRF"):
-            core.label(6, cap.top_net, cap.tm1[0] + 2.0, cap.tm1[1] + 2.0)
-    return library, kit, core, blocks, channel, device_caps, rows
-
-
-def check_cells(kit, blocks):
-    """The wiring assumes where the PCells put strips and heads: confirm it."""
-    for block, _, _ in blocks:
-        if hasattr(block, "strips"):
-            name, expected = block.strips
-            drawn = sorted(round((box[0] + box[2]) / 2, 3) for box in kit.metal1(name))
-            if drawn != [round(x, 3) for x in expected]:
-                raise SystemExit(f"lna_core: strips of {name} are at {drawn}, "
-                                 f"the wiring expects {expected}")
-        for name, expected in getattr(block, "check", []):
-            drawn = kit.metal1(name)
-            if [drawn[0], drawn[-1]] != [tuple(round(v, 3) for v in box) for box in expected]:
-                raise SystemExit(f"lna_core: heads of {name} are {drawn[0]} {drawn[-1]}, "
-                                 f"the wiring expects {expected}")
+    return library, kit, core, dict(m1=m1, m2=m2, c4=c4, c5=c5, c6=c6, column=column,
+                                    plates=plates, vddrf=vddrf)
 
 
 def main():
-    library, kit, core, blocks, channel, device_caps, rows = build()
+    library, kit, core, parts = build()
     kit.generate()
-    check_cells(kit, blocks)
     BUILD.mkdir(parents=True, exist_ok=True)
     out = BUILD / "lna_core.gds"
     library.write_gds(str(out))
-    print(f"lna_core: wrote {out.relative_to(ROOT)}")
+    print(f"lna_core: wrote {out.relative_to(ROOT)}, cuts {core.cuts}")
 
 
 if __name__ == "__main__":

@@ -153,21 +153,23 @@ xc3d S2 VSS cap_cmim w=57.7u l=57.7u
 xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
-* VDDRF decoupling, 40 pF in eight plates of 5 pF
-* Its 1.6 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
-* the Ld tank current returns on the core and not through the package.
+* VDDRF decoupling, 20 pF in four plates of 5 pF
+* Its 3.3 ohm at 2.44 GHz stays well below the bond wire's 15 ohm, so that
+* the Ld tank current returns on the core and not through the package. Four
+* plates, not eight, keep Metal5 (the MIM bottom plate) under its 60% density
+* maximum on the drawn core.
 xcdrf1 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf2 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf3 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf4 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf5 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf6 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf7 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf8 VDDRF VSS cap_cmim w=57.7u l=57.7u
 
 * bias bypass, 33 ohm at 2.44 GHz
 xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
 xcb2 VB2 VSS cap_cmim w=36.5u l=36.5u
+* antenna diodes: CB1's and CB2's top plates would charge M1r's and M2r's
+* small gate areas beyond the kit's antenna ratio while TopMetal1 is etched
+xdvb1 VSS VB1 dantenna w=0.78u l=0.78u
+xdvb2 VSS VB2 dantenna w=0.78u l=0.78u
 
 * replica stack, a tenth of M1 and M2
 * M1r and M2r are units of M1 and M2, so each draw of length averages out
