@@ -493,6 +493,24 @@ def r_sense(kit, core, ox, oy):
     return ports
 
 
+def guard(kit, core, x, y, ground_x):
+    """Off NMOS unit whose drain and source junctions protect a bias net's gates.
+
+    Its gate goes west on Metal1 to a ring at ground_x; returns the Metal2
+    point of its junctions."""
+    core.place(kit.want("nmos", w=2.0, l=0.3, ng=1), x, y)
+    core.rect(GATPOLY, x, y + 2.16, x + 0.64, y + 2.46)
+    core.rect(CONT, x + 0.07, y + 2.23, x + 0.23, y + 2.39)
+    core.metal(1, x + 0.02, y + 2.18, x + 0.28, y + 2.75)
+    core.metal(1, ground_x, y + 2.45, x + 0.28, y + 2.75)
+    core.metal(1, x + 0.07, y - 0.6, x + 0.23, y + 0.5)
+    core.metal(1, x + 0.75, y - 0.6, x + 0.91, y + 0.5)
+    core.metal(1, x + 0.0, y - 1.0, x + 0.98, y - 0.5)
+    core.metal(2, x + 0.0, y - 1.0, x + 0.98, y - 0.5)
+    core.vias(1, x + 0.0, y - 1.0, x + 0.98, y - 0.5)
+    return (x + 0.49, y - 0.75)
+
+
 def build():
     library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
     kit = Kit(library)
@@ -625,14 +643,11 @@ def build():
     core.wire(2, 0.5, [(head[0] + 0.25, middle), (trunk["VB1"][1], middle)])
     core.vias(2, trunk["VB1"][0], middle - 0.25, trunk["VB1"][1], middle + 0.25, side=0.05)
 
-    # antenna diode on VB1 beside the array's ring
-    diode = kit.want("dantenna", w=0.78, l=0.78)
+    # antenna protection on VB1 beside the array's ring
     dx, dy = 8.0, head[3] + 6.0
-    core.place(diode, dx, dy)
-    core.metal(1, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
-    core.cut(1, dx + 0.39, dy + 0.39)
-    core.wire(2, 0.5, [(dx + 0.39, dy + 0.39), (trunk["VB1"][1], dy + 0.39)])
-    core.vias(2, trunk["VB1"][0], dy + 0.14, trunk["VB1"][1], dy + 0.64, side=0.05)
+    junction = guard(kit, core, dx, dy, m1["sides"]["west"][0] + 0.3)
+    core.wire(2, 0.5, [junction, (trunk["VB1"][1], junction[1])])
+    core.vias(2, trunk["VB1"][0], junction[1] - 0.25, trunk["VB1"][1], junction[1] + 0.25, side=0.05)
 
     # M2r's source through RDR to M1r's drains; S2R up on Metal4, S2RD back on Metal4 over the top
     ex = m2["exit_x"]
@@ -682,11 +697,8 @@ def build():
     core.vias(2, ex - 1.0, vb2_y - 0.25, ex, vb2_y + 0.25, side=0.05)
     core.metal(2, ex - 1.0, vb2_y - 0.25, rails["VB2"] + 0.5, vb2_y + 0.25)
     core.vias(2, rails["VB2"] - 0.5, vb2_y - 0.25, rails["VB2"] + 0.5, vb2_y + 0.25, side=0.05)
-    dx, dy = ex + 14.0, vb2_y - 0.39
-    core.place(diode, dx, dy)
-    core.metal(1, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
-    core.cut(1, dx + 0.39, dy + 0.39)
-    core.metal(2, dx + 0.09, dy + 0.09, dx + 0.69, dy + 0.69)
+    junction = guard(kit, core, ex + 12.0, vb2_y - 4.0, m2["sides"]["east"][0] + 0.3)
+    core.wire(2, 0.5, [junction, (junction[0], vb2_y)])
 
     # RB2 above C4: G2 end on a Metal5 tab of C4's bottom plate, VB2 end up to the band
     rb2 = kit.want("rhigh", w=0.5, l=6.0)

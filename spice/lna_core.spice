@@ -166,10 +166,12 @@ xcdrf4 VDDRF VSS cap_cmim w=57.7u l=57.7u
 * bias bypass, 33 ohm at 2.44 GHz
 xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
 xcb2 VB2 VSS cap_cmim w=36.5u l=36.5u
-* antenna diodes: CB1's and CB2's top plates would charge M1r's and M2r's
-* small gate areas beyond the kit's antenna ratio while TopMetal1 is etched
-xdvb1 VSS VB1 dantenna w=0.78u l=0.78u
-xdvb2 VSS VB2 dantenna w=0.78u l=0.78u
+* antenna protection: CB1's and CB2's top plates would charge M1r's and M2r's
+* small gate areas beyond the kit's antenna ratio while TopMetal1 is etched.
+* An off unit of M1 gives each bias net a drain junction. A dantenna diode
+* does the same but stops Magic's resistance extraction of the core.
+xmavb1 VB1 VSS VB1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xmavb2 VB2 VSS VB2 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 
 * replica stack, a tenth of M1 and M2
 * M1r and M2r are units of M1 and M2, so each draw of length averages out
