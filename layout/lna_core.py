@@ -309,7 +309,7 @@ def m1_array(kit, core, x0, y0):
     # so that no plate is wider than 30 um (Slt.c); the cuts sit at different columns
     sheet = (x0 - 0.01, y0 + bottom_bus, x0 + right + 0.01, y0 + top_bus)
     pieces = {}
-    for level, column, space in ((4, 12, 0.6), (5, 9, 0.6), (6, 15, 1.64)):
+    for level, column, space in ((4, 12, 0.6),):
         cut = x0 + column * COLUMN_PITCH + 0.49
         low, high = sheet[1], sheet[3]
         if level == 6:
@@ -318,13 +318,13 @@ def m1_array(kit, core, x0, y0):
         pieces[level] = [(sheet[0], low, cut - space / 2, high), (cut + space / 2, low, right_edge, high)]
         for box in pieces[level]:
             core.metal(level, *box)
-    for level in (4, 5):
+    for level in ():
         for a in pieces[level]:
             for b in pieces[level + 1]:
                 box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
                 if box[2] - box[0] > 1.0 and box[3] - box[1] > 1.0:
                     core.vias(level, *box)
-    s1_top = pieces[6][1]
+    s1_top = pieces[4][1]
 
     # ring up to Metal5 on three sides; the west side carries the M2 buses out
     for name in ("south", "north", "east"):
@@ -574,7 +574,7 @@ def build():
     core.metal(6, c2.tm1[0], g1[1], g1[2], g1[3])
     ground.append(gdstk.rectangle((c2.m5[0], block_m5[3] - 1.5), (bx + 2.0, c2.m5[3])))
     core.label(6, "G1", g1[0] + 10.0, (g1[1] + g1[3]) / 2)
-    core.label(6, "S1", m1["s1"][0] + 4.0, m1["s1"][1] + 4.0)
+    core.label(4, "S1", m1["s1"][0] + 4.0, m1["s1"][1] + 4.0)
 
     # C4 east of M1, D1 collector over to its top plate
     d1 = m1["d1"]
@@ -661,7 +661,7 @@ def build():
     core.stack(2, 4, rdr_x, s2r_y - 0.25 - 0.3, rdr_x + 1.0, s2r_y + 0.25)
     core.metal(4, rdr_x, s2r_y - 0.55, rdr_x + 1.0, head[3])
     head = head_up(core, (rdr_x + 8.0, rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 0.2), 3)
-    band = m1["top"] + 6.0
+    band = m1["top"] + 18.0
     core.wire(3, 1.0, [(rdr_x + 9.0, head[1] + 0.5), (rdr_x + 9.0, band)])
     core.vias(3, rdr_x + 8.5, band - 0.5, rdr_x + 9.5, band + 0.5)
     core.wire(4, 1.0, [(rdr_x + 9.0, band), ((trunk["S2RD"][0] + trunk["S2RD"][1]) / 2, band)])
@@ -670,7 +670,7 @@ def build():
 
     # bias plates' top plates out to the east on TopMetal1 pads
     east = cb1.edge[2] + 1.7
-    rails = {"VB1": east + 8.0, "VB2": east + 11.0, "REP": east + 14.0}
+    rails = {"VB1": east + 18.0, "VB2": east + 21.0, "REP": east + 24.0}
     for cap in (cb1, cb2):
         middle = cap.y + cap.l / 2
         pad = (east, middle - 2.0, east + 3.0, middle + 2.0)
@@ -681,7 +681,7 @@ def build():
         core.vias(2, rail - 0.5, middle - 0.5, rail + 0.5, middle + 0.5)
 
     # VB1 and VB2 rails up the east side, over the top on Metal4
-    vb1_band, vb2_band = m1["top"] + 2.0, m1["top"] + 4.0
+    vb1_band, vb2_band = m1["top"] + 14.0, m1["top"] + 16.0
     for net, band in (("VB1", vb1_band), ("VB2", vb2_band)):
         rail = rails[net]
         start = cb1.y + cb1.l / 2 if net == "VB1" else cb2.y + cb2.l / 2
