@@ -484,9 +484,9 @@ def r_sense(kit, core, ox, oy):
     ports = {}
     for k, net in ((3, "REP"), (4, "REF")):
         x0, y0, x1, y1 = heads[k][1]
-        core.metal(1, x0, y0, x1, y1 + 1.6)
-        core.stack(1, 3, x0, y1 + 0.6, x1, y1 + 1.6)
-        ports[net] = ((x0 + x1) / 2, y1 + 1.1)
+        core.metal(1, x0, y0, x1, y1 + 3.2)
+        core.stack(1, 3, x0, y1 + 0.6, x1, y1 + 3.2)
+        ports[net] = ((x0 + x1) / 2, y1 + 1.9)
     x0, y0, x1, y1 = heads[1][1]
     ports["VDD"] = ((x0 + x1) / 2, (y0 + y1) / 2)
     ports["VSS"] = (heads[0][0][0] - 1.6, (bar[0] + bar[1]) / 2)
@@ -655,18 +655,18 @@ def build():
     rdr_x, rdr_y = ex + 2.0, m2["rep"][1] + 6.0
     core.place(rdr, rdr_x, rdr_y)
     low, high = resistor_heads("rppd", 10.0, 0.5)
-    head = head_up(core, (rdr_x + low[0], rdr_y + low[1] - 0.2, rdr_x + 2.0, rdr_y + low[3]), 4)
+    head = head_up(core, (rdr_x + low[0], rdr_y + low[1] - 1.9, rdr_x + 2.0, rdr_y + low[3]), 4)
     s2r_y = m2["s2r"][1]
     core.metal(2, ex - 1.0, s2r_y - 0.25, rdr_x + 1.0, s2r_y + 0.25)
-    core.stack(2, 4, rdr_x, s2r_y - 0.25 - 0.3, rdr_x + 1.0, s2r_y + 0.25)
-    core.metal(4, rdr_x, s2r_y - 0.55, rdr_x + 1.0, head[3])
-    head = head_up(core, (rdr_x + 8.0, rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 0.2), 3)
+    core.stack(2, 4, rdr_x, s2r_y - 1.2, rdr_x + 1.0, s2r_y + 1.2)
+    core.metal(4, rdr_x, s2r_y - 1.2, rdr_x + 1.0, head[3])
+    head = head_up(core, (rdr_x + 8.0, rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 1.9), 3)
     band = m1["top"] + 18.0
     core.wire(3, 1.0, [(rdr_x + 9.0, head[1] + 0.5), (rdr_x + 9.0, band)])
-    core.vias(3, rdr_x + 8.5, band - 0.5, rdr_x + 9.5, band + 0.5)
+    core.stack(3, 4, rdr_x + 8.5, band - 1.2, rdr_x + 9.5, band + 1.2)
     core.wire(4, 1.0, [(rdr_x + 9.0, band), ((trunk["S2RD"][0] + trunk["S2RD"][1]) / 2, band)])
     core.metal(3, trunk["S2RD"][0], m1["top"] - 2.0, trunk["S2RD"][1], band + 0.5)
-    core.vias(3, trunk["S2RD"][0], band - 0.5, trunk["S2RD"][1], band + 0.5)
+    core.stack(3, 4, trunk["S2RD"][0] - 0.1, band - 1.2, trunk["S2RD"][1] + 0.1, band + 1.2)
 
     # bias plates' top plates out to the east on TopMetal1 pads
     east = cb1.edge[2] + 1.7
@@ -716,10 +716,10 @@ def build():
     # Rref and Rrep as A B B A between dummies, east of the rails, sensed at their heads
     rail = rails["REP"]
     level = cref.y + cref.l / 2
-    sense = r_sense(kit, core, rail + 4.0, level - 8.0)
+    sense = r_sense(kit, core, rail + 4.0, level - 10.0)
     rep_y = m2["rep"][1]
     core.metal(2, ex - 1.0, rep_y - 0.25, rail + 0.5, rep_y + 0.25)
-    core.vias(2, rail - 0.5, rep_y - 0.25, rail + 0.5, rep_y + 0.25, side=0.05)
+    core.stack(2, 3, rail - 0.5, rep_y - 1.2, rail + 0.5, rep_y + 1.2)
     core.wire(3, 1.0, [(rail, rep_y), (rail, sense["REP"][1] + 3.0),
                        (sense["REP"][0], sense["REP"][1] + 3.0), sense["REP"]])
     for cap, net in ((cref, "REF"), (crep, "REP")):
