@@ -27,10 +27,10 @@ M1_ROWS = 5
 M1_COLUMNS = 24
 M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
 COLUMN_PITCH = 1.6
-ROW_PITCH = 8.4
+ROW_PITCH = 9.3
 # row buses on Metal2, bottom and top of each M2 bus, from the row's diffusion edge
-ROW_BUS = {"S1": (-1.3, -0.3), "G1": (2.8, 3.8), "VB1": (4.1, 4.6), "D1": (4.9, 5.9),
-           "S2RD": (6.2, 6.7)}
+ROW_BUS = {"S1": (-1.3, -0.3), "G1": (2.8, 3.8), "VB1": (4.4, 4.9), "D1": (5.5, 6.5),
+           "S2RD": (7.1, 7.6)}
 # Metal3 straps over the columns, one net a column in turn
 STRAP_NETS = ["G1", "D1", "S1"]
 
@@ -236,8 +236,8 @@ def m1_array(kit, core, x0, y0):
     right = (M1_COLUMNS - 1) * COLUMN_PITCH + 0.98
     top_bus = (M1_ROWS - 1) * ROW_PITCH + ROW_BUS["S2RD"][1]
     bottom_bus = ROW_BUS["S1"][0]
-    collector = {"G1": (bottom_bus - 3.6, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 3.6)}
-    ring = (x0 - 0.82, y0 + collector["G1"][0] - 0.6, x0 + right + 0.82, y0 + collector["D1"][1] + 0.6)
+    collector = {"G1": (bottom_bus - 3.0, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 3.0)}
+    ring = (x0 - 0.82, y0 + collector["G1"][0] - 1.2, x0 + right + 0.82, y0 + collector["D1"][1] + 1.2)
     sides = core.ring(*ring)
     trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 4.8, x0 - 4.0)}
 
@@ -286,45 +286,26 @@ def m1_array(kit, core, x0, y0):
             core.metal(2, trunk[net][0], bus[net][0], replica_right, bus[net][1])
             core.vias(2, trunk[net][0], bus[net][0], trunk[net][1], bus[net][1], side=0.05)
 
-    # straps, one net a column, joined to their own row buses
-    for column in range(M1_COLUMNS):
-        net = STRAP_NETS[column % 3]
+    # straps on every other column, Metal3 and Metal4, one net after another;
+    # the free column between them keeps the nets' coupling low
+    s1_strap = None
+    for column in range(0, M1_COLUMNS, 2):
+        net = STRAP_NETS[(column // 2) % 3]
         sx0 = x0 + column * COLUMN_PITCH - 0.01
         sx1 = sx0 + 1.0
         low = y0 + (collector["G1"][0] if net == "G1" else bottom_bus)
         high = y0 + (collector["D1"][1] if net == "D1" else top_bus)
-        core.metal(3, sx0, low, sx1, high)
+        core.stack(3, 4, sx0, low, sx1, high)
         for row in range(M1_ROWS):
             bus_low, bus_high = ROW_BUS[net]
             base = y0 + row * ROW_PITCH
             core.vias(2, sx0, base + bus_low, sx1, base + bus_high)
-        if net == "S1":
-            core.vias(3, sx0, y0 + bottom_bus, sx1, y0 + top_bus)
+        if net == "S1" and column >= M1_COLUMNS // 2 and s1_strap is None:
+            s1_strap = (sx0, low, sx1, high)
 
     # collectors, Metal3 up to TopMetal1 along the whole array
     for net, (low, high) in collector.items():
         core.stack(3, 6, x0 - 0.01, y0 + low, x0 + right + 0.01, y0 + high)
-
-    # S1 sheets on Metal4, Metal5 and TopMetal1, each cut in two at a G1 column
-    # so that no plate is wider than 30 um (Slt.c); the cuts sit at different columns
-    sheet = (x0 - 0.01, y0 + bottom_bus, x0 + right + 0.01, y0 + top_bus)
-    pieces = {}
-    for level, column, space in ((4, 12, 0.6),):
-        cut = x0 + column * COLUMN_PITCH + 0.49
-        low, high = sheet[1], sheet[3]
-        if level == 6:
-            low, high = low + 1.04, high - 1.04
-        right_edge = sheet[2] - (2.0 if level == 6 else 0.0)
-        pieces[level] = [(sheet[0], low, cut - space / 2, high), (cut + space / 2, low, right_edge, high)]
-        for box in pieces[level]:
-            core.metal(level, *box)
-    for level in ():
-        for a in pieces[level]:
-            for b in pieces[level + 1]:
-                box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-                if box[2] - box[0] > 1.0 and box[3] - box[1] > 1.0:
-                    core.vias(level, *box)
-    s1_top = pieces[4][1]
 
     # ring up to Metal5 on three sides; the west side carries the M2 buses out
     for name in ("south", "north", "east"):
@@ -337,7 +318,7 @@ def m1_array(kit, core, x0, y0):
     return dict(ring=ring, sides=sides, trunk=trunk, top=top,
                 g1=(x0 - 0.01, y0 + collector["G1"][0], x0 + right + 0.01, y0 + collector["G1"][1]),
                 d1=(x0 - 0.01, y0 + collector["D1"][0], x0 + right + 0.01, y0 + collector["D1"][1]),
-                s1=s1_top)
+                s1=s1_strap)
 
 
 def m2_row(kit, core, x0, y0):
@@ -354,7 +335,7 @@ def m2_row(kit, core, x0, y0):
     m2_first = UNIT_PITCH
     m2_last = 10 * UNIT_PITCH + width
     replica = 11 * UNIT_PITCH
-    ring = (x0 - 4.0, y0 - 6.6, x0 + last + 0.6, y0 + 8.6)
+    ring = (x0 - 4.0, y0 - 7.6, x0 + last + 0.6, y0 + 9.6)
     sides = core.ring(*ring)
 
     def gate_bar(left, top):
@@ -387,14 +368,14 @@ def m2_row(kit, core, x0, y0):
             core.metal(1, x - 0.145, y0, x + 0.145, y0 + 2.0)
             core.vias(1, x - 0.145, y0, x + 0.145, y0 + 2.0)
             if k % 2:
-                core.metal(2, x - 0.145, y0, x + 0.145, y0 + (7.9 if kind == "m2" else 5.4))
+                core.metal(2, x - 0.145, y0, x + 0.145, y0 + (8.9 if kind == "m2" else 5.4))
                 if kind == "m2":
                     # bottom gate pad between the source fingers
                     core.metal(2, x - 0.145, y0 - 0.755, x + 0.145, y0 - 0.235)
                     core.cut(1, x, y0 - 0.35)
                     core.cut(2, x, y0 - 0.35)
             else:
-                core.metal(2, x - 0.145, y0 - (5.9 if kind == "m2" else 3.4), x + 0.145, y0 + 2.0)
+                core.metal(2, x - 0.145, y0 - (6.9 if kind == "m2" else 3.4), x + 0.145, y0 + 2.0)
                 # top gate pad between the drain fingers
                 core.metal(2, x - 0.145, y0 + 2.235, x + 0.145, y0 + 2.755)
                 core.cut(1, x, y0 + 2.35)
@@ -402,14 +383,14 @@ def m2_row(kit, core, x0, y0):
 
     # G2: both gate bands and the west connector, Metal3 to Metal5
     east = x0 + m2_last + 0.22
-    bands = [(x0 - 3.2, y0 + 2.2, east, y0 + 4.6), (x0 - 3.2, y0 - 2.6, east, y0 - 0.2),
-             (x0 - 3.2, y0 - 2.6, x0 - 0.4, y0 + 4.6)]
+    bands = [(x0 - 3.2, y0 + 2.2, east, y0 + 3.9), (x0 - 3.2, y0 - 1.9, east, y0 - 0.2),
+             (x0 - 3.2, y0 - 1.9, x0 - 0.4, y0 + 3.9)]
     for box in bands:
         core.stack(3, 5, *box)
 
     # D2 above and S2 below, Metal2 to TopMetal1
-    d2 = (x0 + m2_first + strips[1] - 0.145, y0 + 4.9, x0 + m2_last - width + strips[5] + 0.145, y0 + 7.9)
-    s2 = (x0 + m2_first + strips[0] - 0.145, y0 - 5.9, x0 + m2_last - width + strips[6] + 0.145, y0 - 2.9)
+    d2 = (x0 + m2_first + strips[1] - 0.145, y0 + 5.9, x0 + m2_last - width + strips[5] + 0.145, y0 + 8.9)
+    s2 = (x0 + m2_first + strips[0] - 0.145, y0 - 6.9, x0 + m2_last - width + strips[6] + 0.145, y0 - 3.9)
     for box in (d2, s2):
         core.stack(2, 6, *box)
 
@@ -562,7 +543,7 @@ def build():
 
     # M1 array on the block's top edge
     m1x = bx + 7.0
-    m1y = block_m5[3] - 0.5 + 1.3 + 5.8 + 0.6 + 3.6 - 0.3
+    m1y = block_m5[3] - 0.5 + 1.3 + 1.2 + 3.0 + 1.3
     m1 = m1_array(kit, core, m1x, m1y)
     ground.append(gdstk.rectangle((m1["sides"]["south"][0], block_m5[3] - 1.0),
                                   (m1["sides"]["south"][2], m1["sides"]["south"][3])))
@@ -574,7 +555,8 @@ def build():
     core.metal(6, c2.tm1[0], g1[1], g1[2], g1[3])
     ground.append(gdstk.rectangle((c2.m5[0], block_m5[3] - 1.5), (bx + 2.0, c2.m5[3])))
     core.label(6, "G1", g1[0] + 10.0, (g1[1] + g1[3]) / 2)
-    core.label(4, "S1", m1["s1"][0] + 4.0, m1["s1"][1] + 4.0)
+    s1 = m1["s1"]
+    core.label(4, "S1", (s1[0] + s1[2]) / 2, (s1[1] + s1[3]) / 2)
 
     # C4 east of M1, D1 collector over to its top plate
     d1 = m1["d1"]
@@ -586,7 +568,7 @@ def build():
 
     # M2 row on the top edge of C3
     m2x = c4.m5[2] + 0.6 + 5.3
-    m2y = block_m5[3] - 0.5 + 1.3 + 6.6
+    m2y = block_m5[3] - 0.5 + 1.3 + 7.6
     m2 = m2_row(kit, core, m2x, m2y)
     g2 = m2["g2"]
     core.metal(5, c4.m5[2] - 1.0, g2[1], g2[2], g2[3])
