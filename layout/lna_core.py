@@ -27,10 +27,10 @@ M1_ROWS = 5
 M1_COLUMNS = 24
 M1R_COLUMNS = [(2, 13), (6, 17), (5, 16), (4, 15), (8, 19)]
 COLUMN_PITCH = 1.6
-ROW_PITCH = 9.3
+ROW_PITCH = 8.0
 # row buses on Metal2, bottom and top of each M2 bus, from the row's diffusion edge
-ROW_BUS = {"S1": (-1.3, -0.3), "G1": (2.8, 3.8), "VB1": (4.4, 4.9), "D1": (5.5, 6.5),
-           "S2RD": (7.1, 7.6)}
+ROW_BUS = {"S1": (-0.8, -0.3), "G1": (2.8, 3.3), "VB1": (3.9, 4.4), "D1": (5.0, 5.5),
+           "S2RD": (6.1, 6.6)}
 # Metal3 straps over the columns, one net a column in turn
 STRAP_NETS = ["G1", "D1", "S1"]
 
@@ -236,7 +236,7 @@ def m1_array(kit, core, x0, y0):
     right = (M1_COLUMNS - 1) * COLUMN_PITCH + 0.98
     top_bus = (M1_ROWS - 1) * ROW_PITCH + ROW_BUS["S2RD"][1]
     bottom_bus = ROW_BUS["S1"][0]
-    collector = {"G1": (bottom_bus - 3.0, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 3.0)}
+    collector = {"G1": (bottom_bus - 2.4, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 2.4)}
     ring = (x0 - 0.82, y0 + collector["G1"][0] - 1.2, x0 + right + 0.82, y0 + collector["D1"][1] + 1.2)
     sides = core.ring(*ring)
     trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 4.8, x0 - 4.0)}
@@ -295,7 +295,7 @@ def m1_array(kit, core, x0, y0):
         sx1 = sx0 + 1.0
         low = y0 + (collector["G1"][0] if net == "G1" else bottom_bus)
         high = y0 + (collector["D1"][1] if net == "D1" else top_bus)
-        core.stack(3, 4, sx0, low, sx1, high)
+        core.metal(3, sx0, low, sx1, high)
         for row in range(M1_ROWS):
             bus_low, bus_high = ROW_BUS[net]
             base = y0 + row * ROW_PITCH
@@ -543,7 +543,7 @@ def build():
 
     # M1 array on the block's top edge
     m1x = bx + 7.0
-    m1y = block_m5[3] - 0.5 + 1.3 + 1.2 + 3.0 + 1.3
+    m1y = block_m5[3] - 0.5 + 1.3 + 1.2 + 2.4 + 0.8
     m1 = m1_array(kit, core, m1x, m1y)
     ground.append(gdstk.rectangle((m1["sides"]["south"][0], block_m5[3] - 1.0),
                                   (m1["sides"]["south"][2], m1["sides"]["south"][3])))
@@ -556,7 +556,7 @@ def build():
     ground.append(gdstk.rectangle((c2.m5[0], block_m5[3] - 1.5), (bx + 2.0, c2.m5[3])))
     core.label(6, "G1", g1[0] + 10.0, (g1[1] + g1[3]) / 2)
     s1 = m1["s1"]
-    core.label(4, "S1", (s1[0] + s1[2]) / 2, (s1[1] + s1[3]) / 2)
+    core.label(3, "S1", (s1[0] + s1[2]) / 2, (s1[1] + s1[3]) / 2)
 
     # C4 east of M1, D1 collector over to its top plate
     d1 = m1["d1"]
