@@ -238,6 +238,7 @@ def m1_array(kit, core, x0, y0):
     bottom_bus = ROW_BUS["S1"][0]
     collector = {"G1": (bottom_bus - 2.4, bottom_bus - 0.6), "D1": (top_bus + 0.6, top_bus + 2.4)}
     ring = (x0 - 0.82, y0 + collector["G1"][0] - 1.2, x0 + right + 0.82, y0 + collector["D1"][1] + 1.2)
+    s1_trunk = (ring[2] + 1.9, y0 + bottom_bus - 0.5, ring[2] + 3.9, y0 + top_bus)
     sides = core.ring(*ring)
     trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 4.8, x0 - 4.0)}
 
@@ -296,20 +297,40 @@ def m1_array(kit, core, x0, y0):
         low = y0 + (collector["G1"][0] if net == "G1" else bottom_bus)
         high = y0 + (collector["D1"][1] if net == "D1" else top_bus)
         core.metal(3, sx0, low, sx1, high)
+        if net == "D1":
+            # D1 straps joined to TopMetal1 strips over them in every row
+            middle = (sx0 + sx1) / 2
+            core.metal(6, middle - 0.82, y0 + bottom_bus + 1.1, middle + 0.82, high)
+            for row in range(M1_ROWS):
+                base = y0 + row * ROW_PITCH + ROW_BUS["D1"][0] - 0.5
+                core.stack(3, 5, sx0, base, sx1, base + 1.5)
+                core.vias(5, sx0, base, sx1, base + 1.5, side=0.29)
         for row in range(M1_ROWS):
             bus_low, bus_high = ROW_BUS[net]
             base = y0 + row * ROW_PITCH
             core.vias(2, sx0, base + bus_low, sx1, base + bus_high)
-        if net == "S1" and column >= M1_COLUMNS // 2 and s1_strap is None:
-            s1_strap = (sx0, low, sx1, high)
+
+    # S1 row buses doubled on Metal4 and carried east to the S1 trunk
+    for row in range(M1_ROWS):
+        base = y0 + row * ROW_PITCH
+        low, high = base + ROW_BUS["S1"][0], base + ROW_BUS["S1"][1]
+        core.metal(2, x0 - 0.01, low, s1_trunk[2], high)
+        core.metal(4, x0 - 0.01, low, s1_trunk[2], high)
+        for column in range(4, M1_COLUMNS, 6):
+            sx0 = x0 + column * COLUMN_PITCH - 0.01
+            core.vias(3, sx0, low, sx0 + 1.0, high)
+        core.metal(2, s1_trunk[0], low - 0.5, s1_trunk[2], high)
+        core.vias(2, s1_trunk[0], low - 0.5, s1_trunk[2], high)
+    core.stack(3, 4, *s1_trunk)
+    s1_strap = s1_trunk
 
     # collectors, Metal3 up to TopMetal1 along the whole array
     for net, (low, high) in collector.items():
         core.stack(3, 6, x0 - 0.01, y0 + low, x0 + right + 0.01, y0 + high)
 
     # ring up to Metal5 on three sides; the west side carries the M2 buses out
-    for name in ("south", "north", "east"):
-        core.stack(1, 5, *sides[name])
+    core.stack(1, 5, *sides["south"])
+    core.stack(1, 4, *sides["north"])
 
     # trunks of VB1 and S2RD on Metal3, out past the top of the ring
     top = ring[3] + 1.3 + 2.0
@@ -402,7 +423,7 @@ def m2_row(kit, core, x0, y0):
     core.metal(2, left + strips[0] - 0.145, y0 - 3.4, exit_x, y0 - 2.9)
 
     # ring: Metal5 north and south, Metal4 on the west (G2 leaves on Metal5)
-    core.stack(1, 5, *sides["north"])
+    core.stack(1, 4, *sides["north"])
     core.stack(1, 5, *sides["south"])
     core.stack(1, 4, *sides["west"])
     return dict(ring=ring, sides=sides, d2=d2, s2=s2, g2=bands[2], exit_x=exit_x,
@@ -560,7 +581,7 @@ def build():
 
     # C4 east of M1, D1 collector over to its top plate
     d1 = m1["d1"]
-    c4 = Capacitor(kit, "c4", "D1", "G2", 30.5, m1["ring"][2] + 1.3 + 1.6, block_m5[3] + 2.6)
+    c4 = Capacitor(kit, "c4", "D1", "G2", 30.5, m1["s1"][2] + 1.6, block_m5[3] + 2.6)
     core.place(c4.name, c4.x, c4.y)
     core.metal(6, d1[0], d1[1], c4.tm1[0] + 2.0, d1[3])
     core.metal(6, m1["ring"][2] + 0.9, c4.tm1[1], c4.tm1[0] + 2.0, d1[3])
