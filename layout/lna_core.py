@@ -402,12 +402,14 @@ def m2_row(kit, core, x0, y0):
                 core.cut(1, x, y0 + 2.35)
                 core.cut(2, x, y0 + 2.35)
 
-    # G2: both gate bands and the west connector, Metal3 to Metal5
+    # G2: both gate bands and the west connector
     east = x0 + m2_last + 0.22
     bands = [(x0 - 3.2, y0 + 2.2, east, y0 + 3.9), (x0 - 3.2, y0 - 1.9, east, y0 - 0.2),
              (x0 - 3.2, y0 - 1.9, x0 - 0.4, y0 + 3.9)]
-    for box in bands:
-        core.stack(3, 5, *box)
+    # the bands stay on Metal3 alone, which halves their coupling to D2 and S2
+    for box in bands[:2]:
+        core.metal(3, *box)
+    core.stack(3, 5, *bands[2])
 
     # D2 above and S2 below, Metal2 to TopMetal1
     d2 = (x0 + m2_first + strips[1] - 0.145, y0 + 5.9, x0 + m2_last - width + strips[5] + 0.145, y0 + 8.9)
