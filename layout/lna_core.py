@@ -515,6 +515,42 @@ def guard(kit, core, x, y, ground_x):
     return (x + 0.49, y - 0.75)
 
 
+def mos_decoupling(kit, core, plate, margin_x, gap_x):
+    """Rows of thin-oxide NMOS units under a decoupling plate.
+
+    Gates (VDDRF) leave west to the margin stack, sources, drains and the
+    row ties (VSS) leave east to the Metal5 gap beside the plate."""
+    unit = kit.want("nmos", w=10.0, l=2.0, ng=5)
+    gates = [0.34 + 2.38 * k for k in range(5)]
+    strips = [0.15 + 2.38 * k for k in range(6)]
+    width = 12.2
+    count = 0
+    left = plate.x + 1.5
+    for row in range(11):
+        base = plate.y + 2.3 + row * 5.0
+        for column in range(4):
+            x = left + column * 13.6
+            core.place(unit, x, base)
+            core.rect(GATPOLY, x + gates[0], base + 2.12, x + gates[-1] + 2.0, base + 2.5)
+            for gate in gates:
+                core.rect(CONT, x + gate + 0.92, base + 2.27, x + gate + 1.08, base + 2.43)
+            for strip in strips:
+                core.metal(1, x + strip - 0.08, base - 1.3, x + strip + 0.08, base)
+            count += 1
+        row_end = left + 3 * 13.6 + width
+        tie = kit.want("ptap1", w=round(row_end - left, 3), l=0.78)
+        core.place(tie, left, base - 1.8)
+        # VDDRF bar west, VSS bar east
+        core.metal(1, margin_x[0], base + 2.22, row_end, base + 2.72)
+        core.metal(2, margin_x[0], base + 2.22, row_end, base + 2.72)
+        core.vias(1, left, base + 2.22, row_end, base + 2.72)
+        core.metal(1, left, base - 1.66, gap_x[1], base - 1.16)
+        core.metal(2, left, base - 1.66, gap_x[1], base - 1.16)
+        core.vias(1, left, base - 1.66, row_end, base - 1.16)
+        core.stack(2, 5, gap_x[0], base - 1.91, gap_x[1], base - 0.91)
+    return count
+
+
 def build():
     library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
     kit = Kit(library)
@@ -533,13 +569,13 @@ def build():
     c0 = plates[(2, 0)]
 
     # ground sheet on Metal5 over the block, around C0 and its PADG tab
-    padg_m5 = (c0.m5[0], 1.0, c0.m5[2], c0.m5[3])
+    padg_m5 = (c0.m5[0], 1.0, c0.m5[0] + 24.0, c0.m5[3])
     ground = [gdstk.rectangle(block_m5[:2], block_m5[2:])]
-    keep_out = [gdstk.rectangle((padg_m5[0] - 1.0, padg_m5[1] - 1.0), (padg_m5[2] + 1.0, padg_m5[3] + 1.0))]
+    keep_out = [gdstk.rectangle((c0.m5[0] - 1.0, 0.0), (c0.m5[2] + 1.0, c0.m5[3] + 1.0))]
 
     # PADG: C0's bottom plate out below it, TopVia1 up to the PADG TopMetal1
     core.metal(5, *padg_m5)
-    farm = (c0.m5[0], 1.0, c0.m5[2], c0.edge[1] - 1.64)
+    farm = (c0.m5[0], 1.0, padg_m5[2], c0.edge[1] - 1.64)
     core.metal(6, *farm)
     core.vias(5, *farm)
     core.label(6, "PADG", farm[0] + 20.0, (farm[1] + farm[3]) / 2)
@@ -562,6 +598,28 @@ def build():
                 middle = cap.x + PLATE / 2
                 core.metal(6, middle - 15.0, cap.tm1[3] - 1.0, middle + 15.0, other.tm1[1] + 1.0)
     vddrf = [cap for cap in plates.values() if cap.key == "cdec"]
+
+    # MOS decoupling under the two west plates, joined on a VDDRF strip in the margin
+    margin = (1.0, bx - 1.3)
+    gap = (bx + PLATE + 0.8, bx + PLATE_PITCH - 0.8)
+    decoupling = sum(mos_decoupling(kit, core, plates[(0, j)], margin, gap) for j in (0, 1))
+    strip = (margin[0], plates[(0, 0)].y, margin[1], plates[(0, 1)].y + PLATE)
+    for level in (2, 3, 4):
+        core.metal(level, *strip)
+    for level in (2, 3):
+        core.vias(level, *strip)
+    core.metal(6, *strip)
+    # Metal5 and TopVia1 only in pads, to spare Metal5 density
+    for k in range(6):
+        pad = (strip[0], strip[1] + 4.0 + 21.0 * k, strip[2], strip[1] + 8.0 + 21.0 * k)
+        core.metal(5, *pad)
+        core.vias(4, *pad)
+        core.vias(5, *pad)
+    for j in (0, 1):
+        cap = plates[(0, j)]
+        for k in range(3):
+            middle = cap.y + 10.0 + 18.0 * k
+            core.metal(6, strip[0], middle - 3.0, cap.tm1[0] + 2.0, middle + 3.0)
     core.label(6, "VDDRF", plates[(0, 1)].x + 10.0, plates[(0, 1)].y + 10.0)
 
     # M1 array on the block's top edge
@@ -637,7 +695,9 @@ def build():
     # VB1 end to the VB1 trunk on Metal2
     trunk = m1["trunk"]
     rb1 = kit.want("rhigh", w=0.5, l=10.0)
-    rb1_x, rb1_y = 5.0, g1[3] + 4.0
+    # RB1's VB1 head and the guard's junctions meet VB1 row buses head on
+    array_y = g1[1] + 3.2
+    rb1_x, rb1_y = 5.0, array_y + ROW_PITCH + 4.15 - 10.33
     core.place(rb1, rb1_x, rb1_y)
     low, high = resistor_heads("rhigh", 0.5, 10.0)
     head = head_up(core, (rb1_x + low[0], rb1_y + low[1], rb1_x + low[2], rb1_y + low[3]), 3)
@@ -649,7 +709,7 @@ def build():
     core.vias(2, trunk["VB1"][0], middle - 0.25, trunk["VB1"][1], middle + 0.25, side=0.05)
 
     # antenna protection on VB1 beside the array's ring
-    dx, dy = 8.0, head[3] + 6.0
+    dx, dy = 8.0, array_y + 3 * ROW_PITCH + 4.15 + 0.75
     junction = guard(kit, core, dx, dy, m1["sides"]["west"][0] + 0.3)
     core.wire(2, 0.5, [junction, (trunk["VB1"][1], junction[1])])
     core.vias(2, trunk["VB1"][0], junction[1] - 0.25, trunk["VB1"][1], junction[1] + 0.25, side=0.05)
@@ -751,6 +811,7 @@ def build():
     for polygon in gdstk.boolean(sheet, [], "or", layer=METAL[5][0], datatype=METAL[5][1]):
         core.cell.add(polygon)
 
+    assert decoupling == 88, decoupling
     return library, kit, core, dict(m1=m1, m2=m2, c4=c4, c5=c5, c6=c6, column=column,
                                     plates=plates, vddrf=vddrf)
 

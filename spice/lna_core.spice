@@ -153,15 +153,18 @@ xc3d S2 VSS cap_cmim w=57.7u l=57.7u
 xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
-* VDDRF decoupling, 20 pF in four plates of 5 pF
-* Its 3.3 ohm at 2.44 GHz stays well below the bond wire's 15 ohm, so that
-* the Ld tank current returns on the core and not through the package. Four
-* plates, not eight, keep Metal5 (the MIM bottom plate) under its 60% density
-* maximum on the drawn core.
+* VDDRF decoupling, 42 pF: four 5 pF MIM plates and 22 pF of thin-oxide NMOS
+* Its 1.5 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
+* the Ld tank current returns on the core and not through the package. With
+* the bond wires it also sets a series resonance near 0.55 GHz, where the
+* package's K falls below 1 unless the decoupling is 30 pF or more. Only four
+* plates fit under Metal5's 60% density maximum (MIM's bottom plate is
+* Metal5), so 88 NMOS units of 0.25 pF (gate on VDDRF) sit under two of them.
 xcdrf1 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf2 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf3 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf4 VDDRF VSS cap_cmim w=57.7u l=57.7u
+xmdec VSS VDDRF VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=88
 
 * bias bypass, 33 ohm at 2.44 GHz
 xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
