@@ -78,7 +78,7 @@ def main(argv=None):
     figure.tight_layout()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=160)
+    figure.savefig(out, dpi=110)
     print(f"plot_layout: wrote {out} ({out.stat().st_size // 1024} kB)")
     return 0
 
