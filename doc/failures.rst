@@ -379,3 +379,61 @@ second-order products that mix through the difference frequency (the shared
 S2 node of the stack) are the likely cause; this was not isolated. Not
 fixed: the datasheet takes linearity from the transistors, and no row reads
 the model's IIP3. Best figure: 7.1 dB apart.
+
+Core lost its gain to its own wire resistance
+---------------------------------------------
+
+The first drawn core passed DRC and LVS, but with resistance extraction
+(``parasitics = "rc"``) it gave S21 6.0 to 8.9 dB and NF 4.2 to 5.9 dB over
+the corners. Every RF net was one 1 um Metal4 track reached through via
+stacks of 4 to 6 cuts, so G1 had 11.2 ohm from its pin to M1's gates and g2
+21 to 34 ohm. The core was redrawn as an RF layout (``doc/layout.rst``).
+Best after the fix: every RF path at 1.28 ohm or less, S21 14.94 dB and NF
+2.70 dB at tt on the rc netlist.
+
+Antenna diodes stopped the resistance extraction
+------------------------------------------------
+
+The kit's dantenna diodes on VB1 and VB2 cleared the antenna deck, but
+Magic's resistance extraction of the core then ended with a segmentation
+fault (``signoff extract`` with ``parasitics = "rc"``). Each bias net now has
+an off NMOS unit whose drain and source junctions protect the gates, in the
+schematic as well. Best after the fix: no antenna item, and the rc netlist
+extracts.
+
+Metal5 over its density maximum
+-------------------------------
+
+The first RF floorplan, with S1 sheets on Metal4, Metal5 and TopMetal1 over
+M1's array and a 57,000 um2 outline, reached 77.4% of Metal5 (and 70.3% of
+TopMetal1), and a wider outline 66.1%, against 60%. MIM's bottom plate is
+Metal5, so the plates alone fill most of the allowance. S1 left Metal5 and
+TopMetal1, the outline grew to hold the bias routing, and Metal5 stays in
+pads where the decoupling strip meets TopMetal1. Best after the fix: Metal5
+58.9%, TopMetal1 56.0%.
+
+Wide RF metal detuned the tanks
+-------------------------------
+
+The first RF drawing met every resistance aim (G1 0.59 ohm, g2 0.60 ohm)
+but gave S21 11.02 dB at tt with capacitance-only extraction and 10.88 dB on
+the rc netlist, against 16.71 dB for the schematic. Its wide row buses,
+adjacent straps of G1, D1 and S1, an S1 sheet over the array and gate bands
+0.3 um from D2 and S2 put 279 fF of wiring on D1, 234 fF on G1 and 139 fF on
+G2, where the core drawn before had 131, 101 and 56 fF, and S21 peaked at
+2.16 GHz. Straps on every other column, 0.5 um row buses, Metal3-only gate
+bands 2 um from D2 and S2 and an S1 trunk outside the array brought D1 to
+159 fF, G1 to 122 fF and G2 to 82 fF. Best after the fix: S21 15.29 dB (c)
+and 14.94 dB (rc) at tt, still 1.6 dB below the core drawn before (16.91 dB,
+c). Further cuts in capacitance raise G1, g2 or D1 above their resistance
+aims.
+
+Decoupling cut to four plates
+-----------------------------
+
+Four 5 pF plates (20 pF) kept Metal5 under its maximum, but the package
+bench reported Rollett K of 0.63 to 0.70 with 20 pF, from the series
+resonance of the decoupling with the bond wires near 0.55 GHz, and 1.51 to
+1.64 with 40 pF. 88 thin-oxide NMOS units (22 pF) were added under two of
+the plates. Best after the fix: 42 pF on VDDRF with Metal5 at 58.9%; the
+package bench has not rerun on it.

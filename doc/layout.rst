@@ -1,0 +1,218 @@
+Core layout
+===========
+
+The core (``lna_core``) is drawn by ``layout/lna_core.py``, which places the
+kit's PCells through ``layout/pcells.py`` and draws the wiring with gdstk.
+You build it with ``flock /tmp/lorikeet-pcells.lock make layout`` into
+``build/gds/lna_core.gds``, and ``make layout-png`` redraws
+``doc/lna_core_layout.png``. The core is 272.7 um x 261.2 um (71,230 um2).
+
+Floorplan
+---------
+
+The nine 57.7 um plates sit in a 3 x 3 block at 61.5 um pitch, whose Metal5
+bottom plates and the gaps between them form one ground sheet. C0 is the
+block's south-east plate, so RFIN (its top plate) and PADG (a TopMetal1 tab
+under it, with C1 beside it) are at the south edge. The four C3 plates (S2)
+fill the block's north-east quarter, and the four decoupling plates (VDDRF)
+the west column and the south row.
+
+The signal path runs along the block's north edge from west to east. M1's
+array sits on the north-west plate with C2 and RB1 beside its G1 collector,
+and its S1 trunk and D1 collector face C4. M2's row follows C4, with its
+gate connector on C4's bottom plate and its S2 band on TopMetal1 straight
+down onto the C3 plates. D2 leaves on a TopMetal1 bar to C5, and C6 sits
+under C5 in the east column, with RFOUT on the TopVia1 farm between C5's
+bottom plate and C6's top plate. The east column also holds CB1, CB2, CREF
+and CREP, whose bottom plates join the ground sheet, and Rref and Rrep east
+of their rails. VB1, VB2 and S2RD cross the north edge on Metal4.
+
+Wiring of the RF nets
+---------------------
+
+Each M1 unit reaches its row's Metal2 buses (S1 below the diffusion, G1, VB1,
+D1 and S2RD above it). Metal3 straps run over every other column (G1, D1 and
+S1 in turn), so that no two straps of different nets are closer than 2.2 um.
+The G1 straps end in a collector south of the rows and the D1 straps in one
+north of them, both stacked from Metal3 to TopMetal1 over the array's width.
+The D1 straps also carry TopMetal1 strips, joined in every row. The S1 buses
+are doubled on Metal4 and run east to an S1 trunk outside the tie ring, which
+holds the S1 pin.
+
+Every finger of M2 has a gate contact at both ends of its poly, and both
+gate bars are joined on Metal3 bands to a connector at the row's west end,
+which meets C4's bottom plate on Metal5. Drains leave upward and sources
+downward on Metal2 fingers to bands stacked up to TopMetal1 with their own
+via arrays over the row's length.
+
+The wiring gives these effective resistances (``python3
+tools/net_resistance.py build/extracted/lna_core.spice`` on the netlist of
+``signoff extract`` with a copy of ``signoff/lna_core.toml`` set to
+``parasitics = "rc"``, extracted core, all device terminals of each end
+tied):
+
+========================== ======== =========
+Path                       Ohms     Aim (ohm)
+========================== ======== =========
+G1 pin to M1's gates       1.08     1.5
+C2 to M1's gates           1.28     1.5
+C4 to M2's gates (g2)      1.25     1.5
+S1 pin to M1's sources     0.63     1
+D1 pin to M1's drains      0.60     1
+C4 to M1's drains          0.74     1
+S2 pin to M2's sources     0.33     1
+C3 to M2's sources         0.31     1
+D2 pin to M2's drains      0.39     1
+C5 to M2's drains          0.49     1
+C5 to C6                   0.16     1
+RFOUT pin to C5 and C6     0.04     1
+PADG pin to C0             0.09     1
+RFIN pin to C0             0.00     1
+VSS pin to any MIM plate   0.18     0.5
+VSS pin to M1's ties       0.18     0.5
+VSS pin to M2's ties       0.24     0.5
+========================== ======== =========
+
+The resistances were traded against the wiring capacitance, which detunes
+the interstage and output tanks (``doc/failures.rst``). The extracted wiring
+capacitance of the RF nets (capacitance-only extraction) is G1 122 fF, D1
+159 fF, G2 82 fF, S1 115 fF, D2 84 fF and S2 134 fF.
+
+Matching
+--------
+
+M1r's ten units sit two to a row in M1's array at columns whose centroid is
+the array's own, which the script asserts, and every row ends in a dummy
+unit with all terminals on the tie ring. M2's row is a dummy, the ten M2
+units, M2r and a second dummy, so that M2r has a neighbour on both sides.
+Rref and Rrep are interdigitated as Rref, Rrep, Rrep, Rref between two rppd
+dummies. Only their heads carry metal, so both bodies see the same (none),
+and REP and REF are sensed at the heads: each pin is on the Metal3 pad of the
+sense head, and CREP and CREF join there.
+
+Ground
+------
+
+VSS is the Metal5 sheet under the plate block, with its pin at the block's
+centre. The bottom plates of C1, C2, C6, CB1, CB2, CREF and CREP and the
+south sides of both tie rings (stacked Metal1 to Metal5) join the sheet, and
+the sheet is cut only round C0 and its PADG tab. The sheet needs no slits
+because outside the MIMs no part of it is wider than 30 um (Slt.c). The tie
+rings carry Metal1 to Metal4 on their other sides, except where the bias and
+S1 buses leave on Metal2.
+
+Decoupling
+----------
+
+VDDRF has 42 pF: four 5 pF plates and 88 thin-oxide NMOS units
+(w = 10 um, l = 2 um, ng = 5, 0.254 pF each from an ngspice AC run of one
+unit at tt) under the two west plates. The units' gates reach a VDDRF strip
+in the west margin on Metal1 and Metal2 row bars, and their sources, drains
+and row ties reach the ground sheet in the gap east of the plates. Eight
+plates would need about 87,000 um2 for Metal5 to stay under its maximum.
+
+Antennas
+--------
+
+CB1's and CB2's top plates would charge M1r's and M2r's gates beyond the
+kit's ratio of 200. Each bias net therefore has an off NMOS unit (gate on
+VSS, drain and source on the net) beside a tie ring, whose junctions protect
+the gates; the schematic has both (``xmavb1``, ``xmavb2``). The kit's
+dantenna diode gives the same protection, but Magic's resistance extraction
+of the core stops with it.
+
+The kit's antenna deck finds no item::
+
+  klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc \
+    -rd input=$PWD/build/gds/lna_core.gds -rd topcell=lna_core \
+    -rd report=$PWD/build/antenna.lyrdb -rd threads=1 -rd run_mode=deep
+
+Density
+-------
+
+The kit's density deck was run on the core alone with
+``density.drc``, the same arguments as above and ``-rd density_sanity=false
+-rd precheck_drc=false``. It reports these global densities, against the
+kit's maxima. The minima (the .j and .c rules, and AFil.g and GFil.g) are for
+the chip's fill and are not met by a macro alone.
+
+========== ========= =======
+Layer      Density   Maximum
+========== ========= =======
+Activ      5.46%     55%
+Metal1     3.49%     60%
+Metal2     5.30%     60%
+Metal3     4.73%     60%
+Metal4     3.76%     60%
+Metal5     58.90%    60%
+TopMetal1  55.96%    70%
+TopMetal2  0.00%     70%
+========== ========= =======
+
+No maximum and no slit rule (Slt.i) is reported.
+
+Current density
+---------------
+
+The stack's 1.5 mA flows through D2, S2, D1 and S1, and the replica's
+0.15 mA through REP, S2R and S2RD; REF and the two sense resistors carry the
+reference's 0.15 mA and VDD both. VDDRF carries no DC on the core, because Ld
+is off the core. The table gives the narrowest metal and the smallest via
+array in series on each path, against half of the kit's limit at 105 C
+(Metal1 0.5 mA/um, Metal2 to Metal5 1 mA/um, Via1 to Via4 0.2 mA a cut,
+TopVia1 0.7 mA a cut, contact 0.15 mA). Widths are those drawn by the
+script. Cut counts were taken from the GDS by counting the cuts of each level
+inside the array's box with KLayout's Region (a script in the run folder,
+not kept); per-unit cuts follow from the unit's drawing.
+
+====== ======= ========================================== ================ ================================== =========================
+Path   Current Narrowest metal                            Load             Smallest via array in series       Load
+====== ======= ========================================== ================ ================================== =========================
+D2     1.5 mA  Metal2 finger 0.29 um, 50 uA               0.17 mA/um       183 TopVia1 in the D2 band         8 uA a cut
+S2     1.5 mA  Metal2 finger 0.29 um, 50 uA               0.17 mA/um       186 TopVia1 in the S2 band         8 uA a cut
+D1     1.5 mA  Metal1 drain stub 0.23 um, 15 uA           0.07 mA/um       40 Via2 on the D1 straps           38 uA a cut
+S1     1.5 mA  Metal2 and Metal4 row bus 0.5 um, 0.33 mA 0.33 mA/um       40 Via2 into the S1 trunk          38 uA a cut
+REP    0.15 mA Metal2 0.5 um                              0.30 mA/um       10 Via2 at its rail, 10 at the head 15 uA a cut
+S2R    0.15 mA Metal2 0.5 um                              0.30 mA/um       10 Via2 and 10 Via3 at the turn    15 uA a cut
+S2RD   0.15 mA Metal2 row bus 0.5 um, 30 uA               0.06 mA/um       2 Via2 on each row's bus (5 rows)  15 uA a cut
+REF    0.15 mA Metal1 head 0.96 um                        0.16 mA/um       10 Via1 and 10 Via2 at the head    15 uA a cut
+VDD    0.30 mA Metal1 head bar 0.96 um                    0.31 mA/um       none (pin on the heads)
+====== ======= ========================================== ================ ================================== =========================
+
+Each unit of M1 has two Via1 cuts on each of its source and drain stubs
+(7.5 uA a cut), and each M2 strip four (at most 12.5 uA a cut). The sense
+heads' contact bars carry 0.15 mA at most, half of one contact's limit.
+
+Checks
+------
+
+These were run on the final GDS: ``signoff run signoff/lna_core.toml --only
+drc`` (pass), ``signoff extract signoff/lna_core.toml lna_core`` (LVS match),
+``make layout-rules`` (every count 0), the antenna and density decks above,
+and ``tests/cases/layout_bug_replica_drain.patch`` applied to a copy of the
+tree, where ``signoff extract`` fails LVS on an extra device with gate VB1,
+source S1 and drain D1. A whole ``signoff run`` was not made.
+
+RF figures
+----------
+
+``signoff sim`` of ``sp`` and ``noise`` with ``--samples 0`` on a copy of
+``signoff/lorikeet_rx.toml`` whose ``lna_core`` cell sets ``parasitics =
+"rc"`` (extracted core, resistance and capacitance), against the same runs
+on ``signoff/lorikeet_rx.toml`` itself (capacitance only):
+
+====== ========== ======== ======= ================ =======
+Corner Extraction S21 (dB) NF (dB) Worst S11 (dB)   Least K
+====== ========== ======== ======= ================ =======
+tt     rc         14.94    2.70    -14.0            1.89
+tt     c          15.29    2.55    -13.4            1.70
+ff_hot rc         13.49    3.30    -15.4            2.24
+ff_hot c          13.84    3.14    -14.6            2.02
+====== ========== ======== ======= ================ =======
+
+Wire resistance costs 0.35 dB of S21 and 0.15 dB of NF at both corners.
+Every figure meets the specification's limit, but S21 sits about 2 dB below
+the core drawn before this layout (16.91 dB at tt, c), because the RF nets'
+wiring capacitance still loads the interstage and output tanks. S21 peaks
+at 2.27 GHz (16.6 dB, c, tt), 1.3 dB above its value at 2.44 GHz
+(``doc/failures.rst``).
