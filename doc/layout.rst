@@ -186,12 +186,14 @@ heads' contact bars carry 0.15 mA at most, half of one contact's limit.
 Checks
 ------
 
-These were run on the final GDS: ``signoff run signoff/lna_core.toml --only
-drc`` (pass), ``signoff extract signoff/lna_core.toml lna_core`` (LVS match),
-``make layout-rules`` (every count 0), the antenna and density decks above,
-and ``tests/cases/layout_bug_replica_drain.patch`` applied to a copy of the
-tree, where ``signoff extract`` fails LVS on an extra device with gate VB1,
-source S1 and drain D1. A whole ``signoff run`` was not made.
+These were run on the final GDS: ``signoff run signoff/lna_core.toml
+--only drc,lvs`` (both pass, area 71,229 um2), ``signoff run
+signoff/lna_core.toml --only faults`` (the replica drain fault in
+``tests/cases/layout_bug_replica_drain.patch`` fails LVS, so the check
+passes), ``signoff run signoff/lna_core.toml --only spec`` (core_s21 13.84
+to 16.20 dB over the five corners, least at ff_hot, capacitance-only
+extraction), ``make layout-rules`` (every count 0), and the antenna and
+density decks above. A whole ``signoff run`` was not made.
 
 RF figures
 ----------
