@@ -153,21 +153,28 @@ xc3d S2 VSS cap_cmim w=57.7u l=57.7u
 xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
-* VDDRF decoupling, 40 pF in eight plates of 5 pF
-* Its 1.6 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
-* the Ld tank current returns on the core and not through the package.
+* VDDRF decoupling, 42 pF: four 5 pF MIM plates and 22 pF of thin-oxide NMOS
+* Its 1.5 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
+* the Ld tank current returns on the core and not through the package. With
+* the bond wires it also sets a series resonance near 0.55 GHz, where the
+* package's K falls below 1 unless the decoupling is 30 pF or more. Only four
+* plates fit under Metal5's 60% density maximum (MIM's bottom plate is
+* Metal5), so 88 NMOS units of 0.25 pF (gate on VDDRF) sit under two of them.
 xcdrf1 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf2 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf3 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf4 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf5 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf6 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf7 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xcdrf8 VDDRF VSS cap_cmim w=57.7u l=57.7u
+xmdec VSS VDDRF VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=88
 
 * bias bypass, 33 ohm at 2.44 GHz
 xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
 xcb2 VB2 VSS cap_cmim w=36.5u l=36.5u
+* antenna protection: CB1's and CB2's top plates would charge M1r's and M2r's
+* small gate areas beyond the kit's antenna ratio while TopMetal1 is etched.
+* An off unit of M1 gives each bias net a drain junction. A dantenna diode
+* does the same but stops Magic's resistance extraction of the core.
+xmavb1 VB1 VSS VB1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xmavb2 VB2 VSS VB2 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 
 * replica stack, a tenth of M1 and M2
 * M1r and M2r are units of M1 and M2, so each draw of length averages out
