@@ -14,6 +14,13 @@ lorikeet-rx S-parameters in a package, after the trim search
 * through a pair of 1 mohm and 1 Gohm resistors below
 .param load_on_board=0
 
+* bond wires of RFIN and VSSLS, drawn here and taken out of Lg's and Ls's coils
+.param wire_l=1n wire_r=0.5
+* Ls's tolerance, a factor on coil and wire together
+.param ls_scale=1
+* pad and ESD capacitance at RFIN, S1 and VSSLS, an estimate
+.param pad_c=150f
+
 * supplies and ground through bond wires, 1 nH and 0.5 ohm each
 vvdd vdd_source 0 {vdd}
 lvdd vdd_source vdd_wire 1n
@@ -44,14 +51,19 @@ vcode4 code4 vss 0
 vcode5 code5 vss 0
 
 * RF ports, 50 ohm, the source on the board and the load as a mixer on the chip
-* Ls returns on VSSLS, bonded to the board beside the source. Its wire is part of Ls.
-vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50
+vport1 rfin_source 0 dc 0 ac 1 portnum=1 z0=50
+lrfin rfin_source rfin_wire {wire_l}
+rrfin rfin_wire rfin {wire_r}
+
+* Ls returns on VSSLS, bonded to the board beside the source
+lvssls vssls vssls_wire {wire_l * ls_scale}
+rvssls vssls_wire 0 {wire_r * ls_scale}
 vport2 rfout load_return dc 0 portnum=2 z0=50
 rreturn_macro load_return vss {1m + 1g * load_on_board}
 rreturn_board load_return 0 {1m + 1g * (1 - load_on_board)}
 
-x1 vdd vddrf vss 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
-+ lorikeet_rx_afe
+x1 vdd vddrf vss vssls rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
++ lorikeet_rx_afe lg_wire={wire_l} ls_wire={wire_l * ls_scale} ls_scale={ls_scale} pad_c={pad_c}
 
 .control
 op
@@ -89,6 +101,12 @@ let core_ma = -1000 * i(vvddrf)
 let vs2 = v(x1.s2) - v(vss)
 let vss_mv = 1000 * v(vss)
 print core_ma vs2 vss_mv
+
+* coils as ngspice built them, to show that the instance parameters arrive
+let lg_coil_nh = 1e9 * @l.x1.xind.llg[inductance]
+let ls_coil_nh = 1e9 * @l.x1.xind.lls[inductance]
+let pad_s1_ff = 1e15 * @c.x1.cpad_s1[capacitance]
+print lg_coil_nh ls_coil_nh pad_s1_ff
 
 * S-parameters from 0.1 to 10 GHz in 10 MHz steps
 sp lin 991 0.1e9 10e9 0

@@ -147,9 +147,18 @@ def read_inductors(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    body = subckt_body(path.read_text(), "inductors")
+    text = path.read_text()
+    body = subckt_body(text, "inductors")
     names = {}
     values = {}
+
+    # start from the instance parameters' defaults on the .subckt line
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "inductors":
+            for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line):
+                names[name.lower()] = _value(expression, names)
+            break
     for line in body:
         words = line.split()
         if words[0].lower() == ".param":

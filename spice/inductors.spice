@@ -3,19 +3,24 @@
 * Lumped models with Q = 10 at 2.44 GHz. The kit has no inductor model, so
 * each coil is an ideal L with its loss as a series resistor, which is also
 * its DC resistance.
-.subckt inductors PADG G1 S1 D1 S2 D2 VDDRF VSS
+* Lg and Ls count their bond wires (RFIN's and VSSLS's). A bench that draws a
+* wire itself passes it in lg_wire or ls_wire, and the coil is shortened by as
+* much. ls_scale moves Ls for its tolerance. These are instance parameters, not
+* .param lines, because a .param inside the subcircuit would shadow them.
+.subckt inductors PADG G1 S1 D1 S2 D2 VDDRF VSS lg_wire=0 ls_wire=0 ls_scale=1
 .param f0=2.44e9 q=10 twopi=6.283185307179586
 .param lg=4.05n ls=3.0n l1=7.1n ld=4.55n
+.param lg_coil={lg - lg_wire} ls_coil={ls * ls_scale - ls_wire}
 
 * gate coil, resonates Cgs with Ls
 * 4.05 nH gives the least NF with S11 at most -12.5 dB at five corners on the
 * extracted core
-llg PADG lgm {lg}
-rlg lgm G1 {twopi*f0*lg/q}
+llg PADG lgm {lg_coil}
+rlg lgm G1 {twopi*f0*lg_coil/q}
 
 * source degeneration, sets the real part of the input
-lls S1 lsm {ls}
-rls lsm VSS {twopi*f0*ls/q}
+lls S1 lsm {ls_coil}
+rls lsm VSS {twopi*f0*ls_coil/q}
 
 * interstage tank from the RF ground at S2
 * L1 puts the D1 tank at 2.29 GHz on the extracted core, below the band on

@@ -3,8 +3,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * analog front end with its logic drivers, code bits as CMOS levels
+* The package bench sets the four parameters. Every other bench keeps the
+* defaults, which leave the coils whole and the pads out.
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 lg_wire=0 ls_wire=0 ls_scale=1 pad_c=0
 
 * amplifier, replica and its sense resistors
 xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VDD VSS lna_core
@@ -12,7 +14,15 @@ xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VDD VSS lna_core
 * off-core inductors
 * Ls returns on its own ground pin, VSSLS, so the input loop closes on the
 * source's ground and not through the impedance of VSS (doc/ground.rst)
-xind PADG G1 S1 D1 S2 D2 VDDRF VSSLS inductors
+xind PADG G1 S1 D1 S2 D2 VDDRF VSSLS inductors lg_wire={lg_wire} ls_wire={ls_wire}
++ ls_scale={ls_scale}
+
+* pad and ESD capacitance of the bonded off-core connections, an estimate
+* RFIN's pad and clamp return on VSSLS. On VSS they let the VSS bounce at the
+* decoupling's 0.54 GHz resonance into the input, and K fell to 0.91.
+cpad_rfin RFIN VSSLS {pad_c}
+cpad_s1 S1 VSS {pad_c}
+cpad_vssls VSSLS VSS {pad_c}
 
 * bias and trim
 xdac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS bias_dac
