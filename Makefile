@@ -142,6 +142,7 @@ iref-accuracy: rtl layout
 
 # K and S22 against the inductance of VSS with RFOUT's load on the board, recorded in doc/ground.rst
 # The larger inductances miss the row on purpose, so each corner's exit status is ignored.
+# ls_scale=1 keeps the Ls tolerance rows from tripling the sweep.
 GROUND_JOBS ?= 3
 GROUND_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 VSS_L ?= 0,100p,200p,300p,350p,400p,500p,700p,1n,1.5n,2n,3n
@@ -149,7 +150,7 @@ VSS_L ?= 0,100p,200p,300p,350p,400p,500p,700p,1n,1.5n,2n,3n
 ground-sweep: setup rtl layout
 	mkdir -p build/ground-sweep
 	for corner in $(GROUND_CORNERS); do \
-	  signoff sim $(CONFIG) sp_package --corner $$corner --samples 0 --at load_on_board=1 \
+	  signoff sim $(CONFIG) sp_package --corner $$corner --samples 0 --at load_on_board=1 --at ls_scale=1 \
 	    --at vss_l=$(VSS_L) -j $(GROUND_JOBS) --out build/ground-sweep/$$corner || true; \
 	done 2>&1 | tee build/ground-sweep/sweep.log
 	grep -o 'sp_package .*vss_l=[^:]*\|s22_max_db=[^,]*\|k_min=[^,]*' build/ground-sweep/sweep.log \

@@ -7,8 +7,11 @@ mixer on the same chip) must return on it as well. VSSLS is the bottom of
 Ls alone. It never touches the core or the substrate, and you bond it to the
 board's ground beside the ground of the RF source. The bond wire of VSSLS is
 part of Ls, so the 3.0 nH and the Q of 10 of ``spice/inductors.spice`` count
-from S1 to the board's ground. If Ls is built as a coil and a wire, the coil
-must be shortened by the wire's inductance.
+from S1 to the board's ground. Ls was sized with a VSSLS wire of 1 nH and
+0.5 ohm, so its coil is 2.0 nH. In the same way Lg's 4.05 nH counts RFIN's
+bond wire (1 nH and 0.5 ohm) with a coil of 3.05 nH. If your wires differ,
+the coils must be changed by the difference, and Ls (coil and wire) must stay
+within 2.55 to 3.45 nH (see Tolerance of Ls).
 
 With this split, the input loop (source, C0, Lg, M1's gate and source, Ls)
 closes on the source's ground, and the output loop closes on the core:
@@ -44,6 +47,12 @@ closes on the source's ground, and the output loop closes on the core:
    * - RFOUT's load
      - VSS
      - the mixer shares the macro's ground
+   * - RFIN's pad and ESD clamp
+     - VSSLS
+     - keeps the bounce of VSS out of the input (see Pads)
+   * - the pads of S1 and VSSLS
+     - VSS
+     - the substrate under them
 
 Ls returned on VSS, as it was before, put the impedance of the VSS bond
 wire into the input loop. The VDDRF decoupling and the bond wires of VDDRF
@@ -52,7 +61,8 @@ swings against the board there. With the package model below and the load on
 VSS, K then fell to 1.13 at tt, 0.98 at ss_cold and 0.79 at ff_cold, with S11
 just above 0 dB at 0.56 GHz at ff_cold. With Ls on VSSLS the same bench gives
 1.64, 1.51 and 1.53. The earlier runs used the top level before VSSLS was
-added, with the same deck and the same extracted core.
+added, with the same deck and the same extracted core, and both sets came
+before RFIN's wire and the pads were put in the bench.
 
 Package model
 -------------
@@ -70,23 +80,34 @@ search, then S-parameters from 0.1 to 10 GHz) with this package:
    * - VSS
      - 1 nH and 0.5 ohm to the board's ground (deck parameter ``vss_l``, with 0.5 ohm a nH)
    * - VSSLS
-     - tied to the board's ground, its wire counted in Ls
+     - 1 nH and 0.5 ohm to the board's ground, taken out of Ls's coil
    * - RFIN
-     - 50 ohm port on the board's ground
+     - 50 ohm port on the board's ground, through 1 nH and 0.5 ohm taken out of Lg's coil
    * - RFOUT
      - 50 ohm port returned on VSS (``load_on_board=1`` moves it to the board's ground)
+   * - pads of RFIN, S1 and VSSLS
+     - 150 fF each, an estimate of pad and ESD capacitance (deck parameter ``pad_c``)
    * - IREF
      - the host's source on the board
    * - CLK, EN and the code bits
      - held by logic levels on VSS
 
-Its figures are read by ``benches/sp_post.py``, and the row
-``rollett_k_package`` holds the least K from 0.1 to 10 GHz at or above 1 at
-every corner. The figures below come from ``signoff sim
-signoff/lorikeet_rx.toml sp_package --corner CORNER --samples 0 --out
-build/pkg-CORNER``, on today's extracted core (capacitance only) with the
-DAC, the comparator, the std cells and the coils as schematics. S11 and S22
-are the worst from 2.40 to 2.4835 GHz.
+The bench passes the wires and the pads to the top level as instance
+parameters (``lg_wire``, ``ls_wire``, ``ls_scale`` and ``pad_c`` of
+``lorikeet_rx_afe``). Their defaults leave the coils whole and the pads out,
+so every other bench simulates what it did before. The log of each run
+prints the coils that ngspice built (``lg_coil_nh = 3.05``,
+``ls_coil_nh = 2``) and the S1 pad (``pad_s1_ff = 150``). The pads of the
+other coil connections (PADG, G1, D1, S2, D2) are not modelled.
+
+Its figures are read by ``benches/sp_post.py``. The rows ``s21_package``,
+``s11_package`` and ``rollett_k_package`` hold S21 at 2.44 GHz, the worst S11
+from 2.40 to 2.4835 GHz and the least K from 0.1 to 10 GHz to the limits of
+the ``sp`` rows at every corner. The figures below come from ``signoff sim
+signoff/lorikeet_rx.toml sp_package --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 3 --out build/pkg``, on today's extracted core (capacitance
+only) with the DAC, the comparator, the std cells and the coils as
+schematics. S22 is the worst from 2.40 to 2.4835 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -98,43 +119,87 @@ are the worst from 2.40 to 2.4835 GHz.
      - S11
      - S22
    * - tt
-     - 1.643
-     - 0.53 GHz
-     - 17.12 dB
-     - -17.6 dB
-     - -12.8 dB
+     - 1.488
+     - 2.39 GHz
+     - 17.05 dB
+     - -17.1 dB
+     - -11.7 dB
    * - ss_cold
-     - 1.512
+     - 1.376
      - 2.35 GHz
-     - 17.82 dB
-     - -16.4 dB
-     - -11.8 dB
+     - 17.67 dB
+     - -18.5 dB
+     - -10.2 dB
    * - ss_hot
-     - 1.844
-     - 0.50 GHz
-     - 15.70 dB
-     - -19.9 dB
-     - -12.3 dB
-   * - ff_cold
-     - 1.533
-     - 2.42 GHz
-     - 18.06 dB
-     - -14.4 dB
+     - 1.692
+     - 2.38 GHz
+     - 15.56 dB
+     - -17.8 dB
      - -11.0 dB
+   * - ff_cold
+     - 1.373
+     - 2.42 GHz
+     - 18.04 dB
+     - -14.6 dB
+     - -10.5 dB
    * - ff_hot
-     - 1.900
-     - 0.56 GHz
-     - 15.42 dB
-     - -14.1 dB
-     - -10.1 dB
+     - 1.733
+     - 2.43 GHz
+     - 15.37 dB
+     - -12.9 dB
+     - -9.9 dB
 
-With the load on VSS, more inductance in VSS can be tolerated. ``signoff sim
-signoff/lorikeet_rx.toml sp_package --corner CORNER --samples 0 --at
-vss_l=2n,3n`` gave 1.09 (ff_cold) and 1.04 (ss_cold) at 2 nH with 1 ohm, and
-0.98 and 0.91 at 3 nH with 1.5 ohm.
+A run takes 0.4 CPU-minutes at one corner (5.8 CPU-minutes for the 15 runs
+above and the rows below). S22 at tt reads 4.5 dB higher than in the ``sp``
+bench (-16.2 dB), which ties VSS to the simulator's ground.
 
-A run takes 0.4 CPU-minutes at tt. S22 at tt reads 3.4 dB higher than in
-the ``sp`` bench (-16.2 dB), which ties VSS to the simulator's ground.
+Bond wire of RFIN
+^^^^^^^^^^^^^^^^^
+
+With RFIN's wire added to the bench and Lg's coil left at 4.05 nH, the input
+is tuned low, and S11 was -9.88 dB at ff_cold. Counting the wire inside Lg
+(a 3.05 nH coil) restores the match shown above.
+
+Pads
+^^^^
+
+Each pad adds 150 fF. At ff_cold, with the wires in place, the least K was
+1.517 without pads, 1.398 with the S1 pad alone and 1.479 with the VSSLS pad
+alone. A pad of RFIN on VSS took K to 0.908 at 0.54 GHz, because the VSS
+bounce at the resonance of the VDDRF decoupling with the bond wires then
+reaches the input. RFIN's pad and its ESD clamp must therefore return on
+VSSLS, and with all three pads placed so K is 1.373
+(``--at pad_rfin=0,1 --at pad_s1=0,1 --at pad_vssls=0,1`` on a copy of the
+bench with a switch on each pad, not kept in the project).
+
+Tolerance of Ls
+^^^^^^^^^^^^^^^
+
+The rows ``rollett_k_package_ls_low`` and ``rollett_k_package_ls_high`` run
+the package bench with Ls, coil and VSSLS wire together, at 2.55 nH and
+3.45 nH (``ls_scale`` of 0.85 and 1.15) at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ls
+     - Least K
+     - Worst S11
+     - S21
+   * - 2.55 nH
+     - 1.419 (ss_cold) to 1.799 (ff_hot)
+     - -11.1 dB (ff_hot)
+     - 15.63 dB (ff_hot)
+   * - 3.0 nH
+     - 1.373 (ff_cold) to 1.733 (ff_hot)
+     - -12.9 dB (ff_hot)
+     - 15.37 dB (ff_hot)
+   * - 3.45 nH
+     - 1.330 (ff_cold) to 1.669 (ff_hot)
+     - -15.0 dB (ff_hot)
+     - 15.08 dB (ff_hot)
+
+LS_RANGE_PLACEHOLDER
 
 Load on the board's ground
 --------------------------
@@ -203,8 +268,9 @@ VDDRF decoupling
 ----------------
 
 K's dip near 0.55 GHz at tt, ss_hot and ff_hot comes from the resonance of
-the VDDRF decoupling with the bond wires, so it depends on the 40 pF. The
-package bench was run on copies of the extracted core with two, four and six
+the VDDRF decoupling with the bond wires, so it depends on the 40 pF. These
+runs came before RFIN's wire and the pads were put in the bench, and were not
+repeated. The package bench was run on copies of the extracted core with two, four and six
 of the eight 5 pF plates removed (their wiring kept), at tt, ss_cold and
 ff_cold:
 
