@@ -331,3 +331,55 @@ samples at tt of a DC trim.
      - low
      - None needed: codes run 30 to 41 over the corners, far from the ends.
      - Rows ``final_code`` and ``final_code_mismatch``.
+
+Review of the package bench
+---------------------------
+
+The package bench (1 nH and 0.5 ohm in VDD, VDDRF and VSS, RFOUT's load on
+VSS) was reviewed on the extracted core after Ls moved to VSSLS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R31
+     - RFIN has no bond wire in the bench. With 1 nH and 0.5 ohm added and
+       Lg's coil at 4.05 nH, S11 was -9.88 dB at ff_cold against -10 dB.
+     - medium
+     - RFIN's wire is counted in Lg, as VSSLS's is in Ls. ``sp_package``
+       draws the wire and passes ``lg_wire`` to the top level, so Lg's coil
+       is 3.05 nH there and unchanged in every other bench. S11 is -12.9 to
+       -18.5 dB over the corners.
+     - Rows ``s21_package`` and ``s11_package`` at every corner;
+       ``sp_package`` at five corners.
+   * - R32
+     - Ls has no tolerance. With the package, K fell below 1 near 2.1 nH of
+       Ls (coil and wire) at ff_cold, which the ``sp`` bench cannot see.
+     - medium
+     - Ls is 3.0 nH with a 1 nH VSSLS wire, and its allowed range is 2.55
+       to 3.45 nH (``doc/ground.rst``, datasheet). With the wire and pads in
+       the bench, K is at least 1.419 at 2.55 nH and 1.330 at 3.45 nH.
+     - Rows ``rollett_k_package_ls_low`` and ``rollett_k_package_ls_high``
+       (``ls_scale`` of 0.85 and 1.15) at every corner.
+   * - R33
+     - The pads of S1 and VSSLS are missing. 150 fF from S1 to VSS took K
+       from 1.53 to 1.42 at ff_cold.
+     - low
+     - ``sp_package`` sets ``pad_c`` to 150 fF (an estimate) at RFIN, S1
+       and VSSLS. RFIN's pad on VSS took K to 0.908, so it returns on VSSLS
+       (``doc/failures.rst``).
+     - ``sp_package`` at five corners, least K 1.373 to 1.733.
+   * - R34
+     - The advice of several parallel down-bonds falls short of 0.3 nH:
+       three 1 nH wires give 0.333 nH uncoupled and 0.53 nH at a coupling of
+       0.3. At the limit, in-band S22 was -7.7 dB at ff_hot.
+     - low
+     - The datasheet gives the coupled formula, asks for a bumped ground or
+       three down-bonds of 0.5 nH or less, and gives the S22 at the limit.
+       ``make ground-sweep`` runs five corners and records S22 beside K.
+     - ``make ground-sweep`` (``doc/ground.rst``).

@@ -418,3 +418,16 @@ the input loop. With the load on the board's ground and 2 nH in VSS, K was
 source (``doc/ground.rst``). Best after the fix: least K 1.51 (ss_cold) to
 1.90 (ff_hot) with the load on VSS, and at least 1.15 up to 0.3 nH in VSS
 with the load on the board's ground (``make ground-sweep``).
+
+Unstable with RFIN's pad on VSS
+-------------------------------
+
+When the pad and ESD capacitance of the bonded connections was added to
+``sp_package`` (150 fF each, an estimate, with 1 nH and 0.5 ohm in RFIN and
+VSSLS), the least K at ff_cold fell from 1.517 to 0.921 at 0.54 GHz, with S11
+near 0 dB there (extracted core). The pad of RFIN alone took K to 0.908, while
+the pads of S1 and VSSLS alone gave 1.398 and 1.479. A pad on VSS couples
+RFIN to the VSS bounce at the resonance of the VDDRF decoupling with the
+bond wires. RFIN's pad and clamp now return on VSSLS (``cpad_rfin`` in
+``spice/lorikeet_rx.spice``). Best figure: least K 1.373 (ff_cold) to 1.733
+(ff_hot) over the five corners, all three pads in place.

@@ -199,7 +199,10 @@ the package bench with Ls, coil and VSSLS wire together, at 2.55 nH and
      - -15.0 dB (ff_hot)
      - 15.08 dB (ff_hot)
 
-LS_RANGE_PLACEHOLDER
+Every row holds, so Ls (coil and VSSLS wire) may lie anywhere from 2.55 to
+3.45 nH. The worst S11 moves toward the limit at the low end, and the least K
+falls slowly toward the high end. Values outside this range were not run
+with today's bench.
 
 Load on the board's ground
 --------------------------
@@ -207,62 +210,128 @@ Load on the board's ground
 When RFOUT's load returns on the board's ground, as with a test chip that
 drives an instrument, the load's current flows through the VSS connection,
 and K then depends on its inductance. ``make ground-sweep`` runs the package
-bench with ``load_on_board=1`` at ff_cold and ss_cold, with VSS from 0 to
-3 nH and 0.5 ohm a nH:
+bench with ``load_on_board=1`` at the five corners, with VSS from 0 to 3 nH
+and 0.5 ohm a nH, and writes K and S22 of every run to
+``build/ground-sweep/k_s22.txt``:
 
 .. code-block:: text
 
    signoff sim signoff/lorikeet_rx.toml sp_package --corner CORNER --samples 0 \
-     --at load_on_board=1 --at vss_l=0,100p,200p,300p,350p,400p,500p,700p,1n,1.5n,2n,3n \
-     -j 2 --out build/ground-sweep/CORNER
+     --at load_on_board=1 --at ls_scale=1 \
+     --at vss_l=0,100p,200p,300p,350p,400p,500p,700p,1n,1.5n,2n,3n \
+     -j 3 --out build/ground-sweep/CORNER
+
+``ls_scale=1`` keeps the two Ls tolerance rows out of the sweep. S22 is the
+worst from 2.40 to 2.4835 GHz over the five corners.
 
 .. list-table::
    :header-rows: 1
 
    * - VSS
-     - Least K, ff_cold
-     - Least K, ss_cold
+     - K, tt
+     - K, ss_cold
+     - K, ss_hot
+     - K, ff_cold
+     - K, ff_hot
+     - Worst S22
    * - 0
-     - 1.693
-     - 1.603
+     - 1.732
+     - 1.572
+     - 1.930
+     - 1.647
+     - 2.058
+     - -11.5 dB (ff_hot)
    * - 0.1 nH, 0.05 ohm
-     - 1.532
-     - 1.496
-   * - 0.2 nH, 0.1 ohm
+     - 1.451
      - 1.378
-     - 1.387
+     - 1.420
+     - 1.424
+     - 1.588
+     - -9.8 dB (ff_hot)
+   * - 0.2 nH, 0.1 ohm
+     - 1.220
+     - 1.188
+     - 1.213
+     - 1.250
+     - 1.281
+     - -8.5 dB (ff_hot)
    * - 0.3 nH, 0.15 ohm
+     - 1.165
+     - 1.138
+     - 1.165
      - 1.148
-     - 1.159
+     - 1.210
+     - -7.5 dB (ff_hot)
    * - 0.35 nH, 0.175 ohm
-     - 0.974
-     - 0.983
+     - 1.150
+     - 1.115
+     - 1.153
+     - 1.103
+     - 1.192
+     - -7.1 dB (ff_hot)
    * - 0.4 nH, 0.2 ohm
-     - 0.847
-     - 0.854
+     - 1.138
+     - 1.077
+     - 1.145
+     - 1.060
+     - 1.180
+     - -6.7 dB (ff_hot)
    * - 0.5 nH, 0.25 ohm
-     - 0.671
-     - 0.678
+     - 0.981
+     - 0.867
+     - 1.134
+     - 0.855
+     - 1.163
+     - -6.0 dB (ff_cold)
    * - 0.7 nH, 0.35 ohm
-     - 0.473
-     - 0.480
+     - 0.721
+     - 0.639
+     - 0.891
+     - 0.628
+     - 0.933
+     - -4.9 dB (ff_cold)
    * - 1 nH, 0.5 ohm
-     - 0.324
-     - 0.332
+     - 0.532
+     - 0.470
+     - 0.660
+     - 0.464
+     - 0.697
+     - -3.8 dB (ff_cold)
    * - 1.5 nH, 0.75 ohm
-     - 0.206
-     - 0.215
+     - 0.387
+     - 0.343
+     - 0.482
+     - 0.340
+     - 0.516
+     - -2.8 dB (ff_cold)
    * - 2 nH, 1 ohm
-     - 0.145
-     - 0.157
+     - 0.317
+     - 0.280
+     - 0.396
+     - 0.279
+     - 0.427
+     - -2.3 dB (ff_cold)
    * - 3 nH, 1.5 ohm
-     - 0.081
-     - 0.095
+     - 0.246
+     - 0.218
+     - 0.308
+     - 0.220
+     - 0.341
+     - -1.7 dB (ff_cold)
 
-The least K then sits near 2 GHz. The largest inductance for which K stays
-above 1 at both corners is 0.3 nH with 0.15 ohm, about a third of one bond
-wire. The run is on today's extracted core (capacitance only), and takes
-about 10 CPU-minutes.
+The largest inductance swept for which K stays above 1 at every corner is
+0.4 nH with 0.2 ohm, and the datasheet keeps 0.3 nH with 0.15 ohm as the
+limit. At 0.3 nH the least K sits near 2.4 GHz at ff_cold and near 5.5 GHz at
+the other corners, and S22 has risen to -7.5 dB (ff_hot). The run is on
+today's extracted core (capacitance only) and takes 24 CPU-minutes, about
+0.4 CPU-minutes a run.
+
+Several bond wires in parallel do not reach 0.3 nH. With a mutual coupling
+k between every pair, n wires of L each give L(1 + (n - 1)k)/n, which never
+falls below kL. Three uncoupled 1 nH wires give 0.333 nH, and at k = 0.3 they
+give 0.53 nH (K near 0.85 in the sweep). The limit needs a bumped ground, or
+down-bonds of 0.5 nH or less, of which three give 0.27 nH at k = 0.3. With a
+bumped ground of 0.1 nH, K is at least 1.378 and S22 -9.8 dB.
 
 VDDRF decoupling
 ----------------

@@ -34,7 +34,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | Block | Contents |
 |---|---|
 | `lna_core` (drawn) | M1, M2, C0 to C6, the 40 pF VDDRF decoupling, the replica M1r and M2r, Rrep and Rref |
-| off-core coils | Lg 4.05 nH, Ls 3.0 nH, L1 7.1 nH, Ld 4.55 nH, each with a Q of 10 at 2.44 GHz |
+| off-core coils | Lg 4.05 nH and Ls 3.0 nH, each counting its 1 nH bond wire (RFIN's, VSSLS's), L1 7.1 nH, Ld 4.55 nH, each coil with a Q of 10 at 2.44 GHz |
 | `bias_dac` | IREF mirror, 6-bit binary-weighted PMOS DAC, the M1 mirror diode (VB1), the VB2 generator |
 | `sa_comparator` | clock gate, StrongARM latch, SR latch and output buffer |
 | `sar_cal` | the calibration search, synthesisable SystemVerilog on sg13g2_stdcell |
@@ -66,6 +66,9 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | Source and load impedance | | 50 ohm | |
 | Inductance of VSS to the board, load on VSS | | | 1 nH, 0.5 ohm |
 | Inductance of VSS to the board, load on the board | | | 0.3 nH, 0.15 ohm |
+| Ls, coil and VSSLS bond wire | 2.55 nH | 3.0 nH | 3.45 nH |
+| VSSLS bond wire, counted in Ls | | 1 nH, 0.5 ohm | |
+| RFIN bond wire, counted in Lg | | 1 nH, 0.5 ohm | |
 
 You must apply IREF no earlier than VDD, and release RST_N only after both
 the supply and IREF have settled. The search cannot see IREF. A search that
@@ -79,32 +82,45 @@ PMOS mirror on the host's supply (`benches/host_iref.spice`).
 ## Ground and package
 
 Ls returns on its own pin, VSSLS, which you bond to the board's ground beside
-the ground of the RF source. That bond wire is part of Ls's 3.0 nH. Every
-other return of the macro is on VSS, and RFOUT's load must return on VSS too,
-as a mixer on the same chip does. The input loop then closes on the source's
-ground, and the output loop on the core. The scheme is described in
-`doc/ground.rst`.
+the ground of the RF source. That bond wire is part of Ls's 3.0 nH. Ls was
+sized with a VSSLS wire of 1 nH and 0.5 ohm, so its coil is 2.0 nH, and Ls
+(coil and wire) must stay within 2.55 to 3.45 nH. RFIN's bond wire is counted
+in Lg in the same way (a 3.05 nH coil with a 1 nH wire). If your wires differ
+from 1 nH, change the coils by the difference. RFIN's pad and ESD clamp
+return on VSSLS. Every other return of the macro is on VSS, and RFOUT's load
+must return on VSS too, as a mixer on the same chip does. The input loop then
+closes on the source's ground, and the output loop on the core. The scheme
+is described in `doc/ground.rst`.
 
 With the load on VSS, the macro is stable with 1 nH and 0.5 ohm in VSS and in
 each supply. If your load returns on the board's ground instead, for example
 on a test chip that drives an instrument, the load's current flows through
 the VSS connection, and that connection must stay at or below 0.3 nH and
-0.15 ohm. Above it, K falls below 1 near 2 GHz. A single bond wire is
-about three times too much, so use several parallel down-bonds or a bumped
-ground.
+0.15 ohm. From 0.5 nH up, K falls below 1. Parallel down-bonds do not
+reach this limit with 1 nH wires. With a mutual coupling k between every
+pair, n wires of L each give L(1 + (n - 1)k)/n, which never falls below kL,
+so at k = 0.3 three wires give 0.53 nH and no number of them gives 0.3 nH.
+Use a bumped ground, or down-bonds of 0.5 nH or less, of which three give
+0.27 nH at k = 0.3. At 0.3 nH the output match is poor, with S22 of
+-7.5 dB (ff_hot) in band.
 
-| Load returned on | VSS to the board | Least K from 0.1 to 10 GHz | Run |
-|---|---|---|---|
-| the macro's VSS | 1 nH, 0.5 ohm | 1.51 (ss_cold) to 1.90 (ff_hot), 1.64 at tt | `sp_package`, 5 corners |
-| the board's ground | 0.3 nH, 0.15 ohm | 1.15 (ff_cold), 1.16 (ss_cold) | `make ground-sweep` |
-| the board's ground | 0.35 nH, 0.175 ohm | 0.97 (ff_cold), 0.98 (ss_cold) | `make ground-sweep` |
-| the board's ground | 1 nH, 0.5 ohm | 0.32 (ff_cold), 0.33 (ss_cold) | `make ground-sweep` |
+| Load returned on | VSS to the board | Ls | Least K from 0.1 to 10 GHz | Worst S22 in band | Run |
+|---|---|---|---|---|---|
+| the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.37 (ff_cold) to 1.73 (ff_hot), 1.49 at tt | -9.9 dB (ff_hot) | `sp_package`, 5 corners |
+| the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.80 (ff_hot) | -9.8 dB (ff_hot) | row `rollett_k_package_ls_low` |
+| the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.33 (ff_cold) to 1.67 (ff_hot) | -9.9 dB (ss_cold) | row `rollett_k_package_ls_high` |
+| the board's ground | 0.1 nH, 0.05 ohm | 3.0 nH | 1.38 (ss_cold) | -9.8 dB (ff_hot) | `make ground-sweep` |
+| the board's ground | 0.3 nH, 0.15 ohm | 3.0 nH | 1.14 (ss_cold) | -7.5 dB (ff_hot) | `make ground-sweep` |
+| the board's ground | 0.5 nH, 0.25 ohm | 3.0 nH | 0.85 (ff_cold) | -6.0 dB (ff_cold) | `make ground-sweep` |
+| the board's ground | 1 nH, 0.5 ohm | 3.0 nH | 0.46 (ff_cold) | -3.8 dB (ff_cold) | `make ground-sweep` |
 
 These figures are from `signoff sim signoff/lorikeet_rx.toml sp_package
---corner CORNER --samples 0` and `make ground-sweep`, on the extracted core
-(capacitance only), with 1 nH and 0.5 ohm in VDD and VDDRF and the source on
-the board's ground. The VDDRF decoupling must stay at 30 pF or more for these
-figures to hold (`doc/ground.rst`).
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `make
+ground-sweep`, on today's extracted core (capacitance only), with 1 nH and
+0.5 ohm in VDD, VDDRF, RFIN and VSSLS, an estimated 150 fF of pad
+capacitance at RFIN, S1 and VSSLS, and the source on the board's ground. The
+VDDRF decoupling must stay at 30 pF or more for these figures to hold
+(`doc/ground.rst`).
 
 ## Electrical characteristics
 
