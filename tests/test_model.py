@@ -45,6 +45,17 @@ def test_coils_come_with_their_series_resistance():
         assert coils["r" + coil] == pytest.approx(2 * math.pi * 2.44e9 * coils[coil] / 10, rel=1e-9)
 
 
+def test_coil_takes_the_wire_default_from_the_subckt_line(tmp_path):
+    print("moving lg_wire's default to 1 nH in a copy")
+    text = (ROOT / "spice" / "inductors.spice").read_text()
+    assert " lg_wire=0 " in text
+    (tmp_path / "inductors.spice").write_text(text.replace(" lg_wire=0 ", " lg_wire=1n "))
+    coils = lnamodel.read_inductors(tmp_path / "inductors.spice")
+    assert coils["lg"] == pytest.approx(3.05e-9)
+    assert coils["rlg"] == pytest.approx(2 * math.pi * 2.44e9 * 3.05e-9 / 10, rel=1e-9)
+    assert coils["ls"] == pytest.approx(3.0e-9)
+
+
 def test_unit_slip_of_the_fault_reaches_the_coil(tmp_path):
     print("applying the L1 unit slip to a copy")
     shutil.copytree(ROOT / "spice", tmp_path / "spice")
