@@ -149,6 +149,12 @@ schematics. S22 is the worst from 2.40 to 2.4835 GHz.
      - -12.9 dB
      - -9.9 dB
 
+With the load on VSS, more inductance in VSS can be tolerated. ``signoff sim
+signoff/lorikeet_rx.toml sp_package --corner ff_cold,ss_cold --samples 0
+--at ls_scale=1 --at vss_l=2n,3n`` gave a least K of 1.247 (ff_cold) and
+1.191 (ss_cold) at 2 nH with 1 ohm, and 1.094 and 1.027 at 3 nH with
+1.5 ohm, with S22 of -9.2 to -9.7 dB.
+
 A run takes 0.4 CPU-minutes at one corner (5.8 CPU-minutes for the 15 runs
 above and the rows below). S22 at tt reads 4.5 dB higher than in the ``sp``
 bench (-16.2 dB), which ties VSS to the simulator's ground.
