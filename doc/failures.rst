@@ -476,3 +476,22 @@ resonance of the decoupling with the bond wires near 0.55 GHz, and 1.51 to
 1.64 with 40 pF. 88 thin-oxide NMOS units (22 pF) were added under two of
 the plates. Best after the fix: 42 pF on VDDRF with Metal5 at 58.9%; the
 package bench has not rerun on it.
+
+Coils not retuned for the redrawn core
+--------------------------------------
+
+The redrawn core's wiring (D1 159 fF, G2 82 fF) pulled the interstage tank
+down, so S21 at 2.44 GHz fell to 15.29 dB at tt and 13.84 dB at ff_hot
+(``signoff sim signoff/lorikeet_rx.toml sp noise``, extracted core,
+capacitance only). A shorter L1 brings the gain back, but the least K falls
+with it, because K is least near the gain's peak and M1's Cgd feeds more
+back at higher frequency. On ``sp`` at tt with Lg 4.05 nH and Ls 3.0 nH,
+L1 6.2 nH gave 16.44 dB with K 1.52 and S11 -11.4 dB, and 6.6 nH gave
+16.02 dB with K 1.60, against K 1.70 with the built values. A shorter Ld
+raises K but gives back the gain, and a longer Ls (3.3 nH) did not raise K.
+The best point that kept K at 1.70 or more at tt was L1 6.8 nH, Ld 4.2 nH
+and Lg 3.9 nH. Over the five corners it gave S21 15.61 dB at tt and 13.85 dB
+at ff_hot, a worst S11 of -12.0 dB (ff_cold) and a least K of 1.56
+(ss_cold), but NF rose to 2.58 dB at tt and 3.18 dB at ff_hot, and S22 at
+ff_hot to -9.6 dB. The built values were kept. Best figure: 15.29 dB at tt
+with every limit met.

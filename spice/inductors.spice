@@ -8,8 +8,8 @@
 .param lg=4.05n ls=3.0n l1=7.1n ld=4.55n
 
 * gate coil, resonates Cgs with Ls
-* 4.05 nH gives the least NF with S11 at most -12.5 dB at five corners on the
-* extracted core
+* 4.05 nH gives the least NF for the match. On the redrawn core the worst S11
+* is -11.6 dB (ff_cold), and 3.9 nH would take it to -12.0 dB for 0.025 dB more NF.
 llg PADG lgm {lg}
 rlg lgm G1 {twopi*f0*lg/q}
 
@@ -18,15 +18,16 @@ lls S1 lsm {ls}
 rls lsm VSS {twopi*f0*ls/q}
 
 * interstage tank from the RF ground at S2
-* L1 puts the D1 tank at 2.29 GHz on the extracted core, below the band on
-* purpose. Above its resonance D1 is capacitive, and M1's Cgd, raised by the
-* first stage's gain, adds real part at G1 that the match relies on. At
-* 6.2 nH, which centres the tank, S11 holds only with C1 at 0.38 pF and Lg at
-* 5.45 nH, for 0.3 dB more NF and S22 of -9 dB (doc/failures.rst).
+* L1 keeps the D1 tank below the band on purpose. Above its resonance D1 is
+* capacitive, and M1's Cgd, raised by the first stage's gain, adds real part
+* at G1 that the match relies on. The redrawn core's wiring pulls the tank
+* lower still, but every step of L1 that raises S21 lowers K: 6.2 nH gives
+* 1.15 dB more S21 at tt with K at 1.52 and S11 at -11.4 dB (doc/failures.rst).
 ll1 S2 l1m {l1}
 rl1 l1m D1 {twopi*f0*l1/q}
 
 * output tank
+* A shorter Ld raises K but lowers S21 and moves S22's minimum up in frequency.
 * 0.15 nH more than the tank alone needs, to take up the -j1.8 ohm that the
 * VDDRF decoupling leaves at the top of Ld against the bond wire
 lld VDDRF ldm {ld}
