@@ -20,7 +20,8 @@ COUPLINGS = (
     ("rfin", "padg"), ("rfin", "s2"), ("rfin", "vddrf"), ("padg", "g1"),
     ("g1", "s1"), ("g1", "d1"), ("s1", "d1"), ("d1", "s2"), ("d1", "g2"),
     ("s2", "g2"), ("s2", "d2"), ("s2", "vddrf"), ("g2", "d2"), ("d2", "rfout"),
-    ("rfout", "vddrf"),
+    ("rfout", "vddrf"), ("padg", "vddrf"), ("g1", "vddrf"), ("s1", "g2"),
+    ("d1", "vddrf"), ("s2", "rfout"),
 )
 
 # wiring between two kept nets that the model leaves out must stay below this

@@ -105,6 +105,11 @@ module lorikeet_rx(rfin, rfout, gnd);
     parameter real cx_g2_d2 = 0 from [0:inf);
     parameter real cx_d2_rfout = 0 from [0:inf);
     parameter real cx_rfout_vddrf = 0 from [0:inf);
+    parameter real cx_padg_vddrf = 0 from [0:inf);
+    parameter real cx_g1_vddrf = 0 from [0:inf);
+    parameter real cx_s1_g2 = 0 from [0:inf);
+    parameter real cx_d1_vddrf = 0 from [0:inf);
+    parameter real cx_s2_rfout = 0 from [0:inf);
 
     // first stage noise at G1, referred to 290 K
     parameter real rn = 0 from [0:inf);
@@ -196,5 +201,10 @@ module lorikeet_rx(rfin, rfout, gnd);
         I(g2, d2) <+ cx_g2_d2 * ddt(V(g2, d2));
         I(d2, rfout) <+ cx_d2_rfout * ddt(V(d2, rfout));
         I(rfout, vddrf) <+ cx_rfout_vddrf * ddt(V(rfout, vddrf));
+        I(padg, vddrf) <+ cx_padg_vddrf * ddt(V(padg, vddrf));
+        I(g1, vddrf) <+ cx_g1_vddrf * ddt(V(g1, vddrf));
+        I(s1, g2) <+ cx_s1_g2 * ddt(V(s1, g2));
+        I(d1, vddrf) <+ cx_d1_vddrf * ddt(V(d1, vddrf));
+        I(s2, rfout) <+ cx_s2_rfout * ddt(V(s2, rfout));
     end
 endmodule
