@@ -332,6 +332,88 @@ samples at tt of a DC trim.
      - None needed: codes run 30 to 41 over the corners, far from the ends.
      - Rows ``final_code`` and ``final_code_mismatch``.
 
+Review of the signed-off macro
+------------------------------
+
+The macro with its first drawn core was measured outside CI with wire
+resistance extracted, with the kit's antenna and density decks, with a
+package in VSS and against its current limits. The core was then redrawn as
+an RF layout (``doc/layout.rst``). Figures after the fix are from
+``make rc-check`` on the redrawn core (extracted core, resistance and
+capacitance, against capacitance only) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R35
+     - With wire resistance the first drawn core gave S21 of 6.0 to 8.9 dB
+       and NF of 4.2 to 5.9 dB over the corners. G1 had 11.7 ohm from its
+       pin to M1's gates and g2 34 ohm from C4 to M2's gates, on 1 um
+       Metal4 tracks and via stacks of 4 to 6 cuts.
+     - high
+     - The core is redrawn along the signal path with wide top-metal
+       routes, distributed via arrays and gate bars fed from both ends. G1
+       is 1.08 ohm, g2 1.25 ohm and every other RF path at most 0.74 ohm.
+       S21 is 13.48 to 15.86 dB and NF 2.26 to 3.30 dB with resistance, and
+       rc lies 0.35 dB below c in S21 and 0.15 to 0.16 dB above it in NF at
+       tt and ff_hot.
+     - ``make rc-check`` (rows ``core_s21``, ``nf``, ``s11`` and
+       ``rollett_k`` of ``signoff/offline/lna_core_rc.toml`` at five
+       corners); ``tools/net_resistance.py`` with its tests.
+   * - R36
+     - Ground shared by the input return and the load: 2 nH and 1 ohm in
+       VSS with the load on the board's ground gave K of -0.49 at ff_cold.
+     - high
+     - Ls returns on its own pin, VSSLS (``doc/ground.rst``), and the
+       datasheet limits VSS to 0.3 nH with the load on the board's ground.
+     - Rows ``rollett_k_package``, ``s21_package``, ``s11_package`` and the
+       two Ls tolerance rows on ``sp_package`` at every corner;
+       ``make ground-sweep``.
+   * - R37
+     - 32 Ant.b markers of the kit's antenna deck on M1r's and M2r's gates,
+       which carry CB1's and CB2's plates, at ratios of 257 to 343 against
+       200.
+     - medium
+     - An off NMOS unit on each bias net gives the gates a junction. The
+       kit's dantenna diode does the same but stops Magic's rc extraction
+       (``doc/failures.rst``). The deck finds no marker on the redrawn core.
+     - Bench ``layout_antenna``, row ``layout_antenna`` at 0, with its
+       planted-layout tests.
+   * - R38
+     - Metal5 at 67.6% against its 60% maximum.
+     - medium
+     - The redrawn core keeps Metal5 under the plates, in the ground sheet
+       between them and in short tabs, and carries half of the VDDRF
+       decoupling in thin-oxide NMOS units under two plates. Metal5 is at
+       58.90%, TopMetal1 at 55.96%.
+     - The kit's density deck, recorded in ``doc/layout.rst``.
+   * - R39
+     - S1's four Via3 cuts carried 0.41 mA each, 103% of the limit at
+       105 C.
+     - medium
+     - Every DC path of the redrawn core carries half of its limit or less.
+       The most loaded arrays are the 40 Via2 cuts on D1 and S1 at 38 uA a
+       cut against 200 uA.
+     - The current-density table of ``doc/layout.rst``, from the GDS.
+   * - R40
+     - REP's sense path had 3.5 ohm more than REF's, metal covered the
+       Rref bodies and one Rrep body unequally, and M2r had no dummies.
+     - low
+     - REP and REF are sensed at the heads, with 7.007 ohm from each pin to
+       its resistor. Only the heads carry metal. M2's row ends in a dummy
+       on each side, with M2r beside the last M2 unit. With resistance the
+       calibrated core current reads 1.510 to 1.520 mA against 1.497 to
+       1.507 mA without (codes 3 to 4 higher), which is within the 8% rows
+       but not explained yet.
+     - Rows ``bias_error`` and ``bias_error_mismatch``; ``make rc-check``
+       prints the trim code and the core current with both extractions.
+
 Review of the package bench
 ---------------------------
 

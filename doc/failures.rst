@@ -392,8 +392,11 @@ core current was 1.483 mA; the cause of the shift was not isolated. The RF
 paths were drawn as 1 um Metal4 tracks with via stacks of 4 to 6 cuts and a
 thin VSS, and ``tools/net_resistance.py`` gives, for example, 11.7 ohm from
 the G1 pin to M1's gates and 17.2 ohm from the VSS pin to M1's substrate
-ties. Not fixed yet: the core is to be redrawn for low wire resistance, and
-the two rows stay in ``signoff/pending``. Best figure: the one above.
+ties. The core was redrawn as an RF layout (``doc/layout.rst``), with wide
+top-metal routes, distributed via arrays and a Metal5 ground sheet. Best
+after the fix (``make rc-check`` on the redrawn core): S21 13.48 to
+15.86 dB and NF 2.26 to 3.30 dB with resistance, 0.35 dB and 0.15 to
+0.16 dB from the capacitance-only figures at tt and ff_hot, G1 1.08 ohm.
 
 Antenna ratio of the replica gates
 ----------------------------------
@@ -402,8 +405,8 @@ The kit's antenna deck (``tools/antenna.py``) marks 32 Ant.b violations on
 the first drawn core, 16 gate areas each at TopMetal1 and TopMetal2. The gates
 carry no protection diode, and the MIM plates wired to them (CB1 on M1r's
 gates, CB2 on M2r's) bring the cumulative metal ratio to 257 to 343 against
-200. Not fixed yet: the redrawn core must split the plate connection on the
-top metal or add a diode on each gate net. Best figure: 32 markers.
+200. The redrawn core gives each bias net the drain junction of an off NMOS
+unit. Best after the fix: no marker (``layout_antenna``).
 
 Unstable in the package with Ls returned on VSS
 -----------------------------------------------
@@ -474,8 +477,8 @@ Four 5 pF plates (20 pF) kept Metal5 under its maximum, but the package
 bench reported Rollett K of 0.63 to 0.70 with 20 pF, from the series
 resonance of the decoupling with the bond wires near 0.55 GHz, and 1.51 to
 1.64 with 40 pF. 88 thin-oxide NMOS units (22 pF) were added under two of
-the plates. Best after the fix: 42 pF on VDDRF with Metal5 at 58.9%; the
-package bench has not rerun on it.
+the plates. Best after the fix: 42 pF on VDDRF with Metal5 at 58.9%, and
+the package rows met at every corner in the CI run on the redrawn core.
 
 Unstable with RFIN's pad on VSS
 -------------------------------
@@ -508,3 +511,30 @@ at ff_hot, a worst S11 of -12.0 dB (ff_cold) and a least K of 1.56
 (ss_cold), but NF rose to 2.58 dB at tt and 3.18 dB at ff_hot, and S22 at
 ff_hot to -9.6 dB. The built values were kept. Best figure: 15.29 dB at tt
 with every limit met.
+
+Model refused the redrawn core's wiring
+---------------------------------------
+
+The first ``make signoff`` on the redrawn core ended with no figure for
+``model_s21`` and ``model_gain``. The model's parameter extraction lumps the
+extracted wiring capacitance onto the couplings that the model carries, and
+fails when more than 0.5 fF between kept nets has no place. The wide RF
+metal added 5.5 fF of such wiring, mostly G1 to VDDRF (2.1 fF), S2 to RFOUT
+(1.3 fF) and S1 to G2 (1.3 fF). The model now carries five more couplings
+(PADG, G1 and D1 to VDDRF, S1 to G2, S2 to RFOUT), and 0.15 fF stays out.
+Best after the fix: model S21 within -0.305 to -0.078 dB of the transistors'
+at the five corners (``signoff sim signoff/lorikeet_rx.toml model``), against
+-0.045 to +0.015 dB on the earlier core.
+
+Benches slower on the redrawn core
+----------------------------------
+
+On the redrawn core ``startup`` took 7.1 CPU-minutes at tt and ``dac_ramp``
+5.2, against 3.3 each on the earlier core, and ``make signoff`` took about
+33 minutes on eight cores, above the 30-minute aim of CI. The redrawn core
+adds 88 NMOS decoupling units and about twice the extracted wiring
+capacitance (1,590 fF against 757 fF) to every transient and operating
+point. The new times were measured with ten benches at once on eight cores,
+which inflates them, and the two causes were not measured apart. Not fixed
+yet: fewer and larger decoupling units would cut the device count. Best
+figure: the times above.

@@ -103,9 +103,54 @@ other coil connections (PADG, G1, D1, S2, D2) are not modelled.
 Its figures are read by ``benches/sp_post.py``. The rows ``s21_package``,
 ``s11_package`` and ``rollett_k_package`` hold S21 at 2.44 GHz, the worst S11
 from 2.40 to 2.4835 GHz and the least K from 0.1 to 10 GHz to the limits of
-the ``sp`` rows at every corner. The figures below come from ``signoff sim
+the ``sp`` rows at every corner. On the redrawn core (``doc/layout.rst``)
+the run ``make signoff`` of ``signoff/lorikeet_rx.toml`` gave these
+figures, every row met (extracted core, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least K
+     - S21
+     - Worst S11
+     - Least K, Ls 2.55 nH
+     - Least K, Ls 3.45 nH
+   * - tt
+     - 1.500
+     - 15.45 dB
+     - -16.3 dB
+     - 1.550
+     - 1.445
+   * - ss_cold
+     - 1.373
+     - 15.96 dB
+     - -14.5 dB
+     - 1.417
+     - 1.327
+   * - ss_hot
+     - 1.677
+     - 14.01 dB
+     - -19.7 dB
+     - 1.724
+     - 1.620
+   * - ff_cold
+     - 1.409
+     - 16.47 dB
+     - -13.7 dB
+     - 1.464
+     - 1.359
+   * - ff_hot
+     - 1.764
+     - 14.03 dB
+     - -17.1 dB
+     - 1.829
+     - 1.694
+
+The rest of this page was run on the extracted core drawn before the RF
+layout and was not rerun on the redrawn core. The figures below come from ``signoff sim
 signoff/lorikeet_rx.toml sp_package --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0 -j 3 --out build/pkg``, on today's extracted core (capacitance
+--samples 0 -j 3 --out build/pkg``, on the earlier extracted core (capacitance
 only) with the DAC, the comparator, the std cells and the coils as
 schematics. S22 is the worst from 2.40 to 2.4835 GHz.
 
@@ -208,7 +253,7 @@ the package bench with Ls, coil and VSSLS wire together, at 2.55 nH and
 Every row holds, so Ls (coil and VSSLS wire) may lie anywhere from 2.55 to
 3.45 nH. The worst S11 moves toward the limit at the low end, and the least K
 falls slowly toward the high end. Values outside this range were not run
-with today's bench.
+with this bench.
 
 Load on the board's ground
 --------------------------
@@ -329,7 +374,7 @@ The largest inductance swept for which K stays above 1 at every corner is
 0.4 nH with 0.2 ohm, and the datasheet keeps 0.3 nH with 0.15 ohm as the
 limit. At 0.3 nH the least K sits near 2.4 GHz at ff_cold and near 5.5 GHz at
 the other corners, and S22 has risen to -7.5 dB (ff_hot). The run is on
-today's extracted core (capacitance only) and takes 24 CPU-minutes, about
+the earlier extracted core (capacitance only) and takes 24 CPU-minutes, about
 0.4 CPU-minutes a run.
 
 Several bond wires in parallel do not reach 0.3 nH. With a mutual coupling

@@ -193,7 +193,8 @@ signoff/lna_core.toml --only faults`` (the replica drain fault in
 passes), ``signoff run signoff/lna_core.toml --only spec`` (core_s21 13.84
 to 16.20 dB over the five corners, least at ff_hot, capacitance-only
 extraction), ``make layout-rules`` (every count 0), and the antenna and
-density decks above. A whole ``signoff run`` was not made.
+density decks above. ``make signoff`` on the final design then passed
+``signoff/lna_core.toml`` whole (SIGNOFF PASS).
 
 RF figures
 ----------

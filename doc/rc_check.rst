@@ -138,7 +138,132 @@ least K, trim code and core current.
 Results
 -------
 
-The figures of this section are taken from the run of ``make rc-check`` on
-the core as released. The net resistance table goes here from
-``build/rc-check/net_resistance.rst``, and the comparison from
-``build/rc-check/compare.md``.
+``make rc-check RC_JOBS=8`` on the redrawn core (``doc/layout.rst``) ended
+with SIGNOFF PASS for ``signoff/offline/lna_core_rc.toml``: DRC, LVS and the
+rc extraction pass, and ``core_s21``, ``nf``, ``s11`` and ``rollett_k`` are
+met at the five corners. The comparison met its four aims. The run took
+about 9 minutes on eight cores.
+
+Each cell gives the capacitance-only figure, then the rc figure (extracted
+core, the DAC, the comparator, the std cells and the coils as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - NF (dB)
+     - Worst S11 (dB)
+     - Least K
+     - Trim code
+     - Core current (mA)
+   * - tt
+     - 15.29 / 14.94
+     - 2.55 / 2.70
+     - -13.4 / -14.0
+     - 1.70 / 1.89
+     - 35 / 38
+     - 1.507 / 1.513
+   * - ss_cold
+     - 15.85 / 15.54
+     - 2.13 / 2.26
+     - -12.5 / -12.9
+     - 1.55 / 1.72
+     - 40 / 44
+     - 1.497 / 1.511
+   * - ss_hot
+     - 13.93 / 13.59
+     - 3.09 / 3.25
+     - -16.0 / -16.4
+     - 1.87 / 2.08
+     - 38 / 41
+     - 1.501 / 1.510
+   * - ff_cold
+     - 16.20 / 15.86
+     - 2.16 / 2.29
+     - -11.6 / -12.2
+     - 1.64 / 1.82
+     - 30 / 34
+     - 1.502 / 1.517
+   * - ff_hot
+     - 13.84 / 13.48
+     - 3.14 / 3.30
+     - -14.6 / -15.4
+     - 2.02 / 2.25
+     - 31 / 35
+     - 1.502 / 1.520
+
+rc minus capacitance only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - rc minus c
+     - Aim
+     - Status
+   * - S21
+     - tt
+     - -0.35 dB
+     - within 0.5 dB
+     - met
+   * - S21
+     - ff_hot
+     - -0.35 dB
+     - within 0.5 dB
+     - met
+   * - NF
+     - tt
+     - +0.15 dB
+     - within 0.3 dB
+     - met
+   * - NF
+     - ff_hot
+     - +0.16 dB
+     - within 0.3 dB
+     - met
+
+With resistance the trim search ends 3 to 4 codes higher and the calibrated
+core current reads 1.510 to 1.520 mA against 1.497 to 1.507 mA, about 1%
+more. The cause has not been isolated. Both are inside the 8% of the
+``bias_error`` rows, which CI judges on the capacitance-only extraction.
+
+Effective resistance of each RF path from the rc netlist
+(``tools/net_resistance.py --rst``, device terminals of each end tied; a
+"worst device" is named where the path ends on each of several plates in
+turn):
+
+======================= ======== ============
+Path                    Ohms     Worst device
+======================= ======== ============
+rfin_pin_to_c0             0.000 
+padg_pin_to_c0             0.090 
+padg_pin_to_c1             0.072 
+g1_pin_to_m1_gates         1.082 
+c2_to_m1_gates             1.281 
+s1_pin_to_m1_sources       0.634 
+d1_pin_to_m1_drains        0.600 
+c4_to_m1_drains            0.742 
+c4_to_m2_gates             1.250 
+s2_pin_to_m2_sources       0.334 
+c3_to_m2_sources           0.315 
+d2_pin_to_m2_drains        0.392 
+c5_to_m2_drains            0.485 
+c5_to_c6                   0.162 
+rfout_pin_to_c5_c6         0.040 
+vddrf_pin_to_decoupling    0.027 X435
+rep_pin_to_rrep            7.007 
+ref_pin_to_rref            7.007 
+vss_pin_to_padg_plates     0.182 
+vss_pin_to_g1_plates       0.087 
+vss_pin_to_s2_plates       0.038 X291
+vss_pin_to_rfout_plates    0.044 
+vss_pin_to_vddrf_plates    0.076 X664
+vss_pin_to_vb1_plates      0.029 
+vss_pin_to_vb2_plates      0.029 
+vss_pin_to_rep_plates      0.024 
+vss_pin_to_ref_plates      0.001 
+vss_pin_to_m1_ties         0.180 
+vss_pin_to_m2_ties         0.243 
+======================= ======== ============

@@ -36,17 +36,24 @@ M1, its replica M1r and the mirror diode MB are separate instances of one
 unit (w = 2 um, l = 0.3 um), whose length comes from the sizing table in
 `doc/m1_sizing.rst`. M1r's sources share S1 with M1, so the replica sees
 M1's gate-source voltage whatever the poly corner. The core (`lna_core`) is
-drawn by `layout/lna_core.py`, and every row below simulates its extracted
-netlist (capacitance only). The DAC, the comparator and the std cells stay
-schematics.
+drawn by `layout/lna_core.py` as an RF layout (`doc/layout.rst`). The signal
+runs along the north edge of a block of nine MIM plates, whose Metal5 bottom
+plates form the VSS sheet, and the RF nets run wide on the top metals with
+distributed via arrays, so that no RF path has more than 1.3 ohm from its
+pin to its devices. Every row below simulates the core's extracted netlist
+(capacitance only), and `make rc-check` repeats the RF rows outside CI with
+wire resistance extracted as well. The DAC, the comparator and the std cells
+stay schematics.
 
 ![The drawn core](doc/lna_core_layout.png)
 
 ## Results
 
-The table below is written by `tools/datasheet_table.py` from the run
-`signoff run signoff/lorikeet_rx.toml` that `make check` makes (CI, a clean
-clone). The core is its extracted layout (capacitance only); the DAC, the
+The table below is written by `tools/datasheet_table.py` from the values of
+`signoff run signoff/lorikeet_rx.toml` as `make signoff` runs it on this
+design, with the two `model` rows from `signoff sim signoff/lorikeet_rx.toml
+model` at the five corners, because that run was made before the model took
+the redrawn core's wiring couplings (`doc/failures.rst`). The core is its extracted layout (capacitance only); the DAC, the
 comparator, the std cells and the off-core coils are schematics, and the
 search runs in Icarus. Min and max are over the corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and
@@ -56,91 +63,151 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 15.24 | 16.91 | 17.75 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.102 | 2.526 | 3.116 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -19.39 | -16.25 | -13.44 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.603 | 1.76 | 2.094 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.84 | 15.29 | 16.2 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.128 | 2.551 | 3.141 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.97 | -13.42 | -11.56 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.552 | 1.703 | 2.024 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.1903 | -0.1903 | 0.1713 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -2.194 |  | 4.209 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Core current error at the reset code, before calibration | printed (stretch) | -5.526 | -1.6 | 1.261 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
-| Supply power after calibration | at most 4 | 2.398 | 2.398 | 2.398 | mW | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 16.26 | 16.26 | 16.26 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 14.73 | 16.26 | 17.2 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.045 | -0.013 | 0.015 | dB | `model`, 5 runs | model against extracted core | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0337 | 0.4431 | 0.4431 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -3.082 |  | 2.812 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.59 | 14.59 | 14.59 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.59 | 15.55 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.305 | -0.161 | -0.078 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.526 | 2.526 | 2.526 | dB | `noise`, tt | extracted core | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.551 | 2.551 | 2.551 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
-| Trim code after calibration | at least 1, at most 62 | 30 | 34 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 30 |  | 45 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 15.26 | 16.9 | 17.74 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 27 |  | 40 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.373 | 1.5 | 1.764 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 14.01 | 15.45 | 16.47 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -19.72 | -16.32 | -13.67 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.417 |  | 1.829 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.327 |  | 1.694 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.53 | 15.13 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal2 to Metal5 gaps under 0.24 um beside a line wider than 0.39 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal2 to Metal5 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | TopMetal2 gaps under 5 um beside a line wider than 5 um over a run above 50 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Antenna markers of the kit's deck on the drawn core, one thread | at most 0 | 0 | 0 | 0 |  | `layout_antenna`, once | drawn core | met |
 <!-- end of results table -->
 
 `signoff run signoff/lna_core.toml` in the same CI run passes the drawn core:
-DRC clean, LVS match, core_s21 at least 14.75 dB at every corner (its own
-trim search), and the planted layout fault caught. The core is 439 x 202 um
-(88,600 um2) with 757 fF of extracted wiring capacitance. The planted faults
+DRC clean, LVS match, core_s21 from 13.84 dB (ff_hot) to 16.20 dB (ff_cold)
+with its own trim search, and the planted layout fault caught. The core is
+272.7 x 261.2 um (71,229 um2) with 1,590 fF of extracted wiring capacitance,
+and the kit's antenna deck finds no marker on it (row `layout_antenna`). The planted faults
 of `signoff/lorikeet_rx.toml` are caught as well: the VB2 resistor a tenth
 long (row `s21`), L1 typed in pH (row `model_gain`, on the model's S21) and
 the inverted decision in the logic (row `logic_bench`).
 
-These runs are outside CI, on the extracted core:
+### Wire resistance
+
+CI extracts the core with capacitance only. `make rc-check` (outside CI,
+`doc/rc_check.rst`) extracts it with wire resistance as well, judges the
+specification's RF rows on that netlist at the five corners with
+`signoff run signoff/offline/lna_core_rc.toml` (SIGNOFF PASS), and compares
+it with the capacitance-only run. Each cell gives c / rc (extracted core; the
+DAC, the comparator, the std cells and the coils as schematics):
+
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 15.29 / 14.94 | 2.55 / 2.70 | -13.4 / -14.0 | 1.70 / 1.89 | 35 / 38 | 1.507 / 1.513 |
+| ss_cold | 15.85 / 15.54 | 2.13 / 2.26 | -12.5 / -12.9 | 1.55 / 1.72 | 40 / 44 | 1.497 / 1.511 |
+| ss_hot | 13.93 / 13.59 | 3.09 / 3.25 | -16.0 / -16.4 | 1.87 / 2.08 | 38 / 41 | 1.501 / 1.510 |
+| ff_cold | 16.20 / 15.86 | 2.16 / 2.29 | -11.6 / -12.2 | 1.64 / 1.82 | 30 / 34 | 1.502 / 1.517 |
+| ff_hot | 13.84 / 13.48 | 3.14 / 3.30 | -14.6 / -15.4 | 2.02 / 2.25 | 31 / 35 | 1.502 / 1.520 |
+
+At tt and ff_hot, rc lies 0.35 dB below c in S21 (aim within 0.5 dB) and
+0.15 to 0.16 dB above it in NF (aim within 0.3 dB). With resistance the
+search ends 3 to 4 codes higher and the core current reads about 1% more,
+a shift whose cause has not been isolated. `tools/net_resistance.py` gives
+the effective resistance of each path on the same rc netlist, with the device
+terminals of each end tied:
+
+| Path | Ohms | Aim |
+|---|---|---|
+| G1 pin to M1's gates, C2 to M1's gates | 1.08, 1.28 | 1.5 |
+| C4 to M2's gates (g2) | 1.25 | 1.5 |
+| S1, D1, S2 and D2 pins to their devices | 0.63, 0.60, 0.33, 0.39 | 1 |
+| C4 to M1's drains, C5 to M2's drains, C3 to M2's sources, C5 to C6 | 0.74, 0.49, 0.31, 0.16 | 1 |
+| RFIN and PADG pins to C0, RFOUT pin to C5 and C6 | 0.00, 0.09, 0.04 | 1 |
+| VSS pin to the worst MIM plate, to M1's ties, to M2's ties | 0.18, 0.18, 0.24 | 0.5 |
+
+### Run time
+
+CPU-minutes of each bench at one corner (tt), measured with `/usr/bin/time`
+on `signoff sim signoff/lorikeet_rx.toml BENCH --corner tt --samples 0`,
+before and after the RF layout and the package bench:
+
+| Bench | Before | After | Note |
+|---|---|---|---|
+| `sp` | 0.41 | 0.76 |  |
+| `noise` | 0.43 | 1.23 |  |
+| `sp_package` | not present | 2.42 | three runs: Ls at 3.0, 2.55 and 3.45 nH |
+| `startup` | 3.32 | 7.08 |  |
+| `dac_ramp` | 3.33 | 5.20 |  |
+| `comparator` | 0.13 | 0.12 |  |
+| `model` | 0.87 | 1.50 |  |
+| `layout_rules` | 0.03 | 0.02 | once, no corner |
+| `layout_antenna` | not present | 0.11 | once, no corner |
+| `sar_tb` | 0.02 | 0.02 | once, no corner |
+
+The "before" column was measured one bench at a time on an idle machine
+with the core drawn before the RF layout. The "after" column was measured on
+this design with all ten benches started at once on eight cores beside a
+two-tone run, which inflates CPU time; `sp` read 0.41 and 0.76 CPU-minutes
+in the two conditions. `startup` at 7.0 CPU-minutes and `dac_ramp` at 5.2
+are above the 3-minute budget of a `startup` run, partly from the load and
+partly from the 88 NMOS decoupling units and the larger extracted netlist,
+which were not measured apart (`doc/failures.rst`). `sar_flow` was not
+timed. The last landed CI run took 1212 s on 8 cores; `make signoff` on this
+design took about 33 minutes with one core taken by `make iip3`.
+
+### Runs outside CI
+
+These runs are outside CI. Those marked "earlier core" were made on the
+core drawn before the RF layout and were not rerun on the redrawn one.
 
 | Run | Result | Record |
 |---|---|---|
-| `make mismatch-ss-cold` | 10 samples at ss_cold: -2.52% to +4.58%, codes 35 to 52 | this page |
-| `make mismatch-ff-hot` | 10 samples at ff_hot: -2.57% to +3.48%, codes 27 to 40 | this page |
-| `make iip3` | IIP3 -14.20 dBm at tt, IM3 slope 3.05 (stretch limit -15 dBm) | `doc/iip3.rst` |
-| `make clock-range` | same code 34 at 2, 4 and 8 MHz, 23.5 to 24.5 cycles | `doc/datasheet.md` |
-| `make iref-accuracy` | -3.48% and +3.71% for IREF 3.5% low and high | `doc/datasheet.md` |
-| `make model-iip3` | model IIP3 -7.08 dBm at tt, 7 dB above the transistors | `doc/model.rst` |
-| `make model-calibration` | model, 10,000 draws at tt: sigma 2.69%, 0.30% outside 8% | `doc/model.rst` |
-| `make crossings` | every limit met at nine crossings | `doc/crossings.rst` |
-| `make input-network` | built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
-| `make iref-late` | RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
-| `make ground-sweep` | load on the board's ground: K at least 1 up to 0.3 nH in VSS at ff_cold and ss_cold | `doc/ground.rst` |
+| `make rc-check` | every RF row met with wire resistance at five corners, table above | `doc/layout.rst` | the core's floorplan, wiring, matching, density, antennas and current density |
+| `doc/rc_check.rst` |
+| `make ground-sweep` | earlier core: load on the board's ground, K at least 1 up to 0.4 nH in VSS at five corners, 0.3 nH kept as the limit | `doc/ground.rst` |
+| `make iip3` | earlier core: IIP3 -14.20 dBm at tt, IM3 slope 3.05 (stretch limit -15 dBm) | `doc/iip3.rst` |
+| `make mismatch-ss-cold` | earlier core: 10 samples at ss_cold, -2.52% to +4.58%, codes 35 to 52 | this page |
+| `make mismatch-ff-hot` | earlier core: 10 samples at ff_hot, -2.57% to +3.48%, codes 27 to 40 | this page |
+| `make clock-range` | earlier core: same code 34 at 2, 4 and 8 MHz, 23.5 to 24.5 cycles | `doc/datasheet.md` |
+| `make iref-accuracy` | earlier core: -3.48% and +3.71% for IREF 3.5% low and high | `doc/datasheet.md` |
+| `make model-iip3` | earlier core: model IIP3 -7.08 dBm at tt, 7 dB above the transistors | `doc/model.rst` |
+| `make model-calibration` | earlier core: model, 10,000 draws at tt, sigma 2.69%, 0.30% outside 8% | `doc/model.rst` |
+| `make crossings` | earlier core: every limit met at nine crossings | `doc/crossings.rst` |
+| `make input-network` | earlier core: built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
+| `make iref-late` | earlier core: RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
 
 The two mismatch runs were made with `signoff sim signoff/lorikeet_rx.toml
 startup --corner ss_cold --samples 10 -j 2 --out build/mismatch-ss-cold`,
 the make target's command with two cores in place of four, and the same at
-ff_hot. A `startup` run takes about 2.7 minutes at one corner with eight runs
-on the machine.
+ff_hot.
 
 The `sp` and `noise` benches choose the trim code with a DC search that uses
 an ideal decision on REP against REF, so they need no clock. The `startup`
 rows use the real comparator and the co-simulated search. The transient gain
 reads about 0.4 dB below S21, because gear integration damps the tone at
-about 30 steps a period (`doc/failures.rst`).
-
-The input network was chosen on the extracted core. The schematic alone,
-which no longer carries estimated wire loads, misses S11 (`signoff sim ...
-sp noise --schematic`, -6.9 dB at ff_cold), so the table below compares the
-two only to show what extraction adds. The extracted figures are from the CI
-run above; the schematic ones from `signoff sim signoff/lorikeet_rx.toml sp
-noise --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on
-the same design.
-
-| Corner | S21 schematic / extracted | NF | Worst S11 | Least K | Core current (mA) |
-|---|---|---|---|---|---|
-| tt | 16.93 / 16.91 dB | 2.64 / 2.53 dB | -7.8 / -16.3 dB | 1.22 / 1.76 | 1.506 / 1.506 |
-| ss_cold | 17.85 / 17.57 dB | 2.20 / 2.10 dB | -9.3 / -14.9 dB | 1.11 / 1.60 | 1.497 / 1.497 |
-| ss_hot | 15.73 / 15.56 dB | 3.18 / 3.06 dB | -8.9 / -19.4 dB | 1.34 / 1.95 | 1.501 / 1.501 |
-| ff_cold | 17.55 / 17.75 dB | 2.24 / 2.13 dB | -6.9 / -13.4 dB | 1.18 / 1.69 | 1.499 / 1.499 |
-| ff_hot | 14.91 / 15.24 dB | 3.25 / 3.12 dB | -7.0 / -13.7 dB | 1.45 / 2.09 | 1.500 / 1.500 |
+about 30 steps a period (`doc/failures.rst`). The schematic alone, which
+carries no estimated wire loads, misses S11 (-6.9 dB at ff_cold on the
+earlier core), so every RF row is judged on the extraction.
 
 ![S21, S11 and S22 of the extracted core at the five corners](doc/sparams.png)
 
@@ -149,17 +216,19 @@ bench `sp`). The datasheet holds the other curves.
 
 The one row that CI does not judge is the stretch row `iip3`, whose
 two-tone bench takes 23 CPU-minutes; it is listed in `signoff/pending` with
-its result from `make iip3`. Two aims of the repairs are not met and are
-recorded in `doc/failures.rst`: NF is 0.36 dB above NFmin at tt (aim 0.3 dB),
-and the interstage tank sits at 2.29 GHz, below the band, because centring
-it costs 0.3 dB of NF and S22.
+its result from `make iip3`. These aims are not met and are recorded in
+`doc/failures.rst`: the redrawn core's S21 sits 1.4 to 1.7 dB below the
+earlier core's, because the wide RF metal's capacitance pulls the
+interstage and output tanks below the band, and a shorter L1 that wins the
+gain back costs as much in K. NF sat 0.36 dB above NFmin at tt on the
+earlier core (aim 0.3 dB).
 
 ## Ports
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | bias, DAC, replica, comparator, logic |
-| VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 40 pF |
+| VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 42 pF (20 pF MIM, 22 pF thin-oxide NMOS) |
 | VSS | ground | 0 | the macro's ground, tied to the substrate, and the return of RFOUT's load |
 | VSSLS | ground | 0 | bottom of Ls alone, bonded to the board's ground beside the RF source |
 | RFIN | input | 50 ohm | antenna filter side, DC-blocked by C0 |
@@ -182,7 +251,7 @@ feed it from a cascoded PMOS mirror on the host's supply
 The calibration makes the core current ten times the replica's, and the
 replica follows IREF, so an error of IREF passes one for one to the core
 current. The core current must stay within 8% of 1.5 mA, and the calibrated
-error reaches -2.57% to +4.58% over the mismatch runs above, so IREF must be
+error reached -2.57% to +4.58% over the mismatch runs above (earlier core), so IREF must be
 accurate to +/-3% (`doc/datasheet.md`).
 
 ## Calibration
@@ -250,6 +319,7 @@ Results.
 | `tools/gmid.py` | gm/ID tables and the M1 sizing table (`doc/m1_sizing.rst`) |
 | `tools/layout_rules.py` | own check of LU.b and the wide-line spacing rules on a GDS (`make layout-rules`) |
 | `tools/antenna.py` | the kit's antenna deck on GDS cells, markers counted by rule (`make layout-antenna`, bench `layout_antenna`) |
+| `tools/net_resistance.py` | effective resistance of each RF path of the core from an rc netlist (`make rc-check`) |
 | `tools/rc_compare.py` | the capacitance-only and rc runs of the core side by side (`make rc-check`) |
 | `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |
@@ -257,6 +327,7 @@ Results.
 | `doc/model.rst` | the model's equations, parameters and use |
 | `doc/sar_flow.rst` | the logic's flow, constraints and figures |
 | `doc/iip3.rst` | the two-tone IIP3 run |
+| `doc/layout.rst` | the core's floorplan, wiring, matching, density, antennas and current density |
 | `doc/rc_check.rst` | the core judged with wire resistance, and how to run it |
 | `doc/ground.rst` | the ground scheme, the package bench and the VSS sweep |
 | `doc/input_network.rst` | design note of the input network |

@@ -2,8 +2,8 @@
 
 lorikeet-rx is a 2.4 GHz low-noise amplifier hard macro for IHP SG13G2. It
 amplifies the antenna filter's output for the mixer of a wearable telemetry
-receiver, with 50 ohm at both ports, a noise figure of 2.53 dB and 2.40 mW
-from a 1.2 V supply at tt (CI run, extracted core). Two common-source stages share one DC current of
+receiver, with 50 ohm at both ports, a noise figure of 2.55 dB and 2.41 mW
+from a 1.2 V supply at tt (`make signoff`, extracted core). Two common-source stages share one DC current of
 1.5 mA. At power-up the macro sets that current itself: a 1:10 replica of the
 amplifier's stack is compared with a reference current from the host, and a
 successive-approximation search trims a 6-bit current DAC until the two
@@ -33,7 +33,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 
 | Block | Contents |
 |---|---|
-| `lna_core` (drawn) | M1, M2, C0 to C6, the 40 pF VDDRF decoupling, the replica M1r and M2r, Rrep and Rref |
+| `lna_core` (drawn) | M1, M2, C0 to C6, the 42 pF VDDRF decoupling (20 pF MIM, 22 pF thin-oxide NMOS), the replica M1r and M2r, Rrep and Rref |
 | off-core coils | Lg 4.05 nH and Ls 3.0 nH, each counting its 1 nH bond wire (RFIN's, VSSLS's), L1 7.1 nH, Ld 4.55 nH, each coil with a Q of 10 at 2.44 GHz |
 | `bias_dac` | IREF mirror, 6-bit binary-weighted PMOS DAC, the M1 mirror diode (VB1), the VB2 generator |
 | `sa_comparator` | clock gate, StrongARM latch, SR latch and output buffer |
@@ -44,7 +44,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | bias, DAC, replica, comparator, logic |
-| VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 40 pF |
+| VDDRF | supply | same as VDD | top of Ld, decoupled on the core by 42 pF |
 | VSS | ground | 0 | the macro's ground, tied to the substrate, and the return of RFOUT's load |
 | VSSLS | ground | 0 | bottom of Ls alone, bonded to the board's ground beside the RF source |
 | RFIN | input | 50 ohm | from the antenna filter, DC-blocked by C0 |
@@ -106,17 +106,17 @@ Use a bumped ground, or down-bonds of 0.5 nH or less, of which three give
 
 | Load returned on | VSS to the board | Ls | Least K from 0.1 to 10 GHz | Worst S22 in band | Run |
 |---|---|---|---|---|---|
-| the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.37 (ff_cold) to 1.73 (ff_hot), 1.49 at tt | -9.9 dB (ff_hot) | `sp_package`, 5 corners |
-| the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.80 (ff_hot) | -9.8 dB (ff_hot) | row `rollett_k_package_ls_low` |
-| the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.33 (ff_cold) to 1.67 (ff_hot) | -9.9 dB (ss_cold) | row `rollett_k_package_ls_high` |
+| the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.37 (ss_cold) to 1.76 (ff_hot), 1.50 at tt | -11.1 dB (ss_cold) | row `rollett_k_package`, redrawn core |
+| the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.83 (ff_hot) | -11.6 dB (ss_cold) | row `rollett_k_package_ls_low`, redrawn core |
+| the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.33 (ss_cold) to 1.69 (ff_hot) | -10.7 dB (ss_cold) | row `rollett_k_package_ls_high`, redrawn core |
 | the board's ground | 0.1 nH, 0.05 ohm | 3.0 nH | 1.38 (ss_cold) | -9.8 dB (ff_hot) | `make ground-sweep` |
 | the board's ground | 0.3 nH, 0.15 ohm | 3.0 nH | 1.14 (ss_cold) | -7.5 dB (ff_hot) | `make ground-sweep` |
 | the board's ground | 0.5 nH, 0.25 ohm | 3.0 nH | 0.85 (ff_cold) | -6.0 dB (ff_cold) | `make ground-sweep` |
 | the board's ground | 1 nH, 0.5 ohm | 3.0 nH | 0.46 (ff_cold) | -3.8 dB (ff_cold) | `make ground-sweep` |
 
-These figures are from `signoff sim signoff/lorikeet_rx.toml sp_package
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `make
-ground-sweep`, on today's extracted core (capacitance only), with 1 nH and
+The rows marked "redrawn core" are from the run `make signoff` of this
+design (extracted core, capacitance only). The `make ground-sweep` rows were
+run on the core drawn before the RF layout and were not rerun. Both use 1 nH and
 0.5 ohm in VDD, VDDRF, RFIN and VSSLS, an estimated 150 fF of pad
 capacitance at RFIN, S1 and VSSLS, and the source on the board's ground. The
 VDDRF decoupling must stay at 30 pF or more for these figures to hold
@@ -125,7 +125,9 @@ VDDRF decoupling must stay at 30 pF or more for these figures to hold
 ## Electrical characteristics
 
 The table is written by `tools/datasheet_table.py` from the values of the
-run `signoff run signoff/lorikeet_rx.toml` (CI, a clean clone). Min and max
+run `signoff run signoff/lorikeet_rx.toml` made by `make signoff` on this
+design, with the `model` rows from `signoff sim signoff/lorikeet_rx.toml
+model` at the five corners. Min and max
 are taken over the five corners, or over the mismatch samples where the row
 has them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.08 V, 85 C), with the
@@ -137,38 +139,44 @@ schematic", because some of its blocks are schematics.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 15.24 | 16.91 | 17.75 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.102 | 2.526 | 3.116 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -19.39 | -16.25 | -13.44 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.603 | 1.76 | 2.094 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.84 | 15.29 | 16.2 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.128 | 2.551 | 3.141 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.97 | -13.42 | -11.56 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.552 | 1.703 | 2.024 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.1903 | -0.1903 | 0.1713 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -2.194 |  | 4.209 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Core current error at the reset code, before calibration | printed (stretch) | -5.526 | -1.6 | 1.261 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
-| Supply power after calibration | at most 4 | 2.398 | 2.398 | 2.398 | mW | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 16.26 | 16.26 | 16.26 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 14.73 | 16.26 | 17.2 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.045 | -0.013 | 0.015 | dB | `model`, 5 runs | model against extracted core | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0337 | 0.4431 | 0.4431 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -3.082 |  | 2.812 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.59 | 14.59 | 14.59 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.59 | 15.55 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.305 | -0.161 | -0.078 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.526 | 2.526 | 2.526 | dB | `noise`, tt | extracted core | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.551 | 2.551 | 2.551 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
-| Trim code after calibration | at least 1, at most 62 | 30 | 34 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 30 |  | 45 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 15.26 | 16.9 | 17.74 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 27 |  | 40 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.373 | 1.5 | 1.764 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 14.01 | 15.45 | 16.47 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -19.72 | -16.32 | -13.67 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.417 |  | 1.829 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.327 |  | 1.694 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.53 | 15.13 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal2 to Metal5 gaps under 0.24 um beside a line wider than 0.39 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal2 to Metal5 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | TopMetal2 gaps under 5 um beside a line wider than 5 um over a run above 50 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
+| Antenna markers of the kit's deck on the drawn core, one thread | at most 0 | 0 | 0 | 0 |  | `layout_antenna`, once | drawn core | met |
 <!-- end of results table -->
 
 Notes on the table:
@@ -214,7 +222,8 @@ ramp in 2 us, RST_N is released at 2.1 us, and a -40 dBm tone is applied for
 the last 100 ns.
 
 `make clock-range` runs the same bench at tt with the clock at 8, 4 and
-2 MHz (extracted core):
+2 MHz. It was run on the extracted core drawn before the RF layout and was
+not rerun on the redrawn core:
 
 | Clock | Cycles after the ramp | Final code | Core current error |
 |---|---|---|---|
@@ -231,7 +240,8 @@ so the count there is one cycle longer.
 The calibration makes the core current ten times the replica's, and the
 replica follows IREF, so an error of IREF passes one for one to the core
 current. `make iref-accuracy` runs `startup` at tt with IREF at 144.75, 150
-and 155.25 uA (extracted core):
+and 155.25 uA. It was run on the extracted core drawn before the RF layout
+and was not rerun on the redrawn core:
 
 | IREF | Core current error against 1.5 mA | Against ten times IREF | Code |
 |---|---|---|---|
@@ -245,9 +255,10 @@ tt --samples 0 --at iref_final=135u,150u,165u` gave -10.2% at 135 uA and
 IREF. That run exits with a missed `bias_error` row, as it should.
 
 The core current must stay within 8% of 1.5 mA. The calibrated error
-against ten times IREF reaches -2.57% to +4.58% over the mismatch runs
+against ten times IREF reached -2.57% to +4.58% over the mismatch runs
 (10 samples each, at tt in CI and at ss_cold and ff_hot by `make
-mismatch-ss-cold` and `make mismatch-ff-hot`). IREF may then be 3.27% high
+mismatch-ss-cold` and `make mismatch-ff-hot`, all on the core drawn before
+the RF layout). IREF may then be 3.27% high
 or 5.57% low, so your IREF must be accurate to +/-3%. The draws of `make
 model-calibration` (see Behavioural model) show that even an exact IREF
 leaves about three parts in a thousand outside 8%.
@@ -271,12 +282,58 @@ higher than tones 1 MHz apart, which points at the difference frequency,
 though that cause has not been isolated. Use the transistor figure for
 linearity.
 
+## Layout and wire resistance
+
+The core is an RF layout (`doc/layout.rst`). Its nine 57.7 um MIM plates
+(C0, four C3 plates and four decoupling plates) form a 3 x 3 block whose
+Metal5 bottom plates are the VSS sheet, with the VSS pin at its centre. The
+signal runs along the block's north edge: M1's array with C2 and RB1, C4,
+M2's row with C3's plates below it, then C5 and C6 at RFOUT. M1r sits
+common-centroid in M1's array with a dummy at each row end, M2r has a dummy
+beside it, and REP and REF are sensed at the heads of Rrep and Rref.
+
+CI extracts the core with capacitance only. `make rc-check` extracts it with
+wire resistance too and judges the RF rows on that netlist at five corners
+(`signoff/offline/lna_core_rc.toml`, SIGNOFF PASS). Each cell gives the
+capacitance-only figure, then the rc figure:
+
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 15.29 / 14.94 | 2.55 / 2.70 | -13.4 / -14.0 | 1.70 / 1.89 | 35 / 38 | 1.507 / 1.513 |
+| ss_cold | 15.85 / 15.54 | 2.13 / 2.26 | -12.5 / -12.9 | 1.55 / 1.72 | 40 / 44 | 1.497 / 1.511 |
+| ss_hot | 13.93 / 13.59 | 3.09 / 3.25 | -16.0 / -16.4 | 1.87 / 2.08 | 38 / 41 | 1.501 / 1.510 |
+| ff_cold | 16.20 / 15.86 | 2.16 / 2.29 | -11.6 / -12.2 | 1.64 / 1.82 | 30 / 34 | 1.502 / 1.517 |
+| ff_hot | 13.84 / 13.48 | 3.14 / 3.30 | -14.6 / -15.4 | 2.02 / 2.25 | 31 / 35 | 1.502 / 1.520 |
+
+The effective resistance from a pin to its devices, all tied, is 1.08 ohm on
+G1 and 1.25 ohm from C4 to M2's gates, at most 0.74 ohm on every other RF
+path, and at most 0.24 ohm from the VSS pin to any MIM plate or tie ring
+(`tools/net_resistance.py` on the same rc netlist). Every DC path carries
+half of the kit's current limit at 105 C or less (`doc/layout.rst`).
+
+The kit's antenna deck finds no marker on the core (bench `layout_antenna`
+in the CI run). The kit's density deck, run on the core alone, gives these
+global densities against the maxima. The minimum densities are met by the
+chip's fill, not by the macro, so you must fill round the macro as for any
+block.
+
+| Layer | Density on the core | Maximum |
+|---|---|---|
+| Metal1 to Metal4 | 3.5% to 5.3% | 60% |
+| Metal5 | 58.9% | 60% |
+| TopMetal1 | 56.0% | 70% |
+| TopMetal2 | 0% | 70% |
+| Activ | 5.5% | 55% |
+
+Metal5 has 1.1 points of margin, so do not route the chip's Metal5 over the
+core.
+
 ## Area and logic
 
 | Item | Figure | Source |
 |---|---|---|
-| Drawn core `lna_core` | 439 um x 202 um, 88,600 um2 | `layout/lna_core.py`, `make layout` |
-| Core wiring capacitance | 757 fF | extraction by signoff |
+| Drawn core `lna_core` | 272.7 um x 261.2 um, 71,229 um2 | `layout/lna_core.py`, `make layout`, area from signoff's LVS |
+| Core wiring capacitance | 1,590 fF | capacitance-only extraction by signoff (CI run) |
 | Calibration logic, cells | 141 cells, 2,235 um2 of cell area | `make flow` (routed) |
 | Calibration logic, block | 135 um x 135 um, set by the kit's power ring | `make flow` |
 | Logic power at 4 MHz during a calibration | 7.6 uW | `make flow`, typical Liberty, 0.15 toggles a cycle on every net |
@@ -302,16 +359,17 @@ with the parameter card that the `model` bench writes for a corner
 corner, and none from the amplifier's S21. The equations and the source of
 each parameter are in `doc/model.rst`.
 
-The model's S21 at 2.44 GHz lies within -0.045 to +0.015 dB of the
-extracted core's at the five corners (bench `model` in the CI run, row
-`model_s21`). Its NF reads about
+The model's S21 at 2.44 GHz lies within -0.305 to -0.078 dB of the
+redrawn extracted core's at the five corners (bench `model`, `signoff sim`
+at five corners, row `model_s21`). Its NF reads about
 0.06 dB above the transistors', and its worst S11 within 0.5 dB. It holds no
 large-signal behaviour, so its figures above about -25 dBm of input are not
 the amplifier's.
 
 ![Model against the transistors](model.png)
 
-`make model-calibration` draws the calibrated core current 10,000 times at
+`make model-calibration`, run on the core drawn before the RF layout and not
+rerun, draws the calibrated core current 10,000 times at
 tt from the spreads that block runs give (M1r against M1 2.53%, Rrep against
 Rref 0.74%, the DAC mirror 0.31%, the comparator's offset 0.11%, each a
 sigma), with the DAC's LSB (0.66%) and the search's rounding. The calibrated
