@@ -189,8 +189,8 @@ Notes on the table:
 - The supply power excludes the calibration logic, which draws no current in
   ngspice's co-simulation. The routed logic draws 7.6 uW at 4 MHz during a
   calibration (see Area and logic).
-- The IIP3 row is not run in CI. `make iip3` gave -14.20 dBm at tt (see
-  Linearity).
+- The IIP3 row is not run in CI. `make iip3` gave -14.20 dBm at tt on the
+  core drawn before the RF layout (see Linearity).
 - ngspice has no periodic noise analysis, so the noise figure is that of the
   calibrated amplifier with its clock stopped. After DONE the comparator is
   never clocked again.
@@ -265,7 +265,9 @@ leaves about three parts in a thousand outside 8%.
 
 ## Linearity
 
-`make iip3` runs a two-tone transient on the extracted core at tt, with two
+`make iip3` runs a two-tone transient on the extracted core at tt. It was
+run on the core drawn before the RF layout and was not rerun on the redrawn
+core. It uses two
 tones of equal available power at 2.440 and 2.441 GHz from 50 ohm into a
 50 ohm load, at -45 and -35 dBm a tone. It gave an IIP3 of -14.20 dBm at the
 lower level and -14.54 dBm at the higher one, with an IM3 slope of 3.05 and
