@@ -60,7 +60,7 @@ mismatch-ff-hot: rtl layout
 	signoff sim $(CONFIG) startup --corner ff_hot --samples 10 -j 4 --out build/mismatch-ff-hot
 
 # the drawn core, built from the layout script, and its picture
-layout:
+layout: setup
 	$(PYTHON) layout/lna_core.py
 
 layout-png: layout

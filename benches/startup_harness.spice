@@ -24,7 +24,7 @@ rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 rrst rst_source rst_n 100
 
-* -40 dBm at 2.44 GHz from 50 ohm for the last 100 ns, 50 ohm load
+* -40 dBm at 2.44 GHz from 50 ohm for the last 32 ns, 50 ohm load
 vrf rf_source 0 sin(0 6.32m 2.44g {tone_start} 0 0)
 rrf rf_source rfin 50
 rload rfout 0 50
@@ -45,9 +45,11 @@ x1 vdd vddrf 0 0 rfin rfout iref clk rst_n done lorikeet_rx
 * errs on the safe side of the gain rows.
 .option klu xtrtol=7
 
-* Cap the step at 1 ns for the search. The tone's breakpoints refine it
-* in the last 100 ns.
-.tran 1n {tone_start + 100n} 0 1n
+* Cap the step at 5 ns. Truncation error control refines every clock edge
+* and the tone, and a 1 ns cap gave the same code, currents and gain at tt
+* for almost three times the CPU. The gain is read over the tone's last
+* 49 cycles, 10 ns after it starts.
+.tran 1n {tone_start + 32n} 0 5n
 
 .control
 set wr_singlescale

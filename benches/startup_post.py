@@ -13,7 +13,7 @@ CORE_TARGET = 1.5e-3
 IREF = 150e-6
 RESET_CODE = 32
 TONE_FREQUENCY = 2.44e9
-TONE_CYCLES = 195
+TONE_CYCLES = 49
 SAMPLES_PER_CYCLE = 64
 
 # windows, after DONE and before the tone or the first firing

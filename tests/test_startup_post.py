@@ -18,13 +18,13 @@ DONE_TIME = 7.875e-6
 ENABLE_TIME = 3.875e-6
 FIRST_DECISION = 4.125e-6
 TONE_START = 8.55e-6
-STOP = 8.65e-6
+STOP = 8.582e-6
 EMF = 6.32e-3
 
 
-def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3):
+def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3, stop=STOP):
     """Synthetic start-up record: 1 ns steps, 5 ps steps under the tone."""
-    time = np.concatenate((np.arange(8550) * 1e-9, np.linspace(TONE_START, STOP, 20001)))
+    time = np.concatenate((np.arange(8550) * 1e-9, np.linspace(TONE_START, stop, int(round((stop - TONE_START) / 5e-12)) + 1)))
     ramp = np.clip(time / 2e-6, 0, 1)
     after_decision = time > FIRST_DECISION
     tone = np.where(time >= TONE_START, np.sin(2 * np.pi * 2.44e9 * (time - TONE_START)), 0.0)
@@ -94,6 +94,13 @@ def test_gain_scales_with_output(tmp_path):
     _, low = run(write(tmp_path / "low.dat", waveforms(output_amplitude=7.9e-3)))
     _, high = run(write(tmp_path / "high.dat", waveforms(output_amplitude=15.8e-3)))
     assert high["gain_db"] - low["gain_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_short_tone_fails(tmp_path):
+    result, figures = run(write(tmp_path / "startup.dat", waveforms(stop=TONE_START + 25e-9)))
+    assert result.returncode != 0
+    assert "too short" in result.stderr
+    assert "gain_db" not in figures
 
 
 def test_clock_period_from_setting(tmp_path):
