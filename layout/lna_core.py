@@ -515,40 +515,62 @@ def guard(kit, core, x, y, ground_x):
     return (x + 0.49, y - 0.75)
 
 
-def mos_decoupling(kit, core, plate, margin_x, gap_x):
-    """Rows of thin-oxide NMOS units under a decoupling plate.
+def mos_decoupling(kit, core, plate, margin_x, gap_x, fingers=20, finger_w=36.0, length=1.2):
+    """One multi-finger thin-oxide NMOS under a decoupling plate.
 
-    Gates (VDDRF) leave west to the margin stack, sources, drains and the
-    row ties (VSS) leave east to the Metal5 gap beside the plate."""
-    unit = kit.want("nmos", w=10.0, l=2.0, ng=5)
-    gates = [0.34 + 2.38 * k for k in range(5)]
-    strips = [0.15 + 2.38 * k for k in range(6)]
-    width = 12.2
-    count = 0
-    left = plate.x + 1.5
-    for row in range(11):
-        base = plate.y + 2.3 + row * 5.0
-        for column in range(4):
-            x = left + column * 13.6
-            core.place(unit, x, base)
-            core.rect(GATPOLY, x + gates[0], base + 2.12, x + gates[-1] + 2.0, base + 2.5)
-            for gate in gates:
-                core.rect(CONT, x + gate + 0.92, base + 2.27, x + gate + 1.08, base + 2.43)
-            for strip in strips:
-                core.metal(1, x + strip - 0.08, base - 1.3, x + strip + 0.08, base)
-            count += 1
-        row_end = left + 3 * 13.6 + width
-        tie = kit.want("ptap1", w=round(row_end - left, 3), l=0.78)
-        core.place(tie, left, base - 1.8)
-        # VDDRF bar west, VSS bar east
-        core.metal(1, margin_x[0], base + 2.22, row_end, base + 2.72)
-        core.metal(2, margin_x[0], base + 2.22, row_end, base + 2.72)
-        core.vias(1, left, base + 2.22, row_end, base + 2.72)
-        core.metal(1, left, base - 1.66, gap_x[1], base - 1.16)
-        core.metal(2, left, base - 1.66, gap_x[1], base - 1.16)
-        core.vias(1, left, base - 1.66, row_end, base - 1.16)
-        core.stack(2, 5, gap_x[0], base - 1.91, gap_x[1], base - 0.91)
-    return count
+    Each gate is contacted at both ends of its poly, as the model's two gate
+    contacts assume, and both gate bars (VDDRF) leave west to the margin stack.
+    Sources and drains leave east on Metal2 and Metal3 straps, and the ties
+    above and below the device on their own bars, to the Metal5 gap beside
+    the plate."""
+    # A finger wider than 36 um puts the diffusion's middle more than 20 um
+    # from the ties above and below (LU.b), so long fingers stop there.
+    device = kit.want("nmos", w=round(fingers * finger_w, 3), l=length, ng=fingers)
+    pitch = length + 0.38
+    gates = [0.34 + pitch * k for k in range(fingers)]
+    strips = [0.15 + pitch * k for k in range(fingers + 1)]
+    width = fingers * pitch + 0.3
+    x = plate.x + 1.5
+    y = snap(plate.y + (PLATE - finger_w) / 2)
+    core.place(device, x, y)
+
+    # gate bars above and below the fingers, contacts along each gate
+    # (lower edges of the poly, the contacts and the Metal1 of each bar)
+    contacts = int((length - 0.14 + 0.18 + 1e-6) // 0.34)
+    offset = (length - contacts * 0.34 + 0.18) / 2
+    bars = [(finger_w + 0.12, finger_w + 0.27, finger_w + 0.22), (-0.5, -0.43, -0.72)]
+    for poly, contact, metal in bars:
+        core.rect(GATPOLY, x + gates[0], y + poly, x + gates[-1] + length, y + poly + 0.38)
+        for gate in gates:
+            for k in range(contacts):
+                cx = x + gate + offset + 0.34 * k
+                core.rect(CONT, cx, y + contact, cx + 0.16, y + contact + 0.16)
+        for level in (1, 2, 3):
+            core.metal(level, margin_x[0], y + metal, x + width, y + metal + 0.5)
+        core.vias(1, x, y + metal, x + width, y + metal + 0.5)
+        core.vias(2, margin_x[0], y + metal, x + width, y + metal + 0.5)
+
+    # ties above and below, each on its own bar east to the gap
+    tie = kit.want("ptap1", w=round(width, 3), l=0.78)
+    for base in (y - 1.8, y + finger_w + 1.02):
+        core.place(tie, x, base)
+        core.metal(1, x, base + 0.14, gap_x[1], base + 0.64)
+        core.metal(2, x, base + 0.14, gap_x[1], base + 0.64)
+        core.vias(1, x, base + 0.14, x + width, base + 0.64)
+
+    # source and drain straps across the fingers, Metal2 and Metal3 east to the gap
+    straps = int(finger_w // 3.0)
+    for k in range(straps):
+        middle = y + (finger_w - 3.0 * straps) / 2 + 3.0 * (k + 0.5)
+        low, high = middle - 0.6, middle + 0.6
+        for strip in strips:
+            core.metal(1, x + strip - 0.115, low, x + strip + 0.115, high)
+            core.vias(1, x + strip - 0.115, low, x + strip + 0.115, high, side=0.02)
+        core.metal(2, x + strips[0] - 0.145, low, gap_x[1], high)
+        core.metal(3, x + strips[0] - 0.145, low, gap_x[1], high)
+        core.vias(2, x + strips[0] - 0.145, low, gap_x[0], high)
+    core.stack(2, 5, gap_x[0], y - 1.8, gap_x[1], y + finger_w + 1.8)
+    return fingers
 
 
 def build():
@@ -811,7 +833,7 @@ def build():
     for polygon in gdstk.boolean(sheet, [], "or", layer=METAL[5][0], datatype=METAL[5][1]):
         core.cell.add(polygon)
 
-    assert decoupling == 88, decoupling
+    assert decoupling == 40, decoupling
     return library, kit, core, dict(m1=m1, m2=m2, c4=c4, c5=c5, c6=c6, column=column,
                                     plates=plates, vddrf=vddrf)
 

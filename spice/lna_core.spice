@@ -154,17 +154,24 @@ xc5 D2 RFOUT cap_cmim w=27.03u l=27.03u
 xc6 RFOUT VSS cap_cmim w=27.03u l=27.03u
 
 * VDDRF decoupling, 42 pF: four 5 pF MIM plates and 22 pF of thin-oxide NMOS
-* Its 1.5 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
+* Its 1.6 ohm at 2.44 GHz must stay well below the bond wire's 15 ohm, so that
 * the Ld tank current returns on the core and not through the package. With
 * the bond wires it also sets a series resonance near 0.55 GHz, where the
 * package's K falls below 1 unless the decoupling is 30 pF or more. Only four
 * plates fit under Metal5's 60% density maximum (MIM's bottom plate is
-* Metal5), so 88 NMOS units of 0.25 pF (gate on VDDRF) sit under two of them.
+* Metal5), so the NMOS (gate on VDDRF) sits under two of them.
 xcdrf1 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf2 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf3 VDDRF VSS cap_cmim w=57.7u l=57.7u
 xcdrf4 VDDRF VSS cap_cmim w=57.7u l=57.7u
-xmdec VSS VDDRF VSS VSS sg13_lv_nmos w=10u l=2u ng=5 m=88
+* One device of twenty 36 um fingers under each plate. Extraction makes a
+* device of every finger, and PSP evaluation of 440 small ones took 40% of
+* the transients' CPU. 36 um is the widest finger whose middle stays within
+* 20 um of the ties above and below it (LU.b). rfmode=1 adds the gate's and
+* the channel's distributed resistance, 0.35 ohm at 2.44 GHz in all. Ten
+* fingers a plate need l=2.45u, which gives 0.63 ohm and costs 0.2 dB of S21.
+xmdec1 VSS VDDRF VSS VSS sg13_lv_nmos w=720u l=1.2u ng=20 rfmode=1
+xmdec2 VSS VDDRF VSS VSS sg13_lv_nmos w=720u l=1.2u ng=20 rfmode=1
 
 * bias bypass, 33 ohm at 2.44 GHz
 xcb1 VB1 VSS cap_cmim w=36.5u l=36.5u
