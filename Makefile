@@ -5,7 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
-.PHONY: model-iip3 model-calibration rc-check layout-antenna ground-sweep
+.PHONY: model-iip3 model-calibration rc-check layout-antenna ground-sweep decap-ac
 
 all: rtl
 
@@ -107,6 +107,14 @@ rc-check: setup rtl layout
 	$(PYTHON) tools/net_resistance.py --rst $(RC_RUN)/netlists/lna_core.spice > $(RC_OUT)/net_resistance.rst
 	cat $(RC_OUT)/net_resistance.txt
 	$(PYTHON) tools/rc_compare.py --c $(RC_OUT)/c --rc $(RC_RUN) --out $(RC_OUT)/compare.md
+
+# the VDDRF decoupling's series capacitance and resistance at tt, outside CI, in doc/layout.rst
+DECAP_OUT ?= build/decap-ac
+
+decap-ac: layout
+	rm -rf $(DECAP_OUT)
+	signoff sim signoff/offline/decap_ac.toml decap_ac --corner tt --samples 0 --out $(DECAP_OUT)/c
+	signoff sim signoff/offline/decap_ac_rc.toml decap_ac --corner tt --samples 0 --out $(DECAP_OUT)/rc
 
 # two-tone IIP3 on the extracted core at tt, outside CI, recorded in doc/iip3.rst
 .PHONY: iip3
