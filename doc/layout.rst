@@ -104,12 +104,51 @@ S1 buses leave on Metal2.
 Decoupling
 ----------
 
-VDDRF has 42 pF: four 5 pF plates and 88 thin-oxide NMOS units
-(w = 10 um, l = 2 um, ng = 5, 0.254 pF each from an ngspice AC run of one
-unit at tt) under the two west plates. The units' gates reach a VDDRF strip
-in the west margin on Metal1 and Metal2 row bars, and their sources, drains
-and row ties reach the ground sheet in the gap east of the plates. Eight
-plates would need about 87,000 um2 for Metal5 to stay under its maximum.
+VDDRF has 42 pF: four 5 pF plates and two thin-oxide NMOS devices, one
+under each of the two west plates. Each device has 20 fingers of w = 36 um
+and l = 1.2 um, and the schematic gives it ``rfmode=1``, so the extracted
+fingers carry the model's gate and channel resistance. Every gate is
+contacted at both ends, on poly bars above and below the fingers, and both
+bars run on Metal1 to Metal3 to a VDDRF strip in the west margin. The sources
+and drains are joined by twelve Metal2 and Metal3 straps across the fingers,
+which, like the ptap ties above and below the device, reach the ground sheet
+in the gap east of the plate. Eight plates would need about 87,000 um2 for
+Metal5 to stay under its maximum.
+
+Magic extracts every finger as a device of its own, so the decoupling is
+drawn as few long fingers. The extraction holds 240 MOS devices, 40 of them
+decoupling, against 640 and 440 with the 88 units of five 2 um fingers that
+were drawn before. The finger width is the largest that LU.b allows, since
+the middle of a 36 um finger is 19.0 um from the ties. The finger length is
+a trade against resistance. At the same gate area, the channel's share of
+the resistance grows with the square of the length and the gate's share
+with the square of the width. Ten fingers a plate need l = 2.45 um, which
+gave 0.63 ohm (c) and 0.11 dB less S21 at tt than twenty fingers.
+
+You measure the decoupling with ``make decap-ac``. The bench
+(``benches/decap_ac.sp``) holds VDDRF of the extracted core at 1.2 V with
+an AC drive, every other port on ground, and prints the port's series
+capacitance and resistance at 0.55 and 2.44 GHz at tt. It runs once with
+capacitance-only extraction (``signoff/offline/decap_ac.toml``) and once
+with wire resistance (``signoff/offline/decap_ac_rc.toml``).
+
+=========================== ========== ========= ========= ========== ==========
+Decoupling                  Extraction C at 0.55 C at 2.44 R at 0.55  R at 2.44
+                                       GHz (pF)  GHz (pF)  GHz (ohm)  GHz (ohm)
+=========================== ========== ========= ========= ========== ==========
+2 x 20 fingers, rfmode=1    c          42.10     40.27     0.361      0.345
+2 x 20 fingers, rfmode=1    rc         42.02     38.99     0.501      0.465
+88 units, no rfmode         c          42.96     42.96     0.005      0.005
+88 units, no rfmode         rc         42.95     42.83     0.108      0.108
+88 units, rfmode=1          c          48.10     47.08     0.188      0.182
+=========================== ========== ========= ========= ========== ==========
+
+The 88 units were simulated without ``rfmode``, which has neither gate nor
+channel resistance, so their milliohms were the model's and not the
+device's. The last row is the same layout with ``rfmode=1`` in the
+schematic. At 2.44 GHz the decoupling's 0.47 ohm with wire resistance stays
+30 times below the bond wire's 15 ohm, and its capacitance at 0.55 GHz stays
+well above the 30 pF that the package's K needs.
 
 Antennas
 --------
@@ -139,11 +178,11 @@ the chip's fill and are not met by a macro alone.
 ========== ========= =======
 Layer      Density   Maximum
 ========== ========= =======
-Activ      5.46%     55%
-Metal1     3.49%     60%
-Metal2     5.30%     60%
-Metal3     4.73%     60%
-Metal4     3.76%     60%
+Activ      4.53%     55%
+Metal1     1.75%     60%
+Metal2     6.29%     60%
+Metal3     7.31%     60%
+Metal4     3.94%     60%
 Metal5     58.90%    60%
 TopMetal1  55.96%    70%
 TopMetal2  0.00%     70%
@@ -186,36 +225,41 @@ heads' contact bars carry 0.15 mA at most, half of one contact's limit.
 Checks
 ------
 
-These were run on the final GDS: ``signoff run signoff/lna_core.toml
---only drc,lvs`` (both pass, area 71,229 um2), ``signoff run
-signoff/lna_core.toml --only faults`` (the replica drain fault in
-``tests/cases/layout_bug_replica_drain.patch`` fails LVS, so the check
-passes), ``signoff run signoff/lna_core.toml --only spec`` (core_s21 13.84
-to 16.20 dB over the five corners, least at ff_hot, capacitance-only
-extraction), ``make layout-rules`` (every count 0), and the antenna and
-density decks above. ``make signoff`` on the final design then passed
-``signoff/lna_core.toml`` whole (SIGNOFF PASS).
+These were run on the final GDS: ``signoff run signoff/lna_core.toml``
+(SIGNOFF PASS, with DRC and LVS clean, area 71,229 um2, core_s21 13.69 to
+16.06 dB over the five corners, least at ff_hot, capacitance-only
+extraction, and the replica drain fault in
+``tests/cases/layout_bug_replica_drain.patch`` caught by LVS), ``make
+layout-rules`` (every count 0, LU.b on 137 N+ areas), and the antenna and
+density decks above.
 
 RF figures
 ----------
 
-``signoff sim`` of ``sp`` and ``noise`` with ``--samples 0`` on a copy of
-``signoff/lorikeet_rx.toml`` whose ``lna_core`` cell sets ``parasitics =
-"rc"`` (extracted core, resistance and capacitance), against the same runs
-on ``signoff/lorikeet_rx.toml`` itself (capacitance only):
+``signoff sim`` of ``sp`` and ``noise`` with ``--samples 0`` on
+``signoff/offline/lna_core_rc.toml`` (extracted core, resistance and
+capacitance), against the same benches on ``signoff/lorikeet_rx.toml``
+(capacitance only):
 
 ====== ========== ======== ======= ================ =======
 Corner Extraction S21 (dB) NF (dB) Worst S11 (dB)   Least K
 ====== ========== ======== ======= ================ =======
-tt     rc         14.94    2.70    -14.0            1.89
-tt     c          15.29    2.55    -13.4            1.70
-ff_hot rc         13.49    3.30    -15.4            2.24
-ff_hot c          13.84    3.14    -14.6            2.02
+tt     rc         14.82    2.70    -14.0            1.97
+tt     c          15.18    2.55    -13.5            1.77
+ff_hot rc         13.34    3.31    -15.4            2.35
+ff_hot c          13.69    3.14    -14.7            2.12
 ====== ========== ======== ======= ================ =======
 
-Wire resistance costs 0.35 dB of S21 and 0.15 dB of NF at both corners.
+Wire resistance costs 0.36 dB of S21 at both corners and 0.15 to 0.17 dB
+of NF. The NF of the rc runs was read from the bench's noise table with
+``rfmeas.noise_figure_db``, the function that ``benches/noise_post.py``
+calls, because the post's sorting of contributors had not finished on the
+rc table after 15 minutes.
+
 Every figure meets the specification's limit, but S21 sits about 2 dB below
 the core drawn before this layout (16.91 dB at tt, c), because the RF nets'
 wiring capacitance still loads the interstage and output tanks. S21 peaks
-at 2.27 GHz (16.6 dB, c, tt), 1.3 dB above its value at 2.44 GHz
-(``doc/failures.rst``).
+at 2.27 GHz (16.4 dB, c, tt), 1.2 dB above its value at 2.44 GHz
+(``doc/failures.rst``). The decoupling's resistance (0.35 ohm, c) costs
+0.11 dB of S21 at tt against the 88 units as simulated before, which had
+none.
