@@ -61,6 +61,25 @@ foreach bit 32 16 8 4 2 1
   end
 end
 
+* the code above the result, or below it at the top of the range, to bracket REP = REF
+if $code < 63
+  let neighbour = $code + 1
+else
+  let neighbour = $code - 1
+end
+set neighbour = $&neighbour
+let rest = $neighbour
+foreach k 0 1 2 3 4 5
+  let level = $supply * (rest - 2 * floor(rest / 2))
+  alter vcode$k dc = $&level
+  let rest = floor(rest / 2)
+end
+op
+echo "neighbour_code = $neighbour"
+let neighbour_core_ma = -1000 * i(vvddrf)
+let neighbour_sense_mv = 1000 * (v(x1.rep) - v(x1.ref))
+print neighbour_core_ma neighbour_sense_mv
+
 * apply the final code
 let rest = $code
 foreach k 0 1 2 3 4 5
@@ -71,8 +90,9 @@ end
 op
 echo "code = $code"
 let core_ma = -1000 * i(vvddrf)
+let sense_mv = 1000 * (v(x1.rep) - v(x1.ref))
 let vs2 = v(x1.s2)
-print core_ma vs2
+print core_ma sense_mv vs2
 
 * S-parameters from 0.1 to 10 GHz in 10 MHz steps
 sp lin 991 0.1e9 10e9 0

@@ -17,35 +17,63 @@ STABILITY = (0.1e9, 10e9)
 CODES = range(64)
 
 
+def last_value(text, name, path, kind=float):
+    """The last 'name = value' line of the log, which follows the final op."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if not found:
+        raise rfmeas.MeasurementError(f"{path}: no {name} line from the deck")
+    try:
+        value = kind(found[-1])
+    except ValueError as error:
+        raise rfmeas.MeasurementError(f"{path}: unreadable {name} ({error})") from error
+    if not math.isfinite(value):
+        raise rfmeas.MeasurementError(f"{path}: {name} is {value}")
+    return value
+
+
+def crossing(code, current, sense, neighbour, neighbour_current, neighbour_sense):
+    """Code and core current where REP meets REF, linear between two adjacent codes."""
+    if abs(neighbour - code) != 1:
+        raise rfmeas.MeasurementError(f"codes {code} and {neighbour} are not adjacent")
+    if sense * neighbour_sense > 0 or sense == neighbour_sense:
+        raise rfmeas.MeasurementError(
+            f"REP - REF is {sense:g} mV at code {code} and {neighbour_sense:g} mV at "
+            f"code {neighbour}, so the two codes do not bracket the crossing")
+    fraction = sense / (sense - neighbour_sense)
+    return (code + fraction * (neighbour - code),
+            current + fraction * (neighbour_current - current))
+
+
 def read_trim(path):
-    """Trim code and core current that the deck echoes after its search."""
+    """Trim code, core current and the interpolated crossing that the deck echoes after its search."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise rfmeas.MeasurementError(f"{path}: cannot read the deck's log ({error})") from error
 
-    # take the last of each, which follows the final op
-    codes = re.findall(r"^code = (\S+)\s*$", text, re.M)
-    currents = re.findall(r"^core_ma = (\S+)\s*$", text, re.M)
-    if not codes or not currents:
-        raise rfmeas.MeasurementError(f"{path}: no code or core_ma line from the deck")
-    try:
-        code = int(codes[-1])
-        current = float(currents[-1])
-    except ValueError as error:
-        raise rfmeas.MeasurementError(f"{path}: unreadable code or core_ma ({error})") from error
-    if code not in CODES:
-        raise rfmeas.MeasurementError(f"{path}: code {code} is outside 0 to 63")
-    if not math.isfinite(current) or current <= 0:
-        raise rfmeas.MeasurementError(f"{path}: core current {current} mA is not positive")
-    return code, current
+    code = last_value(text, "code", path, int)
+    current = last_value(text, "core_ma", path)
+    sense = last_value(text, "sense_mv", path)
+    neighbour = last_value(text, "neighbour_code", path, int)
+    neighbour_current = last_value(text, "neighbour_core_ma", path)
+    neighbour_sense = last_value(text, "neighbour_sense_mv", path)
+    for value in (code, neighbour):
+        if value not in CODES:
+            raise rfmeas.MeasurementError(f"{path}: code {value} is outside 0 to 63")
+    for value in (current, neighbour_current):
+        if value <= 0:
+            raise rfmeas.MeasurementError(f"{path}: core current {value} mA is not positive")
+    crossing_code, crossing_current = crossing(code, current, sense, neighbour,
+                                               neighbour_current, neighbour_sense)
+    return dict(code=code, current=current, crossing_code=crossing_code,
+                crossing_current=crossing_current)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="figures of the sp bench")
     parser.add_argument("touchstone", nargs="?")
-    parser.add_argument("--log", help="the deck's log, for the trim code and core current")
+    parser.add_argument("--log", help="the deck's log, for the trim code and core currents")
     args = parser.parse_args(argv[1:])
 
     # under signoff both files are in the run folder
@@ -72,8 +100,10 @@ def main(argv):
     print(f"s22_max_db = {s22:.3f}")
     print(f"k_min = {k:.4f}")
     if trim is not None:
-        print(f"trim_code = {trim[0]}")
-        print(f"core_current_ma = {trim[1]:.4f}")
+        print(f"trim_code = {trim['code']}")
+        print(f"core_current_ma = {trim['current']:.4f}")
+        print(f"crossing_code = {trim['crossing_code']:.3f}")
+        print(f"crossing_current_ma = {trim['crossing_current']:.4f}")
     return 0
 
 
