@@ -142,3 +142,52 @@ def test_missing_run_folder_fails(tmp_path):
                              "--rc", str(rc_folder)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "_delta_" not in result.stdout
+
+
+def test_known_crossing_current_difference(tmp_path):
+    result = compare(tmp_path)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert values["crossing_current_delta_tt_pct"] == pytest.approx(0.1)
+    assert values["crossing_current_delta_ff_hot_pct"] == pytest.approx(0.0)
+    assert values["crossing_current_delta_worst_pct"] == pytest.approx(0.1)
+    assert "| tt | 1.5000 | 1.5015 | +0.10% |" in result.stdout
+    assert "| Crossing current | tt | +0.10% | within 0.2% | met |" in result.stdout
+
+
+@pytest.mark.parametrize("corner, current", [
+    ("tt", 1.5033), ("tt", 1.4967), ("ff_hot", 1.5033), ("ff_hot", 1.4967),
+])
+def test_crossing_current_over_its_aim_fails(tmp_path, corner, current):
+    result = compare(tmp_path, rc_run=runs.changed(runs.RC_RUN, corner, crossing_current_ma=current))
+    assert result.returncode == 1
+    assert re.search(rf"\| Crossing current \| {corner} \| [+-]0\.22% \| within 0\.2% \| missed \|",
+                     result.stdout)
+
+
+@pytest.mark.parametrize("tt_current, ff_hot_current, corner, worst", [
+    (1.5027, 1.4985, "tt", 0.18),
+    (1.5015, 1.4973, "ff_hot", -0.18),
+])
+def test_worst_crossing_difference_in_either_order(tmp_path, tt_current, ff_hot_current, corner, worst):
+    rc_run = runs.changed(runs.RC_RUN, "tt", crossing_current_ma=tt_current)
+    rc_run = runs.changed(rc_run, "ff_hot", crossing_current_ma=ff_hot_current)
+    result = compare(tmp_path, rc_run=rc_run)
+    assert result.returncode == 0
+    assert figures(result.stdout)["crossing_current_delta_worst_pct"] == pytest.approx(worst)
+    assert f"worst Crossing current delta {worst:+.2f}% at {corner}" in result.stderr
+
+
+def test_missing_crossing_current_fails(tmp_path):
+    c_run = {corner: dict(values) for corner, values in runs.C_RUN.items()}
+    del c_run["ss_cold"]["crossing_current_ma"]
+    result = compare(tmp_path, c_run=c_run)
+    assert result.returncode != 0
+    assert "no crossing_current_ma" in result.stderr
+    assert "_delta_" not in result.stdout
+
+
+def test_crossing_current_of_zero_fails(tmp_path):
+    result = compare(tmp_path, c_run=runs.changed(runs.C_RUN, "tt", crossing_current_ma=0.0))
+    assert result.returncode != 0
+    assert "_delta_" not in result.stdout

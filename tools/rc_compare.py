@@ -18,12 +18,14 @@ FIGURES = [
     ("Least K", "sp", "k_min", "{:.2f}"),
     ("Trim code", "sp", "trim_code", "{:.0f}"),
     ("Core current (mA)", "sp", "core_current_ma", "{:.3f}"),
+    ("Crossing current (mA)", "sp", "crossing_current_ma", "{:.4f}"),
 ]
 
-# rc minus c, held within these at the named corners
+# rc minus c, held within these at the named corners; "%" aims are relative to c
 AIMS = [
-    ("S21", "s21_db", 0.5),
-    ("NF", "nf_db", 0.3),
+    ("S21", "s21_db", 0.5, "dB"),
+    ("NF", "nf_db", 0.3, "dB"),
+    ("Crossing current", "crossing_current_ma", 0.2, "%"),
 ]
 AIM_CORNERS = ["tt", "ff_hot"]
 
@@ -89,20 +91,29 @@ def read_verdict(folder):
     return verdict, spec
 
 
+def difference(c_value, rc_value, unit):
+    """rc minus c, in per cent of c for a relative figure."""
+    if unit != "%":
+        return rc_value - c_value
+    if c_value <= 0:
+        raise CompareError(f"cannot take a per cent of {c_value}")
+    return 100 * (rc_value - c_value) / c_value
+
+
 def deltas(c_run, rc_run):
     """rc minus c of each aimed figure at each aimed corner."""
     rows = []
-    for title, figure, aim in AIMS:
+    for title, figure, aim, unit in AIMS:
         for corner in AIM_CORNERS:
-            delta = rc_run[corner][figure] - c_run[corner][figure]
-            rows.append((title, corner, delta, aim, abs(delta) <= aim))
+            delta = difference(c_run[corner][figure], rc_run[corner][figure], unit)
+            rows.append((title, corner, delta, aim, unit, abs(delta) <= aim))
     return rows
 
 
 def worst_deltas(rows):
     """Largest rc minus c in magnitude for each aimed figure, with its corner."""
     worst = {}
-    for title, corner, delta, _, _ in rows:
+    for title, corner, delta, _, _, _ in rows:
         if title not in worst or abs(delta) > abs(worst[title][1]):
             worst[title] = (corner, delta)
     return worst
@@ -120,11 +131,22 @@ def comparison_table(c_run, rc_run, corners=CORNERS):
     return "\n".join(lines)
 
 
+def crossing_table(c_run, rc_run, corners=CORNERS):
+    lines = ["| Corner | c (mA) | rc (mA) | rc minus c |", "|---|---|---|---|"]
+    for corner in corners:
+        c_value, rc_value = c_run[corner]["crossing_current_ma"], rc_run[corner]["crossing_current_ma"]
+        lines.append(f"| {corner} | {c_value:.4f} | {rc_value:.4f} | "
+                     f"{difference(c_value, rc_value, '%'):+.2f}% |")
+    return "\n".join(lines)
+
+
 def delta_table(rows):
     lines = ["| Figure | Corner | rc minus c | Aim | Status |", "|---|---|---|---|---|"]
-    for title, corner, delta, aim, met in rows:
+    for title, corner, delta, aim, unit, met in rows:
         status = "met" if met else "missed"
-        lines.append(f"| {title} | {corner} | {delta:+.2f} dB | within {aim:g} dB | {status} |")
+        space = "" if unit == "%" else " "
+        lines.append(f"| {title} | {corner} | {delta:+.2f}{space}{unit} | within {aim:g}{space}{unit} "
+                     f"| {status} |")
     return "\n".join(lines)
 
 
@@ -146,9 +168,15 @@ def main(argv=None):
         print(f"rc_compare: error: {error}", file=sys.stderr)
         return 2
 
-    rows = deltas(c_run, rc_run)
+    try:
+        rows = deltas(c_run, rc_run)
+        crossings = crossing_table(c_run, rc_run)
+    except CompareError as error:
+        print(f"rc_compare: error: {error}", file=sys.stderr)
+        return 2
     text = ("Capacitance / rc extraction of the core at each corner\n\n"
             + comparison_table(c_run, rc_run) + "\n\n"
+            + "Core current interpolated to REP = REF\n\n" + crossings + "\n\n"
             + "rc minus capacitance extraction\n\n" + delta_table(rows) + "\n")
     print(text)
     if args.out:
@@ -156,13 +184,23 @@ def main(argv=None):
         Path(args.out).write_text(text)
 
     # print each delta and the worst of each figure as name = number
-    for title, corner, delta, _, _ in rows:
-        print(f"{title.lower()}_delta_{corner}_db = {delta:.3f}")
+    units = {title: unit for title, _, _, unit in AIMS}
+    for corner in CORNERS:
+        c_value, rc_value = c_run[corner]["crossing_current_ma"], rc_run[corner]["crossing_current_ma"]
+        print(f"crossing_current_delta_{corner}_pct = {difference(c_value, rc_value, '%'):.3f}")
+    for title, corner, delta, _, unit, _ in rows:
+        if unit == "dB":
+            print(f"{title.lower()}_delta_{corner}_db = {delta:.3f}")
     for title, (corner, delta) in worst_deltas(rows).items():
-        print(f"{title.lower()}_delta_worst_db = {delta:.3f}")
-        progress(f"worst {title} delta {delta:+.2f} dB at {corner}")
+        name = title.lower().replace(" ", "_")
+        if units[title] == "%":
+            print(f"{name}_delta_worst_pct = {delta:.3f}")
+            progress(f"worst {title} delta {delta:+.2f}% at {corner}")
+        else:
+            print(f"{name}_delta_worst_db = {delta:.3f}")
+            progress(f"worst {title} delta {delta:+.2f} dB at {corner}")
 
-    missed = [f"{title} at {corner}" for title, corner, _, _, met in rows if not met]
+    missed = [f"{title} at {corner}" for title, corner, _, _, _, met in rows if not met]
     if missed:
         progress("over the aim: " + ", ".join(missed))
         return 1
