@@ -154,15 +154,18 @@ def device_totals(table, prefix="onoise_total_"):
     devices = {key[len(prefix):]: value for key, value in table.items()
                if key.startswith(prefix)}
 
-    def is_part_of(name, other):
-        return name != other and (name.startswith(other + "_") or name.startswith(other + " "))
-
-    parents = [name for name in devices
-               if not any(is_part_of(name, other) for other in devices)]
-    totals = {}
-    for parent in parents:
-        parts = [value for name, value in devices.items() if is_part_of(name, parent)]
-        totals[parent] = sum(parts) if parts else devices[parent]
+    # Look up each name's heads (its text before a '_' or ' ') instead of testing
+    # every pair of names, which took minutes on the 37,000 sources of an rc netlist.
+    heads = {}
+    for name in devices:
+        heads[name] = [name[:i] for i, character in enumerate(name)
+                       if character in "_ " and name[:i] in devices]
+    parts = {name: [] for name, found in heads.items() if not found}
+    for name, found in heads.items():
+        for head in found:
+            if head in parts:
+                parts[head].append(devices[name])
+    totals = {parent: sum(values) if values else devices[parent] for parent, values in parts.items()}
     total = table["onoise_total"]
     summed = sum(totals.values())
     if total <= 0 or abs(summed - total) > 0.01 * total:
