@@ -30,7 +30,7 @@ COLUMN_PITCH = 1.6
 ROW_PITCH = 8.0
 # row buses on Metal2, bottom and top of each M2 bus, from the row's diffusion edge
 ROW_BUS = {"S1": (-0.8, -0.3), "G1": (2.8, 3.3), "VB1": (3.9, 4.4), "D1": (5.0, 5.5),
-           "S2RD": (6.1, 6.6)}
+           "S2RD": (6.1, 6.9)}
 # Metal3 straps over the columns, one net a column in turn
 STRAP_NETS = ["G1", "D1", "S1"]
 
@@ -240,7 +240,7 @@ def m1_array(kit, core, x0, y0):
     ring = (x0 - 0.82, y0 + collector["G1"][0] - 1.2, x0 + right + 0.82, y0 + collector["D1"][1] + 1.2)
     s1_trunk = (ring[2] + 1.9, y0 + bottom_bus - 0.5, ring[2] + 3.9, y0 + top_bus)
     sides = core.ring(*ring)
-    trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 4.8, x0 - 4.0)}
+    trunk = {"VB1": (x0 - 3.4, x0 - 2.6), "S2RD": (x0 - 6.8, x0 - 4.0)}
 
     # units, stubs and row buses
     placed = [(row, column) for row, chosen in enumerate(M1R_COLUMNS) for column in chosen]
@@ -276,15 +276,23 @@ def m1_array(kit, core, x0, y0):
             core.metal(1, left + 0.02, base + height + 0.23, left + 0.28, high)
             core.vias(1, left + 0.02, low, left + 0.28, high, side=0.035)
             low, high = bus[drain_net]
-            core.metal(1, left + 0.715, base + height - 0.5, left + 0.945, high)
-            core.vias(1, left + 0.715, low, left + 0.945, high, side=0.02)
+            if drain_net == "S2RD":
+                # M1r's drain on a wider stub and four cuts, for S2RD's drop
+                core.metal(1, left + 0.715, base + height - 0.5, left + 1.215, high)
+                core.metal(1, left + 0.715, low, left + 1.425, high)
+                core.vias(1, left + 0.715, low, left + 1.425, high, side=0.02)
+            else:
+                core.metal(1, left + 0.715, base + height - 0.5, left + 0.945, high)
+                core.vias(1, left + 0.715, low, left + 0.945, high, side=0.02)
             low, high = bus[source_net]
             core.metal(1, left + 0.035, low, left + 0.265, base + 0.5)
             core.vias(1, left + 0.035, low, left + 0.265, high, side=0.02)
         for net in ("S1", "G1", "D1"):
             core.metal(2, x0 - 0.01, bus[net][0], x0 + right + 0.01, bus[net][1])
         for net in ("VB1", "S2RD"):
-            core.metal(2, trunk[net][0], bus[net][0], replica_right, bus[net][1])
+            # S2RD runs on past the last drain's four cuts
+            end = replica_right + (0.52 if net == "S2RD" else 0.0)
+            core.metal(2, trunk[net][0], bus[net][0], end, bus[net][1])
             core.vias(2, trunk[net][0], bus[net][0], trunk[net][1], bus[net][1], side=0.05)
 
     # straps on every other column, Metal3 and Metal4, one net after another;
@@ -418,11 +426,12 @@ def m2_row(kit, core, x0, y0):
         core.stack(2, 6, *box)
 
     # M2r: VB2 on Metal3 over its top pads, REP and S2R on Metal2, all out to the east
+    # S2R fills the space under M2r, because every ohm in it lowers M1r's drain by 0.15 mV
     exit_x = ring[2] + 1.3 + 1.0
     left = x0 + replica
     core.metal(3, left, y0 + 2.2, exit_x, y0 + 2.7)
     core.metal(2, left + strips[1] - 0.145, y0 + 4.9, exit_x, y0 + 5.4)
-    core.metal(2, left + strips[0] - 0.145, y0 - 3.4, exit_x, y0 - 2.9)
+    core.metal(2, left + strips[0] - 0.145, y0 - 5.4, exit_x, y0 - 0.3)
 
     # ring: Metal5 north and south, Metal4 on the west (G2 leaves on Metal5)
     core.stack(1, 4, *sides["north"])
@@ -451,7 +460,12 @@ def head_up(core, box, level):
 
 
 def r_sense(kit, core, ox, oy):
-    """Rref, Rrep, Rrep, Rref between two dummies; only heads carry metal."""
+    """Rref, Rrep, Rrep, Rref between two dummies; only heads carry metal.
+
+    Rref's segments are joined at their bottom heads and Rrep's at their top
+    heads, each on Metal2 of the same width and length with two Via1 cuts a
+    head. VDD, REP and REF leave each resistor through the same pad, so both
+    resistors have the same wiring in series."""
     segments = [(1.0, 5.0), (1.0, 5.0), (1.0, 4.995), (1.0, 4.995), (1.0, 5.0), (1.0, 5.0)]
     spacing = 2.4
     heads = []
@@ -462,8 +476,11 @@ def r_sense(kit, core, ox, oy):
         heads.append(((x + low[0], oy + low[1], x + low[2], oy + low[3]),
                       (x + high[0], oy + high[1], x + high[2], oy + high[3])))
 
-    # dummies: top head round the outside to the bottom head, bottom heads to a ground bar
-    bar = (oy - 1.6, oy - 1.0)
+    def centre(box):
+        return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # dummies: top head round the outside to the bottom head, both down to a ground bar
+    bar = (oy - 9.0, oy - 8.4)
     for k, outer in ((0, -1), (5, 1)):
         low, high = heads[k]
         edge = low[0] - 0.6 if outer < 0 else low[2] + 0.3
@@ -472,27 +489,44 @@ def r_sense(kit, core, ox, oy):
         core.metal(1, edge, bar[0], edge + 0.3, high[3])
     core.metal(1, heads[0][0][0] - 2.6, bar[0], heads[5][0][2] + 0.6, bar[1])
 
-    # REPM joins the Rrep segments' bottom heads, REFM the Rref ones' on Metal2
-    a, b = heads[2][0], heads[3][0]
-    core.metal(1, a[0], a[1], b[2], b[3])
+    # REFM: a straight Metal2 bar over the bottom heads
     a, b = heads[1][0], heads[4][0]
     for box in (a, b):
         core.metal(2, *box)
         core.vias(1, *box, side=0.1)
     core.metal(2, a[0], a[1], b[2], a[3])
-    # VDD on the top heads of one Rref and one Rrep segment
-    a, b = heads[1][1], heads[2][1]
-    core.metal(1, a[0], a[1], b[2], b[3])
+    joint = centre(b)[0] - centre(a)[0]
 
-    # sense heads up to Metal3 pads above the row
+    # REPM: a Metal2 loop over the top heads, as long as the REFM bar
+    a, b = heads[2][1], heads[3][1]
+    for box in (a, b):
+        core.metal(2, *box)
+        core.vias(1, *box, side=0.1)
+    (xa, ya), (xb, _) = centre(a), centre(b)
+    rise = (joint - (xb - xa)) / 2
+    core.wire(2, a[3] - a[1], [(xa, ya), (xa, ya + rise), (xb, ya + rise), (xb, ya)])
+
+    # pads: each free head out on Metal1, away from the body, and up to Metal3
     ports = {}
-    for k, net in ((3, "REP"), (4, "REF")):
-        x0, y0, x1, y1 = heads[k][1]
-        core.metal(1, x0, y0, x1, y1 + 3.2)
-        core.stack(1, 3, x0, y1 + 0.6, x1, y1 + 3.2)
-        ports[net] = ((x0 + x1) / 2, y1 + 1.9)
-    x0, y0, x1, y1 = heads[1][1]
-    ports["VDD"] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    pads = {}
+    for name, (k, end) in {"VDDREF": (1, 1), "VDDREP": (2, 0), "REP": (3, 0), "REF": (4, 1)}.items():
+        x0, y0, x1, y1 = heads[k][end]
+        if end:
+            core.metal(1, x0, y0, x1, y1 + 3.2)
+            core.stack(1, 3, x0, y1 + 0.6, x1, y1 + 3.2)
+            pads[name] = ((x0 + x1) / 2, y1 + 1.9)
+        else:
+            core.metal(1, x0, y0 - 3.2, x1, y1)
+            core.stack(1, 3, x0, y0 - 3.2, x1, y0 - 0.6)
+            pads[name] = ((x0 + x1) / 2, y0 - 1.9)
+    ports["REP"], ports["REF"] = pads["REP"], pads["REF"]
+
+    # VDD: one Metal3 path round the west end between its two pads, the pin halfway
+    (xr, yr), (xp, yp) = pads["VDDREF"], pads["VDDREP"]
+    west = ox - 2.0
+    core.wire(3, 1.0, [(xr, yr), (west, yr), (west, yp), (xp, yp)])
+    half = ((xr - west) + (yr - yp) + (xp - west)) / 2
+    ports["VDD"] = (west, yr - (half - (xr - west)))
     ports["VSS"] = (heads[0][0][0] - 1.6, (bar[0] + bar[1]) / 2)
     return ports
 
@@ -714,24 +748,34 @@ def build():
     core.wire(2, 0.5, [junction, (trunk["VB1"][1], junction[1])])
     core.vias(2, trunk["VB1"][0], junction[1] - 0.25, trunk["VB1"][1], junction[1] + 0.25, side=0.05)
 
-    # M2r's source through RDR to M1r's drains; S2R up on Metal4, S2RD back on Metal4 over the top
+    # M2r's source through RDR to M1r's drains; S2R up on a wide Metal4 riser,
+    # S2RD over the top on TopMetal2, which no other net uses
     ex = m2["exit_x"]
     rdr = kit.want("rppd", w=10.0, l=0.5)
     rdr_x, rdr_y = ex + 2.0, m2["rep"][1] + 6.0
     core.place(rdr, rdr_x, rdr_y)
     low, high = resistor_heads("rppd", 10.0, 0.5)
-    head = head_up(core, (rdr_x + low[0], rdr_y + low[1] - 1.9, rdr_x + 2.0, rdr_y + low[3]), 4)
-    s2r_y = m2["s2r"][1]
-    core.metal(2, ex - 1.0, s2r_y - 0.25, rdr_x + 1.0, s2r_y + 0.25)
-    core.stack(2, 4, rdr_x, s2r_y - 1.2, rdr_x + 1.0, s2r_y + 1.2)
-    core.metal(4, rdr_x, s2r_y - 1.2, rdr_x + 1.0, head[3])
-    head = head_up(core, (rdr_x + 8.0, rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 1.9), 3)
-    band = m1["top"] + 18.0
-    core.wire(3, 1.0, [(rdr_x + 9.0, head[1] + 0.5), (rdr_x + 9.0, band)])
-    core.stack(3, 4, rdr_x + 8.5, band - 1.2, rdr_x + 9.5, band + 1.2)
-    core.wire(4, 1.0, [(rdr_x + 9.0, band), ((trunk["S2RD"][0] + trunk["S2RD"][1]) / 2, band)])
-    core.metal(3, trunk["S2RD"][0], m1["top"] - 2.0, trunk["S2RD"][1], band + 0.5)
-    core.stack(3, 4, trunk["S2RD"][0] - 0.1, band - 1.2, trunk["S2RD"][1] + 0.1, band + 1.2)
+    head = head_up(core, (rdr_x + low[0], rdr_y + low[1] - 1.9, rdr_x + low[2], rdr_y + low[3]), 4)
+    bar = (m2["s2r"][1] - 2.25, m2["s2r"][1] + 2.35)
+    core.metal(2, ex - 1.0, bar[0], rdr_x + 4.0, bar[1])
+    core.stack(2, 4, rdr_x, bar[0], rdr_x + 4.0, bar[1])
+    core.metal(4, rdr_x, bar[0], rdr_x + 4.0, head[3])
+    head = head_up(core, (rdr_x + high[0], rdr_y + high[1], rdr_x + high[2], rdr_y + high[3] + 1.9), 3)
+
+    # the TopMetal2 landing clears the D2 bar on TopMetal1
+    d2_top = m2["d2"][3] + 6.0
+    east_stack = (rdr_x + 2.5, d2_top + 1.9, rdr_x + 10.5, d2_top + 7.9)
+    core.metal(3, east_stack[0], head[1], east_stack[2], east_stack[3])
+    core.stack(3, 7, *east_stack)
+    west_stack = (trunk["S2RD"][0] - 5.2, m1["top"] + 1.0, trunk["S2RD"][1] - 0.1, m1["top"] + 7.0)
+    core.metal(3, trunk["S2RD"][0], m1["top"] - 2.0, trunk["S2RD"][1], west_stack[3])
+    core.stack(3, 7, *west_stack)
+    # the S2RD trunk doubled on Metal4 down the array
+    core.stack(3, 4, trunk["S2RD"][0], m1["g1"][3] + 1.0, trunk["S2RD"][1], west_stack[1])
+    band = (m1["top"] + 10.2, m1["top"] + 18.2)
+    core.metal(7, east_stack[0], east_stack[1], east_stack[2], band[1])
+    core.metal(7, west_stack[0], band[0], east_stack[2], band[1])
+    core.metal(7, west_stack[0], west_stack[1], west_stack[2], band[1])
 
     # bias plates' top plates out to the east on TopMetal1 pads
     east = cb1.edge[2] + 1.7
@@ -785,8 +829,8 @@ def build():
     rep_y = m2["rep"][1]
     core.metal(2, ex - 1.0, rep_y - 0.25, rail + 0.5, rep_y + 0.25)
     core.stack(2, 3, rail - 0.5, rep_y - 1.2, rail + 0.5, rep_y + 1.2)
-    core.wire(3, 1.0, [(rail, rep_y), (rail, sense["REP"][1] + 3.0),
-                       (sense["REP"][0], sense["REP"][1] + 3.0), sense["REP"]])
+    core.wire(3, 1.0, [(rail, rep_y), (rail, sense["REP"][1] - 3.0),
+                       (sense["REP"][0], sense["REP"][1] - 3.0), sense["REP"]])
     for cap, net in ((cref, "REF"), (crep, "REP")):
         middle = cap.y + cap.l / 2
         pad = (east, middle - 2.0, east + 3.0, middle + 2.0)
@@ -798,7 +842,7 @@ def build():
     core.wire(3, 1.0, [sense["REF"], (sense["REF"][0], level)])
     core.label(3, "REP", *sense["REP"])
     core.label(3, "REF", *sense["REF"])
-    core.label(1, "VDD", *sense["VDD"])
+    core.label(3, "VDD", *sense["VDD"])
     x, y = sense["VSS"]
     core.stack(1, 5, x - 1.0, y - 0.3, x + 1.0, y + 0.3)
     ground.append(gdstk.rectangle((cref.m5[0], y - 0.3), (x + 1.0, y + 0.3)))
