@@ -23,6 +23,34 @@ class NetError(Exception):
     pass
 
 
+class Joint:
+    """The unlabelled net that joins a resistor touching one net to a resistor touching another."""
+
+    def __init__(self, first, second):
+        self.first = first.lower()
+        self.second = second.lower()
+
+    def name(self, netlist):
+        sides = []
+        for end in (self.first, self.second):
+            nets = set()
+            for device in netlist.devices:
+                if device.model not in POLY:
+                    continue
+                touched = {netlist.net_of(node) for node in device.nodes[:2]}
+                if end in touched:
+                    nets |= touched
+            sides.append(nets)
+        found = (sides[0] & sides[1]) - {self.first, self.second}
+        if len(found) != 1:
+            raise NetError(f"{len(found)} nets join the resistors of {self.first} and {self.second}")
+        return found.pop()
+
+
+def net_name(netlist, net):
+    return net.name(netlist) if isinstance(net, Joint) else net.lower()
+
+
 class Select:
     """Terminals of one kind of device on a net, optionally of devices that also touch another net."""
 
@@ -43,7 +71,7 @@ class Select:
                 continue
             if self.also is not None:
                 others = {netlist.net_of(node) for node in device.nodes} - {net}
-                if self.also.lower() not in others:
+                if net_name(netlist, self.also) not in others:
                     continue
             found.append((device.name, nodes))
         if self.each:
@@ -73,6 +101,17 @@ PATHS = [
     ("vddrf_pin_to_decoupling", "VDDRF", PIN, Select(MIM, PLATES, each=True)),
     ("rep_pin_to_rrep", "REP", PIN, Select(POLY, (0, 1))),
     ("ref_pin_to_rref", "REF", PIN, Select(POLY, (0, 1))),
+]
+# each sense resistor's wiring in series: VDD, the joint of its segments, and the sense end
+REFM = Joint("VDD", "REF")
+REPM = Joint("VDD", "REP")
+PATHS += [
+    ("vdd_pin_to_rref", "VDD", PIN, Select(POLY, (0, 1), also=REFM)),
+    ("vdd_pin_to_rrep", "VDD", PIN, Select(POLY, (0, 1), also=REPM)),
+    ("refm_rref_to_rref", REFM, Select(POLY, (0, 1), also="VDD"), Select(POLY, (0, 1), also="REF")),
+    ("repm_rrep_to_rrep", REPM, Select(POLY, (0, 1), also="VDD"), Select(POLY, (0, 1), also="REP")),
+    ("s2r_rdr_to_m2r_sources", "S2R", Select(POLY, (0, 1)), Select(MOS, DRAIN_SOURCE)),
+    ("s2rd_rdr_to_m1r_drains", "S2RD", Select(POLY, (0, 1)), Select(MOS, DRAIN_SOURCE)),
 ]
 # every grounded plate, each alone, and the tie rings of M1 and M2
 for other in ["PADG", "G1", "S2", "RFOUT", "VDDRF", "VB1", "VB2", "REP", "REF"]:
@@ -254,7 +293,7 @@ def measure(netlist, paths=PATHS):
         wires[netlist.net_of(a)].append((a, b, value))
     results = []
     for name, net, origin, target in paths:
-        net = net.lower()
+        net = net_name(netlist, net)
         if origin == PIN:
             starts = [("pin", [netlist.pin(net)])]
         else:
