@@ -79,3 +79,27 @@ def test_command_fails_on_missing_file_or_partial_core(path):
                              str(CASES / path)], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def sense_paths():
+    return [(name, net, origin, target) for name, net, origin, target in netres.PATHS
+            if name.startswith(("vdd_pin", "refm", "repm", "rep_pin", "ref_pin"))]
+
+
+def test_sense_resistors_in_series():
+    print("sense resistors, joints found by their resistors")
+    netlist = netres.read_netlist(CASES / "netres_sense.spice")
+    values = {name: value for name, value, _ in netres.measure(netlist, sense_paths())}
+    assert values == pytest.approx({"rep_pin_to_rrep": 0.25, "ref_pin_to_rref": 0.5,
+                                    "vdd_pin_to_rref": 1.0, "vdd_pin_to_rrep": 2.0,
+                                    "refm_rref_to_rref": 5.0, "repm_rrep_to_rrep": 7.0}, rel=1e-9)
+
+
+def test_joint_without_its_resistor_fails():
+    print("REF's second segment missing")
+    netlist = netres.read_netlist(CASES / "netres_sense.spice")
+    netlist.devices = [device for device in netlist.devices if device.name != "X2"]
+    for path in sense_paths():
+        if path[0] in ("refm_rref_to_rref", "vdd_pin_to_rref"):
+            with pytest.raises(netres.NetError, match="0 nets join the resistors of vdd and ref"):
+                netres.measure(netlist, [path])
