@@ -5,7 +5,7 @@ The core (``lna_core``) is drawn by ``layout/lna_core.py``, which places the
 kit's PCells through ``layout/pcells.py`` and draws the wiring with gdstk.
 You build it with ``flock /tmp/lorikeet-pcells.lock make layout`` into
 ``build/gds/lna_core.gds``, and ``make layout-png`` redraws
-``doc/lna_core_layout.png``. The core is 272.7 um x 261.2 um (71,230 um2).
+``doc/lna_core_layout.png``. The core is 272.7 um x 260.5 um (71,038 um2).
 
 Floorplan
 ---------
@@ -25,7 +25,8 @@ down onto the C3 plates. D2 leaves on a TopMetal1 bar to C5, and C6 sits
 under C5 in the east column, with RFOUT on the TopVia1 farm between C5's
 bottom plate and C6's top plate. The east column also holds CB1, CB2, CREF
 and CREP, whose bottom plates join the ground sheet, and Rref and Rrep east
-of their rails. VB1, VB2 and S2RD cross the north edge on Metal4.
+of their rails. VB1 and VB2 cross the north edge on Metal4, and S2RD on
+TopMetal2 above them.
 
 Wiring of the RF nets
 ---------------------
@@ -90,6 +91,24 @@ dummies. Only their heads carry metal, so both bodies see the same (none),
 and REP and REF are sensed at the heads: each pin is on the Metal3 pad of the
 sense head, and CREP and CREF join there.
 
+Both resistors have the same wiring in series, because a difference of 10
+ohm between them moves the calibrated current by 0.37%. Rref's segments are
+joined at their bottom heads by a straight Metal2 bar, and Rrep's at their
+top heads by a Metal2 loop of the same width (0.3 um) and centre-line length
+(7.2 um), each with two Via1 cuts a head. Every free head (VDD at the top of
+the outer Rref segment and the bottom of the inner Rrep segment, REF at a
+top head, REP at a bottom head) leaves on the same Metal1 tongue and Metal3
+pad. The two VDD pads are joined by one Metal3 path round the west dummy,
+and the VDD pin is at its middle.
+
+The replica's S2R and S2RD wiring drops 0.15 mA, and each ohm lowers M1r's
+drain by 0.15 mV against the capacitance-only extraction. S2R therefore
+fills the space under M2r on Metal2 and rises to RDR on a 4 um Metal4 riser.
+S2RD leaves RDR on TopMetal2 (6 um and 8 um wide, 12 TopVia2 cuts at each
+end) and comes down west of M1's array onto a 2.8 um trunk on Metal3 and
+Metal4. Its row buses are 0.8 um wide, and each M1r drain reaches its bus
+with four Via1 cuts.
+
 Ground
 ------
 
@@ -133,20 +152,22 @@ Density
 The kit's density deck was run on the core alone with
 ``density.drc``, the same arguments as above and ``-rd density_sanity=false
 -rd precheck_drc=false``. It reports these global densities, against the
-kit's maxima. The minima (the .j and .c rules, and AFil.g and GFil.g) are for
-the chip's fill and are not met by a macro alone.
+kit's maxima. The minima (the .j and .c rules, TM2.c among them since S2RD
+runs on TopMetal2, and AFil.g and GFil.g) are for the chip's fill and are not
+met by a macro alone. Metal5 is within 0.8% of its maximum, so new Metal5
+must be paid for elsewhere.
 
 ========== ========= =======
 Layer      Density   Maximum
 ========== ========= =======
-Activ      5.46%     55%
-Metal1     3.49%     60%
-Metal2     5.30%     60%
-Metal3     4.73%     60%
-Metal4     3.76%     60%
-Metal5     58.90%    60%
-TopMetal1  55.96%    70%
-TopMetal2  0.00%     70%
+Activ      5.47%     55%
+Metal1     3.58%     60%
+Metal2     5.57%     60%
+Metal3     5.09%     60%
+Metal4     3.94%     60%
+Metal5     59.19%    60%
+TopMetal1  56.25%    70%
+TopMetal2  2.51%     70%
 ========== ========= =======
 
 No maximum and no slit rule (Slt.i) is reported.
@@ -173,10 +194,12 @@ S2     1.5 mA  Metal2 finger 0.29 um, 50 uA               0.17 mA/um       186 T
 D1     1.5 mA  Metal1 drain stub 0.23 um, 15 uA           0.07 mA/um       40 Via2 on the D1 straps           38 uA a cut
 S1     1.5 mA  Metal2 and Metal4 row bus 0.5 um, 0.33 mA 0.33 mA/um       40 Via2 into the S1 trunk          38 uA a cut
 REP    0.15 mA Metal2 0.5 um                              0.30 mA/um       10 Via2 at its rail, 10 at the head 15 uA a cut
-S2R    0.15 mA Metal2 0.5 um                              0.30 mA/um       10 Via2 and 10 Via3 at the turn    15 uA a cut
-S2RD   0.15 mA Metal2 row bus 0.5 um, 30 uA               0.06 mA/um       2 Via2 on each row's bus (5 rows)  15 uA a cut
+S2R    0.15 mA Metal2 finger of M2r 0.29 um, 38 uA        0.13 mA/um       4 Via1 on each source strip of M2r 9 uA a cut
+S2RD   0.15 mA Metal2 row bus 0.8 um, 30 uA               0.04 mA/um       12 TopVia2 at each end             13 uA a cut
 REF    0.15 mA Metal1 head 0.96 um                        0.16 mA/um       10 Via1 and 10 Via2 at the head    15 uA a cut
-VDD    0.30 mA Metal1 head bar 0.96 um                    0.31 mA/um       none (pin on the heads)
+REFM   0.15 mA Metal2 joint 0.3 um                        0.50 mA/um       2 Via1 at each head                75 uA a cut
+REPM   0.15 mA Metal2 joint 0.3 um                        0.50 mA/um       2 Via1 at each head                75 uA a cut
+VDD    0.30 mA Metal1 tongue 0.96 um, 0.15 mA             0.16 mA/um       10 Via1 and 10 Via2 at each pad    15 uA a cut
 ====== ======= ========================================== ================ ================================== =========================
 
 Each unit of M1 has two Via1 cuts on each of its source and drain stubs
@@ -186,34 +209,32 @@ heads' contact bars carry 0.15 mA at most, half of one contact's limit.
 Checks
 ------
 
-These were run on the final GDS: ``signoff run signoff/lna_core.toml
---only drc,lvs`` (both pass, area 71,229 um2), ``signoff run
-signoff/lna_core.toml --only faults`` (the replica drain fault in
-``tests/cases/layout_bug_replica_drain.patch`` fails LVS, so the check
-passes), ``signoff run signoff/lna_core.toml --only spec`` (core_s21 13.84
-to 16.20 dB over the five corners, least at ff_hot, capacitance-only
-extraction), ``make layout-rules`` (every count 0), and the antenna and
-density decks above. ``make signoff`` on the final design then passed
-``signoff/lna_core.toml`` whole (SIGNOFF PASS).
+These were run on the final GDS: ``signoff run signoff/lna_core.toml -j 2``
+(SIGNOFF PASS: DRC and LVS pass with an area of 71,038 um2, core_s21 is 13.82
+to 16.18 dB over the five corners, least at ff_hot, on the capacitance-only
+extraction, and the replica drain fault in
+``tests/cases/layout_bug_replica_drain.patch`` fails LVS, so the fault check
+passes), ``make layout-rules`` (every count 0), and the antenna and density
+decks above.
 
 RF figures
 ----------
 
-``signoff sim`` of ``sp`` and ``noise`` with ``--samples 0`` on a copy of
-``signoff/lorikeet_rx.toml`` whose ``lna_core`` cell sets ``parasitics =
-"rc"`` (extracted core, resistance and capacitance), against the same runs
-on ``signoff/lorikeet_rx.toml`` itself (capacitance only):
+``make rc-check`` (``doc/rc_check.rst``) runs ``sp`` and ``noise`` on the
+extracted core with resistance and capacitance (rc) and with capacitance
+only (c):
 
 ====== ========== ======== ======= ================ =======
 Corner Extraction S21 (dB) NF (dB) Worst S11 (dB)   Least K
 ====== ========== ======== ======= ================ =======
-tt     rc         14.94    2.70    -14.0            1.89
-tt     c          15.29    2.55    -13.4            1.70
-ff_hot rc         13.49    3.30    -15.4            2.24
-ff_hot c          13.84    3.14    -14.6            2.02
+tt     rc         14.88    2.70    -14.0            1.88
+tt     c          15.26    2.55    -13.3            1.69
+ff_hot rc         13.44    3.31    -15.4            2.23
+ff_hot c          13.81    3.14    -14.6            2.01
 ====== ========== ======== ======= ================ =======
 
-Wire resistance costs 0.35 dB of S21 and 0.15 dB of NF at both corners.
+Wire resistance costs 0.38 dB of S21 and 0.15 to 0.17 dB of NF at both
+corners.
 Every figure meets the specification's limit, but S21 sits about 2 dB below
 the core drawn before this layout (16.91 dB at tt, c), because the RF nets'
 wiring capacitance still loads the interstage and output tanks. S21 peaks

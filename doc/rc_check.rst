@@ -6,7 +6,7 @@ only (``parasitics = "c"``), so they do not see the resistance of its wires
 and vias. At 2.44 GHz a few ohms in the source of M1, in the gate line or in
 the ground return cost gain and noise figure, so the core is also judged on
 an extraction with resistance. The check runs outside CI because it takes
-about 15 CPU-minutes.
+about 30 CPU-minutes.
 
 The check has four parts:
 
@@ -17,10 +17,10 @@ The check has four parts:
   specification's other RF rows (table below).
 - ``signoff sim signoff/lorikeet_rx.toml sp noise`` runs the same two
   benches at the same corners on the capacitance-only extraction.
-- ``tools/net_resistance.py`` prints the effective resistance of each RF
-  path of the core from the rc netlist.
+- ``tools/net_resistance.py`` prints the effective resistance of each RF,
+  sense and replica path of the core from the rc netlist.
 - ``tools/rc_compare.py`` tabulates both runs side by side and checks the
-  difference of S21 and NF against its aims.
+  difference of S21, NF and the crossing current against its aims.
 
 Rows judged on the rc extraction
 --------------------------------
@@ -49,7 +49,9 @@ those of ``signoff/lorikeet_rx.limits.toml``.
 
 The comparison judges no row. It holds only the difference between the two
 extractions (rc minus c) at tt and ff_hot to these aims, and exits non-zero
-when one is missed or when either run's output is missing or unreadable:
+when one is missed or when either run's output is missing or unreadable.
+The crossing current's difference is taken in per cent of the
+capacitance-only figure.
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +65,9 @@ when one is missed or when either run's output is missing or unreadable:
    * - NF at 2.44 GHz
      - tt, ff_hot
      - within 0.3 dB
+   * - Core current at the crossing of REP and REF
+     - tt, ff_hot
+     - within 0.2%
 
 Running it
 ----------
@@ -77,8 +82,15 @@ It draws the core (``make layout``) and then runs the four parts in the
 order above with two cores (``RC_JOBS=2``; set it to the cores you have).
 The trim code and the core current come from the DC trim search of the
 ``sp`` bench, which ``benches/sp_post.py`` reads from the deck's log and
-prints as ``trim_code`` and ``core_current_ma``. The check stops at the
-first part that fails. ``signoff run`` ends with SIGNOFF OPEN while the rc
+prints as ``trim_code`` and ``core_current_ma``. One code moves the core
+current by about 0.66%, so the quantized code hides most of what the wiring
+does to the calibration. After the search the deck therefore also solves
+the operating point at the code above the result (below it at code 63),
+where REP - REF has the other sign, and ``sp_post.py`` interpolates the core
+current linearly to REP = REF between the two codes. It prints that figure
+as ``crossing_current_ma`` and the fractional code as ``crossing_code``, and
+fails when the two codes are not adjacent or do not bracket the crossing.
+The check stops at the first part that fails. ``signoff run`` ends with SIGNOFF OPEN while the rc
 rows that the core misses are listed in ``signoff/pending``.
 
 Note that ``make signoff`` runs only the configurations in ``signoff/``, so
@@ -87,29 +99,15 @@ Note that ``make signoff`` runs only the configurations in ``signoff/``, so
 Run time
 --------
 
-Two runs of ``make rc-check`` on the first drawn core, whose rc netlist holds
-2119 wire resistors, took 12.3 and 13.2 CPU-minutes (6.7 and 7.1 minutes on
-two cores). Run apart on the same core, the parts took:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - CPU-minutes
-     - Wall-clock minutes
-   * - ``signoff run`` (DRC, LVS, rc extraction, 10 bench runs)
-     - 9.4
-     - 5.0
-   * - ``signoff sim``, capacitance only (10 bench runs)
-     - 5.0
-     - 2.6
-   * - net resistance and comparison
-     - under 0.1
-     - under 0.1
-
-The machine was shared with other runs, so CPU times vary by about 20%
-between runs. An rc run of ``sp`` or ``noise`` at one corner takes about
-1 CPU-minute, against 0.5 for the capacitance-only run.
+``make rc-check RC_JOBS=2`` on the core with the replica wiring below
+(``/usr/bin/time -v``) took 31.7 CPU-minutes and 16.8 minutes on two cores,
+on a machine shared with other runs. The rc netlist holds 7,935 wire
+resistors and the rc noise table at tt 37,526 sources. At tt alone, ``sp``
+and ``noise`` together took 7.0 CPU-minutes on the rc netlist and 1.9 on
+the capacitance-only one. The noise post script looks each source's name
+up by its heads (the text before each ``_`` or space), so its work grows
+linearly with the number of sources. It reads the rc table at tt in 1.1
+CPU-seconds, where a search over every pair of names ran for minutes.
 
 Outputs
 -------
@@ -128,21 +126,21 @@ Outputs
    * - ``build/rc-check/compare.md``
      - the comparison table and the rc-minus-c table, in Markdown
    * - ``build/rc-check/net_resistance.txt``, ``net_resistance.rst``
-     - the effective resistance of each RF path, as figures and as a table
+     - the effective resistance of each RF, sense and replica path, as figures and as a table
 
 The comparison table (``compare.md``) is the one that the README and the
 datasheet carry, beside the results of the CI run. It gives, at each corner,
 the capacitance-only figure and then the rc figure of S21, NF, worst S11,
-least K, trim code and core current.
+least K, trim code, core current and crossing current, and then the
+crossing currents again with their difference in per cent.
 
 Results
 -------
 
-``make rc-check RC_JOBS=8`` on the redrawn core (``doc/layout.rst``) ended
-with SIGNOFF PASS for ``signoff/offline/lna_core_rc.toml``: DRC, LVS and the
-rc extraction pass, and ``core_s21``, ``nf``, ``s11`` and ``rollett_k`` are
-met at the five corners. The comparison met its four aims. The run took
-about 9 minutes on eight cores.
+``make rc-check RC_JOBS=2`` ended with SIGNOFF PASS for
+``signoff/offline/lna_core_rc.toml``: DRC, LVS and the rc extraction pass,
+and ``core_s21``, ``nf``, ``s11`` and ``rollett_k`` are met at the five
+corners. The comparison met its six aims.
 
 Each cell gives the capacitance-only figure, then the rc figure (extracted
 core, the DAC, the comparator, the std cells and the coils as schematics):
@@ -157,41 +155,47 @@ core, the DAC, the comparator, the std cells and the coils as schematics):
      - Least K
      - Trim code
      - Core current (mA)
+     - Crossing current (mA)
    * - tt
-     - 15.29 / 14.94
+     - 15.26 / 14.88
      - 2.55 / 2.70
-     - -13.4 / -14.0
-     - 1.70 / 1.89
-     - 35 / 38
-     - 1.507 / 1.513
+     - -13.3 / -14.0
+     - 1.69 / 1.88
+     - 35 / 37
+     - 1.507 / 1.503
+     - 1.5073 / 1.5072
    * - ss_cold
-     - 15.85 / 15.54
+     - 15.81 / 15.48
      - 2.13 / 2.26
-     - -12.5 / -12.9
+     - -12.4 / -12.8
      - 1.55 / 1.72
-     - 40 / 44
-     - 1.497 / 1.511
+     - 40 / 43
+     - 1.497 / 1.501
+     - 1.5053 / 1.5052
    * - ss_hot
-     - 13.93 / 13.59
-     - 3.09 / 3.25
-     - -16.0 / -16.4
-     - 1.87 / 2.08
-     - 38 / 41
-     - 1.501 / 1.510
+     - 13.90 / 13.54
+     - 3.09 / 3.26
+     - -15.8 / -16.4
+     - 1.86 / 2.07
+     - 38 / 40
+     - 1.501 / 1.500
+     - 1.5070 / 1.5070
    * - ff_cold
-     - 16.20 / 15.86
-     - 2.16 / 2.29
-     - -11.6 / -12.2
-     - 1.64 / 1.82
-     - 30 / 34
-     - 1.502 / 1.517
+     - 16.18 / 15.81
+     - 2.15 / 2.29
+     - -11.5 / -12.1
+     - 1.63 / 1.81
+     - 30 / 33
+     - 1.502 / 1.507
+     - 1.5090 / 1.5087
    * - ff_hot
-     - 13.84 / 13.48
-     - 3.14 / 3.30
+     - 13.81 / 13.44
+     - 3.14 / 3.31
      - -14.6 / -15.4
-     - 2.02 / 2.25
-     - 31 / 35
-     - 1.502 / 1.520
+     - 2.01 / 2.23
+     - 31 / 34
+     - 1.502 / 1.510
+     - 1.5107 / 1.5105
 
 rc minus capacitance only:
 
@@ -205,12 +209,12 @@ rc minus capacitance only:
      - Status
    * - S21
      - tt
-     - -0.35 dB
+     - -0.38 dB
      - within 0.5 dB
      - met
    * - S21
      - ff_hot
-     - -0.35 dB
+     - -0.38 dB
      - within 0.5 dB
      - met
    * - NF
@@ -220,19 +224,53 @@ rc minus capacitance only:
      - met
    * - NF
      - ff_hot
-     - +0.16 dB
+     - +0.17 dB
      - within 0.3 dB
      - met
+   * - Crossing current
+     - tt
+     - -0.01%
+     - within 0.2%
+     - met
+   * - Crossing current
+     - ff_hot
+     - -0.01%
+     - within 0.2%
+     - met
 
-With resistance the trim search ends 3 to 4 codes higher and the calibrated
-core current reads 1.510 to 1.520 mA against 1.497 to 1.507 mA, about 1%
-more. The cause has not been isolated. Both are inside the 8% of the
-``bias_error`` rows, which CI judges on the capacitance-only extraction.
+At the other three corners the crossing currents differ by 0.00 to -0.02%.
+With resistance the search still ends 2 or 3 codes higher, because the DAC
+must give M1 a higher gate voltage for the same current, but the current
+that the calibration sets is the same in both extractions.
 
-Effective resistance of each RF path from the rc netlist
+Replica and sense wiring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration compares REP with REF, so any wiring in series with one
+sense resistor and not the other, or in the replica's own stack, moves the
+calibrated current. On the core drawn before (``doc/layout.rst``), the
+crossing current at tt read +0.69% with resistance, from two causes:
+
+- Rref's segments were joined on Metal2 with two Via1 cuts at each head
+  (21.1 ohm) and Rrep's on Metal1 (10.9 ohm), so the REF side had 9.4 ohm
+  more in series, +0.37%.
+- S2R and S2RD had 9.8 and 30.2 ohm of wiring, which lowered M1r's drain by
+  about 6 mV, +0.43%.
+
+Both resistors are now joined alike and leave through the same pads, and
+S2R and S2RD are wide with large via arrays (``doc/layout.rst``). At tt
+M1r's drain, averaged over its ten units, reads 345.59 mV at code 35 on the
+capacitance-only extraction and 344.68 mV at code 37 with resistance.
+Interpolated to the crossing, as the current is, it reads 345.55 and
+344.40 mV at tt and 319.99 and 318.78 mV at ff_hot. The S2R and S2RD wiring
+accounts for 0.92 mV of that (6.1 ohm at 0.15 mA).
+
+Effective resistance of each path from the rc netlist
 (``tools/net_resistance.py --rst``, device terminals of each end tied; a
 "worst device" is named where the path ends on each of several plates in
-turn):
+turn). The ``vdd_pin``, ``refm``, ``repm``, ``rep_pin`` and ``ref_pin`` rows
+add up to each sense resistor's wiring in series (36.04 ohm for Rref and
+36.01 ohm for Rrep), and the two ``s2r`` rows to the replica stack's:
 
 ======================= ======== ============
 Path                    Ohms     Worst device
@@ -242,9 +280,9 @@ padg_pin_to_c0             0.090
 padg_pin_to_c1             0.072 
 g1_pin_to_m1_gates         1.082 
 c2_to_m1_gates             1.281 
-s1_pin_to_m1_sources       0.634 
-d1_pin_to_m1_drains        0.600 
-c4_to_m1_drains            0.742 
+s1_pin_to_m1_sources       0.635 
+d1_pin_to_m1_drains        0.601 
+c4_to_m1_drains            0.744 
 c4_to_m2_gates             1.250 
 s2_pin_to_m2_sources       0.334 
 c3_to_m2_sources           0.315 
@@ -255,6 +293,12 @@ rfout_pin_to_c5_c6         0.040
 vddrf_pin_to_decoupling    0.027 X435
 rep_pin_to_rrep            7.007 
 ref_pin_to_rref            7.007 
+vdd_pin_to_rref            7.901 
+vdd_pin_to_rrep            7.901 
+refm_rref_to_rref         21.132 
+repm_rrep_to_rrep         21.097 
+s2r_rdr_to_m2r_sources     3.007 
+s2rd_rdr_to_m1r_drains     3.085 
 vss_pin_to_padg_plates     0.182 
 vss_pin_to_g1_plates       0.087 
 vss_pin_to_s2_plates       0.038 X291
