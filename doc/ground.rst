@@ -286,103 +286,106 @@ worst from 2.40 to 2.4835 GHz over the five corners.
      - K, ff_hot
      - Worst S22
    * - 0
-     - 1.732
-     - 1.572
-     - 1.930
-     - 1.647
-     - 2.058
-     - -11.5 dB (ff_hot)
+     - 1.731
+     - 1.566
+     - 1.915
+     - 1.654
+     - 2.065
+     - -12.6 dB (ss_cold)
    * - 0.1 nH, 0.05 ohm
-     - 1.451
-     - 1.378
-     - 1.420
-     - 1.424
-     - 1.588
-     - -9.8 dB (ff_hot)
+     - 1.481
+     - 1.398
+     - 1.444
+     - 1.453
+     - 1.633
+     - -13.2 dB (ss_cold)
    * - 0.2 nH, 0.1 ohm
-     - 1.220
-     - 1.188
-     - 1.213
-     - 1.250
-     - 1.281
-     - -8.5 dB (ff_hot)
+     - 1.219
+     - 1.185
+     - 1.209
+     - 1.251
+     - 1.282
+     - -12.8 dB (ff_hot)
    * - 0.3 nH, 0.15 ohm
-     - 1.165
-     - 1.138
-     - 1.165
-     - 1.148
-     - 1.210
-     - -7.5 dB (ff_hot)
-   * - 0.35 nH, 0.175 ohm
-     - 1.150
-     - 1.115
-     - 1.153
-     - 1.103
-     - 1.192
-     - -7.1 dB (ff_hot)
-   * - 0.4 nH, 0.2 ohm
-     - 1.138
-     - 1.077
-     - 1.145
-     - 1.060
+     - 1.160
+     - 1.136
+     - 1.157
      - 1.180
-     - -6.7 dB (ff_hot)
+     - 1.203
+     - -11.4 dB (ff_hot)
+   * - 0.35 nH, 0.175 ohm
+     - 1.145
+     - 1.124
+     - 1.145
+     - 1.164
+     - 1.185
+     - -10.8 dB (ff_hot)
+   * - 0.4 nH, 0.2 ohm
+     - 1.135
+     - 1.115
+     - 1.136
+     - 1.127
+     - 1.172
+     - -10.3 dB (ff_hot)
    * - 0.5 nH, 0.25 ohm
-     - 0.981
-     - 0.867
-     - 1.134
-     - 0.855
-     - 1.163
-     - -6.0 dB (ff_cold)
+     - 1.122
+     - 1.059
+     - 1.125
+     - 1.065
+     - 1.155
+     - -9.5 dB (ff_hot)
    * - 0.7 nH, 0.35 ohm
-     - 0.721
-     - 0.639
-     - 0.891
-     - 0.628
-     - 0.933
-     - -4.9 dB (ff_cold)
+     - 0.912
+     - 0.805
+     - 1.085
+     - 0.821
+     - 1.139
+     - -8.2 dB (ff_hot)
    * - 1 nH, 0.5 ohm
-     - 0.532
-     - 0.470
-     - 0.660
-     - 0.464
-     - 0.697
-     - -3.8 dB (ff_cold)
+     - 0.701
+     - 0.620
+     - 0.835
+     - 0.632
+     - 0.901
+     - -7.0 dB (ff_cold)
    * - 1.5 nH, 0.75 ohm
-     - 0.387
-     - 0.343
-     - 0.482
-     - 0.340
-     - 0.516
-     - -2.8 dB (ff_cold)
+     - 0.542
+     - 0.481
+     - 0.645
+     - 0.491
+     - 0.701
+     - -5.8 dB (ff_cold)
    * - 2 nH, 1 ohm
-     - 0.317
-     - 0.280
-     - 0.396
-     - 0.279
-     - 0.427
-     - -2.3 dB (ff_cold)
+     - 0.467
+     - 0.414
+     - 0.555
+     - 0.423
+     - 0.603
+     - -5.1 dB (ff_cold)
    * - 3 nH, 1.5 ohm
-     - 0.246
-     - 0.218
-     - 0.308
-     - 0.220
-     - 0.341
-     - -1.7 dB (ff_cold)
+     - 0.390
+     - 0.349
+     - 0.463
+     - 0.358
+     - 0.510
+     - -4.3 dB (ff_cold)
 
 The largest inductance swept for which K stays above 1 at every corner is
-0.4 nH with 0.2 ohm, and the datasheet keeps 0.3 nH with 0.15 ohm as the
-limit. At 0.3 nH the least K sits near 2.4 GHz at ff_cold and near 5.5 GHz at
-the other corners, and S22 has risen to -7.5 dB (ff_hot). The run is on
-the earlier extracted core (capacitance only) and takes 24 CPU-minutes, about
-0.4 CPU-minutes a run.
+0.5 nH with 0.25 ohm (least K 1.059 at ss_cold), and K falls below 1 at
+0.7 nH at four corners. The datasheet keeps 0.3 nH with 0.15 ohm as the
+limit, where the least K is 1.136 (ss_cold) and S22 has risen to -11.4 dB
+(ff_hot). The run is on the redrawn core with its 40-finger decoupling
+(extracted, capacitance only) and took 38.7 CPU-minutes (``make
+ground-sweep GROUND_JOBS=3``, 13.6 minutes on eight shared cores), about
+0.65 CPU-minutes a run, because each run now also solves the neighbouring
+code for the crossing current.
 
 Several bond wires in parallel do not reach 0.3 nH. With a mutual coupling
 k between every pair, n wires of L each give L(1 + (n - 1)k)/n, which never
 falls below kL. Three uncoupled 1 nH wires give 0.333 nH, and at k = 0.3 they
-give 0.53 nH (K near 0.85 in the sweep). The limit needs a bumped ground, or
+give 0.53 nH (K near 1.06 in the sweep, with S22 near -9.5 dB). The limit needs a bumped ground, or
 down-bonds of 0.5 nH or less, of which three give 0.27 nH at k = 0.3. With a
-bumped ground of 0.1 nH, K is at least 1.378 and S22 -9.8 dB.
+bumped ground of 0.1 nH, K is at least 1.398 and S22 -13.2 dB.
 
 VDDRF decoupling
 ----------------

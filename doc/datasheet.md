@@ -96,27 +96,29 @@ With the load on VSS, the macro is stable with 1 nH and 0.5 ohm in VSS and in
 each supply. If your load returns on the board's ground instead, for example
 on a test chip that drives an instrument, the load's current flows through
 the VSS connection, and that connection must stay at or below 0.3 nH and
-0.15 ohm. From 0.5 nH up, K falls below 1. Parallel down-bonds do not
+0.15 ohm. K stays above 1 up to 0.5 nH at every corner and falls below 1 at
+0.7 nH, so the limit keeps a margin. Parallel down-bonds do not
 reach this limit with 1 nH wires. With a mutual coupling k between every
 pair, n wires of L each give L(1 + (n - 1)k)/n, which never falls below kL,
 so at k = 0.3 three wires give 0.53 nH and no number of them gives 0.3 nH.
 Use a bumped ground, or down-bonds of 0.5 nH or less, of which three give
-0.27 nH at k = 0.3. At 0.3 nH the output match is poor, with S22 of
--7.5 dB (ff_hot) in band.
+0.27 nH at k = 0.3. At 0.3 nH S22 has risen to -11.4 dB (ff_hot) in band.
 
 | Load returned on | VSS to the board | Ls | Least K from 0.1 to 10 GHz | Worst S22 in band | Run |
 |---|---|---|---|---|---|
 | the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.37 (ss_cold) to 1.76 (ff_hot), 1.50 at tt | -11.1 dB (ss_cold) | row `rollett_k_package`, redrawn core |
 | the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.83 (ff_hot) | -11.6 dB (ss_cold) | row `rollett_k_package_ls_low`, redrawn core |
 | the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.33 (ss_cold) to 1.69 (ff_hot) | -10.7 dB (ss_cold) | row `rollett_k_package_ls_high`, redrawn core |
-| the board's ground | 0.1 nH, 0.05 ohm | 3.0 nH | 1.38 (ss_cold) | -9.8 dB (ff_hot) | `make ground-sweep` |
-| the board's ground | 0.3 nH, 0.15 ohm | 3.0 nH | 1.14 (ss_cold) | -7.5 dB (ff_hot) | `make ground-sweep` |
-| the board's ground | 0.5 nH, 0.25 ohm | 3.0 nH | 0.85 (ff_cold) | -6.0 dB (ff_cold) | `make ground-sweep` |
-| the board's ground | 1 nH, 0.5 ohm | 3.0 nH | 0.46 (ff_cold) | -3.8 dB (ff_cold) | `make ground-sweep` |
+| the board's ground | 0.1 nH, 0.05 ohm | 3.0 nH | 1.40 (ss_cold) | -13.2 dB (ss_cold) | `make ground-sweep` |
+| the board's ground | 0.3 nH, 0.15 ohm | 3.0 nH | 1.14 (ss_cold) | -11.4 dB (ff_hot) | `make ground-sweep` |
+| the board's ground | 0.5 nH, 0.25 ohm | 3.0 nH | 1.06 (ss_cold) | -9.5 dB (ff_hot) | `make ground-sweep` |
+| the board's ground | 0.7 nH, 0.35 ohm | 3.0 nH | 0.81 (ss_cold) | -8.2 dB (ff_hot) | `make ground-sweep` |
+| the board's ground | 1 nH, 0.5 ohm | 3.0 nH | 0.62 (ss_cold) | -7.0 dB (ff_cold) | `make ground-sweep` |
 
 The rows marked "redrawn core" are from the run `make signoff` of this
-design (extracted core, capacitance only). The `make ground-sweep` rows were
-run on the core drawn before the RF layout and were not rerun. Both use 1 nH and
+design (extracted core, capacitance only). The `make ground-sweep` rows come
+from that make target on the same design (extracted core, capacitance only,
+`doc/ground.rst`). Both use 1 nH and
 0.5 ohm in VDD, VDDRF, RFIN and VSSLS, an estimated 150 fF of pad
 capacitance at RFIN, S1 and VSSLS, and the source on the board's ground. The
 VDDRF decoupling must stay at 30 pF or more for these figures to hold
