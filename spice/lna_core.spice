@@ -177,24 +177,27 @@ xmavb1 VB1 VSS VB1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 xmavb2 VB2 VSS VB2 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 
 * replica stack, a tenth of M1 and M2
-* M1r and M2r are units of M1 and M2, so each draw of length averages out
-xm2r1 REP VB2 S2R VSS sg13_lv_nmos w=12u l=0.35u ng=6 rfmode=1
+* M1r and M2r are units of M1 and M2, so each draw of length averages out.
+* The replica carries DC alone, so its units leave out rfmode. Its DC model
+* is the same, and rfmode's non-quasi-static channel ran away inside M1r at
+* the comparator's firing in a mismatch draw at ss_hot (doc/failures.rst).
+xm2r1 REP VB2 S2R VSS sg13_lv_nmos w=12u l=0.35u ng=6
 * RDR 20 ohm, not ten times L1's 11.8 ohm: S2r sits 11 to 20 mV below S2
 * because M2r's drain is 0.4 V lower than M2's, and RDR's smaller drop makes
 * up for it, so M1r's drain meets D1 within a few millivolts.
 xrdr S2R S2RD VSS rppd w=10u l=0.5u
 * M1r's sources share S1 with M1. A resistor standing in for Ls's 4.6 ohm
 * spread +/-10% with the poly corner and moved the calibrated current by 1%.
-xm1r1 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r2 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r3 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r4 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r5 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r6 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r7 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r8 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r9 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
-xm1r10 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1 rfmode=1
+xm1r1 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r2 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r3 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r4 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r5 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r6 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r7 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r8 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r9 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xm1r10 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 
 * replica and reference sense resistors, two segments each, interdigitated in layout
 * Rref 2.71 kohm drops the IREF copy by about 0.4 V. Rrep is shorter by 5 nm a
