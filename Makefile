@@ -5,7 +5,7 @@ CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
 .PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
-.PHONY: model-iip3 model-calibration rc-check layout-antenna ground-sweep
+.PHONY: model-iip3 model-calibration rc-check layout-antenna ground-sweep draw-ss-hot-1304
 
 all: rtl
 
@@ -156,3 +156,9 @@ ground-sweep: setup rtl layout
 	grep -o 'sp_package .*vss_l=[^:]*\|s22_max_db=[^,]*\|k_min=[^,]*' build/ground-sweep/sweep.log \
 	  | paste - - - > build/ground-sweep/k_s22.txt
 	cat build/ground-sweep/k_s22.txt
+
+# one mismatch draw of the start-up bench, outside CI, recorded in doc/failures.rst
+# signoff numbers sample k of --seed S as seed S*10000 + k, so tools/draw.py
+# runs signoff's own sample deck with the seed set.
+draw-ss-hot-1304: rtl layout
+	$(PYTHON) tools/draw.py --corner ss_hot --seed 1304 --out build/draw-ss-hot-1304
