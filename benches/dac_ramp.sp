@@ -41,20 +41,63 @@ x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 
 * never solves stops the sweep instead of keeping where a transient left it.
 optran 1 1 1 0 0 0
 
-* Sweep the code in one DC analysis. Each point starts from the last one's
-* solution, where a fresh operating point took several seconds of gmin
-* stepping on the extracted core.
-dc vcode 0 63 1
+* keep the results in a plot of their own, since each sweep opens a new one
+setplot new
+set keep = $curplot
+let core = 0*vector(64)
+let replica_drop = 0*vector(64)
+let vb1 = 0*vector(64)
+let vb2 = 0*vector(64)
+let s2 = 0*vector(64)
+let ref = 0*vector(64)
+let rep = 0*vector(64)
+let bit_error = 0
+let solved = 0
+let sweeps = 0
+
+* Sweep the code in one DC analysis, where each point starts from the last
+* one's solution. A fresh operating point took several seconds of gmin
+* stepping on the extracted core. A code that the sweep cannot reach from
+* its neighbour (code 50 at ff_cold) starts a new sweep from a fresh
+* operating point, as the old loop of op commands did at every code.
+while solved < 64
+  if sweeps > 3
+    break
+  end
+  let sweeps = sweeps + 1
+  dc vcode $&solved 63 1
+  set sweep = $curplot
+  setplot $keep
+  let first = -1
+  let first = {$sweep}.code[0]
+  if first ne solved
+    break
+  end
+  let points = length({$sweep}.code)
+  let present = 0
+  let present = length({$sweep}.vvddrf#branch) + length({$sweep}.x1.rep) + length({$sweep}.x1.vb1) + length({$sweep}.x1.vb2) + length({$sweep}.x1.s2) + length({$sweep}.x1.ref)
+  if present ne 6*points
+    break
+  end
+  let bits = {$sweep}.code0 + 2*{$sweep}.code1 + 4*{$sweep}.code2 + 8*{$sweep}.code3 + 16*{$sweep}.code4 + 32*{$sweep}.code5
+  let bit_error = max(bit_error, vecmax(abs(bits/{$sweep}.vdd - {$sweep}.code)))
+  let index = 0
+  while index < points
+    let code = solved + index
+    let core[code] = -{$sweep}.vvddrf#branch[index]
+    let replica_drop[code] = {$sweep}.vdd[index] - {$sweep}.x1.rep[index]
+    let vb1[code] = {$sweep}.x1.vb1[index]
+    let vb2[code] = {$sweep}.x1.vb2[index]
+    let s2[code] = {$sweep}.x1.s2[index]
+    let ref[code] = {$sweep}.x1.ref[index]
+    let rep[code] = {$sweep}.x1.rep[index]
+    let index = index + 1
+  end
+  let solved = solved + points
+end
 
 * judge nothing unless all 64 codes solved with their bits in place
-let dac_monotonic = 0
-let points = length(v(code))
-let bits = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
-let bit_error = vecmax(abs(bits/v(vdd) - v(code)))
-if points = 64 & bit_error < 1e-6
-  let core = -i(vvddrf)
-  let replica_drop = v(vdd) - v(x1.rep)
-
+if solved = 64 & bit_error < 1e-6
   * steps against the current at code 32
   let steps = 100*(core[1,63] - core[0,62])/core[32]
   let dac_min_step_pct = vecmin(steps)
@@ -75,18 +118,18 @@ if points = 64 & bit_error < 1e-6
   echo "core_code32_ma = $&core_code32_ma"
 
   * bias voltages at code 32
-  let vb1_code32 = v(x1.vb1)[32]
-  let vb2_code32 = v(x1.vb2)[32]
-  let s2_code32 = v(x1.s2)[32]
-  let ref_code32 = v(x1.ref)[32]
-  let rep_code32 = v(x1.rep)[32]
+  let vb1_code32 = vb1[32]
+  let vb2_code32 = vb2[32]
+  let s2_code32 = s2[32]
+  let ref_code32 = ref[32]
+  let rep_code32 = rep[32]
   echo "vb1_code32 = $&vb1_code32"
   echo "vb2_code32 = $&vb2_code32"
   echo "s2_code32 = $&s2_code32"
   echo "ref_code32 = $&ref_code32"
   echo "rep_code32 = $&rep_code32"
 else
-  echo "Error: DAC sweep solved $&points of 64 codes, bit error $&bit_error"
+  echo "Error: DAC sweep solved $&solved of 64 codes in $&sweeps sweeps, bit error $&bit_error"
 end
 .endc
 
