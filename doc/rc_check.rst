@@ -99,12 +99,13 @@ Note that ``make signoff`` runs only the configurations in ``signoff/``, so
 Run time
 --------
 
-``make rc-check RC_JOBS=2`` on the core with the replica wiring below
-(``/usr/bin/time -v``) took 31.7 CPU-minutes and 16.8 minutes on two cores,
-on a machine shared with other runs. The rc netlist holds 7,935 wire
-resistors and the rc noise table at tt 37,526 sources. At tt alone, ``sp``
-and ``noise`` together took 7.0 CPU-minutes on the rc netlist and 1.9 on
-the capacitance-only one. The noise post script looks each source's name
+``make rc-check RC_JOBS=3`` on this design (``/usr/bin/time -v``) took
+56.8 CPU-minutes and 22.0 minutes on three cores, on a machine shared with
+other runs. An earlier run on two cores, before the decoupling was redrawn,
+took 31.7 CPU-minutes. The rc netlist holds 7,935 wire resistors and the rc
+noise table at tt 37,526 sources. At tt alone, ``sp`` and ``noise`` together
+took 7.0 CPU-minutes on the rc netlist and 1.9 on the capacitance-only one.
+The noise post script looks each source's name
 up by its heads (the text before each ``_`` or space), so its work grows
 linearly with the number of sources. It reads the rc table at tt in 1.1
 CPU-seconds, where a search over every pair of names ran for minutes.
@@ -137,10 +138,16 @@ crossing currents again with their difference in per cent.
 Results
 -------
 
-``make rc-check RC_JOBS=2`` ended with SIGNOFF PASS for
+``make rc-check RC_JOBS=3`` ended with SIGNOFF PASS for
 ``signoff/offline/lna_core_rc.toml``: DRC, LVS and the rc extraction pass,
 and ``core_s21``, ``nf``, ``s11`` and ``rollett_k`` are met at the five
 corners. The comparison met its six aims.
+
+This run was made on the design with the redrawn decoupling and replica
+wiring, before M1r and M2r lost ``rfmode`` (``doc/failures.rst``). Their
+DC model is the same without it, and ``sp`` at tt gave the same code and
+current after that change, with S21 0.006 dB higher, so the run was not
+repeated.
 
 Each cell gives the capacitance-only figure, then the rc figure (extracted
 core, the DAC, the comparator, the std cells and the coils as schematics):
@@ -157,45 +164,45 @@ core, the DAC, the comparator, the std cells and the coils as schematics):
      - Core current (mA)
      - Crossing current (mA)
    * - tt
-     - 15.26 / 14.88
+     - 15.15 / 14.77
      - 2.55 / 2.70
-     - -13.3 / -14.0
-     - 1.69 / 1.88
+     - -13.4 / -14.0
+     - 1.76 / 1.96
      - 35 / 37
      - 1.507 / 1.503
      - 1.5073 / 1.5072
    * - ss_cold
-     - 15.81 / 15.48
+     - 15.72 / 15.39
      - 2.13 / 2.26
      - -12.4 / -12.8
-     - 1.55 / 1.72
+     - 1.60 / 1.77
      - 40 / 43
      - 1.497 / 1.501
      - 1.5053 / 1.5052
    * - ss_hot
-     - 13.90 / 13.54
+     - 13.80 / 13.44
      - 3.09 / 3.26
-     - -15.8 / -16.4
-     - 1.86 / 2.07
+     - -15.9 / -16.4
+     - 1.93 / 2.15
      - 38 / 40
      - 1.501 / 1.500
      - 1.5070 / 1.5070
    * - ff_cold
-     - 16.18 / 15.81
-     - 2.15 / 2.29
-     - -11.5 / -12.1
-     - 1.63 / 1.81
+     - 16.04 / 15.67
+     - 2.16 / 2.29
+     - -11.6 / -12.2
+     - 1.70 / 1.89
      - 30 / 33
      - 1.502 / 1.507
      - 1.5090 / 1.5087
    * - ff_hot
-     - 13.81 / 13.44
+     - 13.67 / 13.29
      - 3.14 / 3.31
-     - -14.6 / -15.4
-     - 2.01 / 2.23
+     - -14.7 / -15.4
+     - 2.11 / 2.33
      - 31 / 34
      - 1.502 / 1.510
-     - 1.5107 / 1.5105
+     - 1.5107 / 1.5106
 
 rc minus capacitance only:
 
@@ -290,7 +297,7 @@ d2_pin_to_m2_drains        0.392
 c5_to_m2_drains            0.485 
 c5_to_c6                   0.162 
 rfout_pin_to_c5_c6         0.040 
-vddrf_pin_to_decoupling    0.027 X435
+vddrf_pin_to_decoupling    0.027 X176
 rep_pin_to_rrep            7.007 
 ref_pin_to_rref            7.007 
 vdd_pin_to_rref            7.901 
@@ -299,15 +306,15 @@ refm_rref_to_rref         21.132
 repm_rrep_to_rrep         21.097 
 s2r_rdr_to_m2r_sources     3.007 
 s2rd_rdr_to_m1r_drains     3.085 
-vss_pin_to_padg_plates     0.182 
-vss_pin_to_g1_plates       0.087 
-vss_pin_to_s2_plates       0.038 X291
-vss_pin_to_rfout_plates    0.044 
-vss_pin_to_vddrf_plates    0.076 X664
-vss_pin_to_vb1_plates      0.029 
-vss_pin_to_vb2_plates      0.029 
-vss_pin_to_rep_plates      0.024 
-vss_pin_to_ref_plates      0.001 
-vss_pin_to_m1_ties         0.180 
-vss_pin_to_m2_ties         0.243 
+vss_pin_to_padg_plates     0.201 
+vss_pin_to_g1_plates       0.107 
+vss_pin_to_s2_plates       0.056 X110
+vss_pin_to_rfout_plates    0.063 
+vss_pin_to_vddrf_plates    0.100 X266
+vss_pin_to_vb1_plates      0.047 
+vss_pin_to_vb2_plates      0.047 
+vss_pin_to_rep_plates      0.042 
+vss_pin_to_ref_plates      0.003 
+vss_pin_to_m1_ties         0.359 
+vss_pin_to_m2_ties         0.263 
 ======================= ======== ============

@@ -96,3 +96,11 @@ def test_failed_operating_points_are_not_monotonic():
     values = figures(log)
     assert re.search(r"^Error: ", log, re.M)
     assert values.get("dac_monotonic", 0) == 0
+
+
+def test_sweep_that_stops_part_way_is_an_error():
+    log = run_dac_ramp("bias_afe_no_op_upper.spice")
+    values = figures(log)
+    assert re.search(r"^Error: DAC sweep solved 32 of 64 codes", log, re.M)
+    assert "dac_monotonic" not in values
+    assert "vb1_code32" not in values
