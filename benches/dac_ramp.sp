@@ -19,9 +19,9 @@ ven en 0 0
 vcode code 0 0
 
 * code bits as CMOS levels, the Gray code of the rounded sweep index
-* Consecutive points differ in one bit, which took the sweep at ff_cold from
-* a gmin-stepping failure to a solution. KLU is left out, because it fails
-* the first operating point at ff_cold.
+* Consecutive points differ in one bit, so fewer of them fall back to gmin
+* stepping at ff_cold than in binary order. KLU is left out, because it
+* fails the first operating point at ff_cold.
 bcode0 code0 0 v = v(vdd)*abs((floor(floor(v(code)+0.5)/1) - 2*floor(floor(v(code)+0.5)/2)) - (floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4)))
 bcode1 code1 0 v = v(vdd)*abs((floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4)) - (floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8)))
 bcode2 code2 0 v = v(vdd)*abs((floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8)) - (floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16)))
