@@ -64,10 +64,24 @@ def read_trim(path):
     for value in (current, neighbour_current):
         if value <= 0:
             raise rfmeas.MeasurementError(f"{path}: core current {value} mA is not positive")
+    # a search pinned at an end of the trim range has no crossing to interpolate
+    if range_ran_out(code, sense, neighbour_sense):
+        print(f"sp_post: the trim range ran out at code {code} (REP - REF {sense:g} mV), "
+              "so no crossing current is printed", file=sys.stderr)
+        return dict(code=code, current=current, crossing_code=None, crossing_current=None)
     crossing_code, crossing_current = crossing(code, current, sense, neighbour,
                                                neighbour_current, neighbour_sense)
     return dict(code=code, current=current, crossing_code=crossing_code,
                 crossing_current=crossing_current)
+
+
+def range_ran_out(code, sense, neighbour_sense):
+    """True where the replica is still too strong at code 0, or too weak at code 63."""
+    if code == CODES[0]:
+        return sense < 0 and neighbour_sense < 0
+    if code == CODES[-1]:
+        return sense > 0 and neighbour_sense > 0
+    return False
 
 
 def main(argv):
@@ -102,8 +116,9 @@ def main(argv):
     if trim is not None:
         print(f"trim_code = {trim['code']}")
         print(f"core_current_ma = {trim['current']:.4f}")
-        print(f"crossing_code = {trim['crossing_code']:.3f}")
-        print(f"crossing_current_ma = {trim['crossing_current']:.4f}")
+        if trim["crossing_current"] is not None:
+            print(f"crossing_code = {trim['crossing_code']:.3f}")
+            print(f"crossing_current_ma = {trim['crossing_current']:.4f}")
     return 0
 
 

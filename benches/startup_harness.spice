@@ -24,7 +24,7 @@ rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 rrst rst_source rst_n 100
 
-* -40 dBm at 2.44 GHz from 50 ohm for the last 32 ns, 50 ohm load
+* -40 dBm at 2.44 GHz from 50 ohm for the last 36 ns, 50 ohm load
 vrf rf_source 0 sin(0 6.32m 2.44g {tone_start} 0 0)
 rrf rf_source rfin 50
 rload rfout 0 50
@@ -48,8 +48,10 @@ x1 vdd vddrf 0 0 rfin rfout iref clk rst_n done lorikeet_rx
 * Cap the step at 5 ns. Truncation error control refines every clock edge
 * and the tone, and a 1 ns cap gave the same code, currents and gain at tt
 * for almost three times the CPU. The gain is read over the tone's last
-* 49 cycles, 10 ns after it starts.
-.tran 1n {tone_start + 32n} 0 5n
+* 49 cycles, at least 10 ns after it starts. The source sets no breakpoint
+* at the tone's start, so the post sees it up to one 5 ns step late, and the
+* tone runs 36 ns to leave room for that.
+.tran 1n {tone_start + 36n} 0 5n
 
 .control
 set wr_singlescale

@@ -140,6 +140,30 @@ def test_bracket_without_crossing_fails(tmp_path, values):
     assert "crossing_current_ma" not in result.stdout
 
 
+@pytest.mark.parametrize("values", [
+    dict(code=0, sense=-57.1, neighbour=1, neighbour_sense=-61.0),
+    dict(code=63, sense=20.0, neighbour=62, neighbour_sense=22.0),
+])
+def test_trim_range_run_out_prints_no_crossing(tmp_path, values):
+    result = run_folder(tmp_path, trim_log(**values))
+    assert result.returncode == 0
+    output = figures(result.stdout)
+    assert output["trim_code"] == values["code"]
+    assert output["s21_db"] == pytest.approx(-3.0, abs=0.01)
+    assert "crossing_current_ma" not in output
+    assert "trim range ran out" in result.stderr
+
+
+@pytest.mark.parametrize("values", [
+    dict(code=0, sense=57.1, neighbour=1, neighbour_sense=61.0),
+    dict(code=63, sense=-20.0, neighbour=62, neighbour_sense=-22.0),
+])
+def test_range_end_on_the_wrong_side_fails(tmp_path, values):
+    result = run_folder(tmp_path, trim_log(**values))
+    assert result.returncode != 0
+    assert "crossing_current_ma" not in result.stdout
+
+
 @pytest.mark.parametrize("text", [
     "code = 34\n",
     "core_ma = 1.5\n",
