@@ -390,8 +390,8 @@ capacitance, against capacitance only) unless the row says otherwise.
      - medium
      - The redrawn core keeps Metal5 under the plates, in the ground sheet
        between them and in short tabs, and carries half of the VDDRF
-       decoupling in thin-oxide NMOS units under two plates. Metal5 is at
-       58.90%, TopMetal1 at 55.96%.
+       decoupling in two thin-oxide NMOS devices under two plates. Metal5 is
+       at 59.19%, TopMetal1 at 56.25%.
      - The kit's density deck, recorded in ``doc/layout.rst``.
    * - R39
      - S1's four Via3 cuts carried 0.41 mA each, 103% of the limit at
@@ -408,9 +408,9 @@ capacitance, against capacitance only) unless the row says otherwise.
      - REP and REF are sensed at the heads, with 7.007 ohm from each pin to
        its resistor. Only the heads carry metal. M2's row ends in a dummy
        on each side, with M2r beside the last M2 unit. With resistance the
-       calibrated core current reads 1.510 to 1.520 mA against 1.497 to
-       1.507 mA without (codes 3 to 4 higher), which is within the 8% rows
-       but not explained yet.
+       calibrated core current first read 1.510 to 1.520 mA against 1.497
+       to 1.507 mA without (codes 3 to 4 higher). The cause was the sense
+       and replica wiring, mended under R44.
      - Rows ``bias_error`` and ``bias_error_mismatch``; ``make rc-check``
        prints the trim code and the core current with both extractions.
 
@@ -465,3 +465,93 @@ VSS) was reviewed on the extracted core after Ls moved to VSSLS.
        three down-bonds of 0.5 nH or less, and gives the S22 at the limit.
        ``make ground-sweep`` runs five corners and records S22 beside K.
      - ``make ground-sweep`` (``doc/ground.rst``).
+
+Review of the RF layout
+-----------------------
+
+The redrawn core was tried on a clean clone and measured outside CI: the
+resistance extraction at tt and at four crossings, the package with the load
+on the board's ground, the antenna and density decks by hand, the start-up
+deck's CPU with and without the decoupling's fingers, the calibrated shift
+with wire resistance, and six fresh mismatch draws at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R41
+     - The sign-off was slower than its own time-outs. On an idle 8-core
+       host every ``startup`` run passed its 10-minute time-out with eight
+       at once, so CI ended in SIGNOFF FAIL, and the whole run was about
+       300 CPU-minutes, beyond two hours on a 2-core host.
+     - high
+     - The decoupling is drawn as few devices (R42), the start-up transient
+       steps at up to 5 ns with a 32 ns tone, ``dac_ramp`` is one DC sweep,
+       and every bench's ``minutes`` is at least three times its wall time
+       with eight runs at once (at least 20 for a whole-circuit transient).
+     - ``.ci/run`` on a clean clone under ``/usr/bin/time``; the README's
+       run-time table and its before-and-after table of every row at tt.
+   * - R42
+     - The VDDRF decoupling was 88 units of five fingers, 440 of the
+       extraction's 640 devices, and cost about 40% of every transient.
+     - medium
+     - Two ``sg13_lv_nmos`` devices of 20 fingers (w = 36 um, l = 1.2 um,
+       ``rfmode=1``) with their gates contacted at both ends. The
+       extraction has 240 devices. The decoupling gives 42.1 pF at
+       0.55 GHz and 0.35 ohm at 2.44 GHz (capacitance-only extraction).
+     - ``make decap-ac`` with ``tests/test_decap_ac.py``; rows
+       ``rollett_k``, ``rollett_k_package``, ``s21_package``,
+       ``s11_package`` and both Ls tolerance rows at every corner.
+   * - R43
+     - A fresh mismatch draw stopped the start-up: ss_hot, seed 1304,
+       "timestep too small" at 7.760 us, during the last firing.
+     - medium
+     - The cause is a runaway of the NQS states of M1r's model under the
+       firing's kickback, with no fast event at its terminals. M1r and M2r
+       leave out ``rfmode``, whose DC model is the same
+       (``doc/failures.rst``). No tolerance was changed.
+     - ``make draw-ss-hot-1304`` (runs through, -1.04%, code 40); more
+       draws at ss_hot and ff_cold in the README.
+   * - R44
+     - Wire resistance moved the calibrated current: the crossing current
+       read +0.69% at tt with resistance, from the S2R and S2RD wiring
+       (+0.43%) and Rref's Metal2 joint against Rrep's Metal1 joint
+       (+0.37%).
+     - low
+     - Rref and Rrep are joined alike and leave through identical pads
+       (36.04 against 36.01 ohm in series), and S2R and S2RD are wide with
+       large via arrays (3.0 and 3.1 ohm). The ``sp`` bench prints the
+       crossing current, interpolated between the trim code and its
+       neighbour.
+     - ``make rc-check``: crossing currents of c and rc within 0.02% at
+       every corner, held to 0.2% at tt and ff_hot by
+       ``tools/rc_compare.py``; ``tests/test_sp_trim.py``.
+   * - R45
+     - The noise post-processing grew with the square of the number of
+       sources, and did not finish on the rc table of 37,526 sources.
+     - low
+     - Each source's name is looked up by its heads in a dictionary.
+     - ``tests/test_noise_scaling.py`` counts calls on generated tables;
+       ``make rc-check`` took 56.8 CPU-minutes in all, 1.1 CPU-seconds for
+       the rc post.
+   * - R46
+     - The datasheet's ground figures came from the earlier core (K below 1
+       from 0.5 nH of VSS, S22 -7.5 dB at 0.3 nH).
+     - low
+     - ``make ground-sweep`` rerun on this design: K at least 1.059 up to
+       0.5 nH at every corner, 0.3 nH kept as the limit with S22 -11.4 dB.
+       The two-tone IIP3 record still comes from the core drawn before the
+       RF layout, and is listed in ``signoff/pending``.
+     - ``doc/ground.rst``, the datasheet's ground table.
+   * - R47
+     - The interstage tank sits below the band: S21 peaks near 2.27 GHz,
+       1.2 dB above its value at 2.44 GHz.
+     - low
+     - None yet. A shorter L1 costs K and NF (``doc/failures.rst``), so the
+       margin is kept for a study with the gain-step mode.
+     - ``sp`` at tt.

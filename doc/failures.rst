@@ -530,11 +530,95 @@ Benches slower on the redrawn core
 ----------------------------------
 
 On the redrawn core ``startup`` took 7.1 CPU-minutes at tt and ``dac_ramp``
-5.2, against 3.3 each on the earlier core, and ``make signoff`` took about
-33 minutes on eight cores, above the 30-minute aim of CI. The redrawn core
-adds 88 NMOS decoupling units and about twice the extracted wiring
-capacitance (1,590 fF against 757 fF) to every transient and operating
-point. The new times were measured with ten benches at once on eight cores,
-which inflates them, and the two causes were not measured apart. Not fixed
-yet: fewer and larger decoupling units would cut the device count. Best
-figure: the times above.
+5.2, against 3.3 each on the earlier core, and a later CI run on an idle
+host of the same kind ended in SIGNOFF FAIL, because every ``startup`` run
+passed the bench's 10-minute time-out with eight runs at once. Three causes
+were found. The 88 decoupling units of five fingers became 440 PSP devices
+of the extraction's 640, the start-up transient was capped at 1 ns steps
+over the whole search and carried a 100 ns tone (7,762 of its 19,462 time
+points), and ``dac_ramp`` solved 65 fresh operating points. The decoupling
+is now two devices of 20 fingers (240 devices in all), the transient steps
+at up to 5 ns with a 32 ns tone, and ``dac_ramp`` is one DC sweep. Best
+after the fix, on the same host at tt: ``startup`` 120 CPU-seconds against
+354 and ``dac_ramp`` 22 against 254, with the same code, cycles and
+currents (README, Run time).
+
+Ten-finger decoupling too resistive
+-----------------------------------
+
+The first redraw of the decoupling used ten fingers a plate at the widest
+finger that LU.b allows (36 um), which needs l = 2.45 um for the same gate
+area. Channel resistance grows with the square of the length, so the
+decoupling had 0.63 ohm at 2.44 GHz, S21 fell 0.22 dB at tt and the package
+bench's S11 rose 1 dB. Twenty fingers a plate at l = 1.2 um give 0.345 ohm
+(``make decap-ac``, capacitance-only extraction). Best after the fix: S21
+0.11 dB below the 88 units at tt, every package row met.
+
+Decoupling resistance not simulated
+-----------------------------------
+
+The 88 decoupling units had no ``rfmode``, so the model carried neither gate
+nor channel resistance and the decoupling read 5 milliohm at 2.44 GHz. The
+new devices carry ``rfmode=1`` like M1 and M2. The old units with
+``rfmode=1`` would have read 0.18 ohm. Best after the fix: 0.345 ohm (c) and
+0.465 ohm (rc) at 2.44 GHz, S21 at least 13.67 dB over the corners.
+
+Sense joints unequal
+--------------------
+
+Rref's two segments were joined on Metal2 with two Via1 cuts at each head
+(21.1 ohm) and Rrep's on Metal1 (10.9 ohm), so with wire resistance the REF
+side had 10 ohm more in series and the crossing current read +0.37% high.
+Both are now joined alike on Metal2 with equal length and cuts, and leave
+through identical pads. Best after the fix: 36.04 ohm of series wiring for
+Rref against 36.01 ohm for Rrep (``make rc-check``).
+
+Replica stack wiring
+--------------------
+
+S2R had 9.8 ohm and S2RD 30.2 ohm of wiring, which lowered M1r's drain by
+about 6 mV with wire resistance and moved the crossing current by +0.43%.
+S2R now runs on a wide Metal2 bar and a Metal4 riser, S2RD on TopMetal2 with
+12 TopVia2 cuts at each end, and M1r's drain stubs carry four Via1 cuts.
+Best after the fix: 3.0 and 3.1 ohm, M1r's drain 0.92 mV lower from this
+wiring, crossing current within 0.02% of the capacitance-only figure at
+every corner (``make rc-check``). Interpolated to the crossing, M1r's drain
+still reads 1.15 mV (tt) and 1.22 mV (ff_hot) lower with resistance, so the
+1 mV aim is missed by the part that the higher rc code adds. The cause of
+that part was not isolated.
+
+Quadratic noise post-processing
+-------------------------------
+
+``benches/noise_post.py`` grouped the noise sources by testing every pair of
+names, so the rc noise table (37,526 sources) ran 5.9 CPU-minutes without
+finishing. Each name is now looked up by its heads in a dictionary. Best
+after the fix: 1.1 CPU-seconds on the rc table, the same NF and
+contributors, and a test that counts calls on generated tables.
+
+Mismatch draw stopped by the replica's non-quasi-static model
+-------------------------------------------------------------
+
+A start-up mismatch draw at ss_hot (ngspice seed 1304) stopped at 7.760 us
+with "timestep too small", during the comparator's last firing. Kickback
+pulled REP and REF down by about 40 mV, and in one 40 ps step the internal
+non-quasi-static states of all ten M1r units jumped, with no fast change at
+any of M1r's terminals. One unit's states then ran away, driving S2RD to
+-15.5 V and S2R to -3.25 V. This is a numerical runaway of the kit's NQS
+model, which ``rfmode=1`` selects, not a circuit event, and no tolerance was
+changed. M1r and M2r carry only DC, and their DC model is the same without
+``rfmode``, so they now leave it out. The kit draws different mismatch
+values for an instance without ``rfmode``, so after the fix seed 1304 is a
+new draw for the replica's devices. Best after the fix: the draw runs
+through at -1.04%, code 40, 23.5 cycles on this design
+(``make draw-ss-hot-1304``, extracted core), and REP and S2R settle as in
+``doc/firing_ss_hot_1304.png``.
+
+DAC code sweep with KLU
+-----------------------
+
+A single DC sweep of the code with KLU took ``dac_ramp`` to 40 CPU-seconds at
+tt with the same figures, but KLU could not solve code 50 at ff_cold, and on
+the redrawn decoupling it failed the first operating point there. The bench
+sweeps without KLU, in Gray order so that each step flips one bit. Best
+after the fix: 22 CPU-seconds at tt, every corner solved.
