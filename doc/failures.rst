@@ -539,8 +539,8 @@ over the whole search and carried a 100 ns tone (7,762 of its 19,462 time
 points), and ``dac_ramp`` solved 65 fresh operating points. The decoupling
 is now two devices of 20 fingers (240 devices in all), the transient steps
 at up to 5 ns with a 32 ns tone, and ``dac_ramp`` is one DC sweep. Best
-after the fix, on the same host at tt: ``startup`` 120 CPU-seconds against
-354 and ``dac_ramp`` 22 against 254, with the same code, cycles and
+after the fix, on the same host at tt: ``startup`` 106 CPU-seconds against
+354 and ``dac_ramp`` 37 against 254, with the same code, cycles and
 currents (README, Run time).
 
 Ten-finger decoupling too resistive
@@ -621,4 +621,5 @@ A single DC sweep of the code with KLU took ``dac_ramp`` to 40 CPU-seconds at
 tt with the same figures, but KLU could not solve code 50 at ff_cold, and on
 the redrawn decoupling it failed the first operating point there. The bench
 sweeps without KLU, in Gray order so that each step flips one bit. Best
-after the fix: 22 CPU-seconds at tt, every corner solved.
+after the fix: 37 CPU-seconds at tt, every corner solved, and 341 s of wall
+time at ff_cold against 389 s in binary order.

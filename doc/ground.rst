@@ -250,7 +250,10 @@ the package bench with Ls, coil and VSSLS wire together, at 2.55 nH and
      - -15.0 dB (ff_hot)
      - 15.08 dB (ff_hot)
 
-Every row holds, so Ls (coil and VSSLS wire) may lie anywhere from 2.55 to
+The table was made before the VDDRF decoupling was redrawn. On this design
+``make signoff`` gives a least K of 1.416 (ss_cold) to 1.834 (ff_hot) at
+2.55 nH, 1.363 to 1.755 at 3.0 nH and 1.313 to 1.675 at 3.45 nH (extracted
+core, capacitance only). Every row holds, so Ls (coil and VSSLS wire) may lie anywhere from 2.55 to
 3.45 nH. The worst S11 moves toward the limit at the low end, and the least K
 falls slowly toward the high end. Values outside this range were not run
 with this bench.

@@ -199,11 +199,11 @@ must be paid for elsewhere.
 ========== ========= =======
 Layer      Density   Maximum
 ========== ========= =======
-Activ      5.47%     55%
-Metal1     3.58%     60%
-Metal2     5.57%     60%
-Metal3     5.09%     60%
-Metal4     3.94%     60%
+Activ      4.54%     55%
+Metal1     1.83%     60%
+Metal2     6.57%     60%
+Metal3     7.68%     60%
+Metal4     4.12%     60%
 Metal5     59.19%    60%
 TopMetal1  56.25%    70%
 TopMetal2  2.51%     70%
@@ -249,8 +249,8 @@ Checks
 ------
 
 These were run on the final GDS: ``signoff run signoff/lna_core.toml -j 2``
-(SIGNOFF PASS: DRC and LVS pass with an area of 71,038 um2, core_s21 is 13.82
-to 16.18 dB over the five corners, least at ff_hot, on the capacitance-only
+(SIGNOFF PASS: DRC and LVS pass with an area of 71,038 um2, core_s21 is 13.68
+to 16.05 dB over the five corners, least at ff_hot, on the capacitance-only
 extraction, and the replica drain fault in
 ``tests/cases/layout_bug_replica_drain.patch`` fails LVS, so the fault check
 passes), ``make layout-rules`` (every count 0), and the antenna and density
@@ -274,10 +274,10 @@ calls, because the post's sorting of contributors had not finished on the
 rc table after 15 minutes.
 
 =======
-tt     rc         14.88    2.70    -14.0            1.88
-tt     c          15.26    2.55    -13.3            1.69
-ff_hot rc         13.44    3.31    -15.4            2.23
-ff_hot c          13.81    3.14    -14.6            2.01
+tt     rc         14.77    2.70    -14.0            1.96
+tt     c          15.15    2.55    -13.4            1.76
+ff_hot rc         13.29    3.31    -15.4            2.33
+ff_hot c          13.67    3.14    -14.7            2.11
 ====== ========== ======== ======= ================ =======
 
 Wire resistance costs 0.38 dB of S21 and 0.15 to 0.17 dB of NF at both

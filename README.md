@@ -51,9 +51,7 @@ stay schematics.
 
 The table below is written by `tools/datasheet_table.py` from the values of
 `signoff run signoff/lorikeet_rx.toml` as `make signoff` runs it on this
-design, with the two `model` rows from `signoff sim signoff/lorikeet_rx.toml
-model` at the five corners, because that run was made before the model took
-the redrawn core's wiring couplings (`doc/failures.rst`). The core is its extracted layout (capacitance only); the DAC, the
+design (SIGNOFF PASS). The core is its extracted layout (capacitance only); the DAC, the
 comparator, the std cells and the off-core coils are schematics, and the
 search runs in Icarus. Min and max are over the corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and
@@ -63,37 +61,37 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 13.84 | 15.29 | 16.2 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.128 | 2.551 | 3.141 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.97 | -13.42 | -11.56 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.552 | 1.703 | 2.024 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.68 | 15.15 | 16.05 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.123 | 2.547 | 3.139 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.92 | -13.41 | -11.58 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.6 | 1.763 | 2.107 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0337 | 0.4431 | 0.4431 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -3.082 |  | 2.812 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0336 | 0.4434 | 0.4434 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.7236 |  | 3.442 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
 | Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
 | Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.59 | 14.59 | 14.59 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.59 | 15.55 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.305 | -0.161 | -0.078 | dB | `model`, 5 runs | model against extracted core | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.57 | 14.57 | 14.57 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.15 | 14.57 | 15.53 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.187 | -0.064 | -0.003 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.551 | 2.551 | 2.551 | dB | `noise`, tt | extracted core | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.547 | 2.547 | 2.547 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
 | Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 27 |  | 40 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.373 | 1.5 | 1.764 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| S21 at 2.44 GHz after calibration with the package model | at least 11 | 14.01 | 15.45 | 16.47 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -19.72 | -16.32 | -13.67 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.417 |  | 1.829 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.327 |  | 1.694 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.53 | 15.13 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 31 |  | 42 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.363 | 1.49 | 1.755 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.92 | 15.38 | 16.39 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.94 | -15.64 | -13.05 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.416 |  | 1.833 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.313 |  | 1.675 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.49 | 15.09 | 15.88 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
@@ -103,10 +101,10 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 | Antenna markers of the kit's deck on the drawn core, one thread | at most 0 | 0 | 0 | 0 |  | `layout_antenna`, once | drawn core | met |
 <!-- end of results table -->
 
-`signoff run signoff/lna_core.toml` in the same CI run passes the drawn core:
-DRC clean, LVS match, core_s21 from 13.84 dB (ff_hot) to 16.20 dB (ff_cold)
+`signoff run signoff/lna_core.toml` in the same run passes the drawn core:
+DRC clean, LVS match, core_s21 from 13.68 dB (ff_hot) to 16.05 dB (ff_cold)
 with its own trim search, and the planted layout fault caught. The core is
-272.7 x 261.2 um (71,229 um2) with 1,590 fF of extracted wiring capacitance,
+272.7 x 260.5 um (71,038 um2) with 1,312 fF of extracted wiring capacitance,
 and the kit's antenna deck finds no marker on it (row `layout_antenna`). The planted faults
 of `signoff/lorikeet_rx.toml` are caught as well: the VB2 resistor a tenth
 long (row `s21`), L1 typed in pH (row `model_gain`, on the model's S21) and
@@ -119,20 +117,25 @@ CI extracts the core with capacitance only. `make rc-check` (outside CI,
 specification's RF rows on that netlist at the five corners with
 `signoff run signoff/offline/lna_core_rc.toml` (SIGNOFF PASS), and compares
 it with the capacitance-only run. Each cell gives c / rc (extracted core; the
-DAC, the comparator, the std cells and the coils as schematics):
+DAC, the comparator, the std cells and the coils as schematics). The run was
+made on this layout before M1r and M2r lost `rfmode`, which leaves their DC
+model unchanged (`doc/rc_check.rst`):
 
-| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) |
-|---|---|---|---|---|---|---|
-| tt | 15.29 / 14.94 | 2.55 / 2.70 | -13.4 / -14.0 | 1.70 / 1.89 | 35 / 38 | 1.507 / 1.513 |
-| ss_cold | 15.85 / 15.54 | 2.13 / 2.26 | -12.5 / -12.9 | 1.55 / 1.72 | 40 / 44 | 1.497 / 1.511 |
-| ss_hot | 13.93 / 13.59 | 3.09 / 3.25 | -16.0 / -16.4 | 1.87 / 2.08 | 38 / 41 | 1.501 / 1.510 |
-| ff_cold | 16.20 / 15.86 | 2.16 / 2.29 | -11.6 / -12.2 | 1.64 / 1.82 | 30 / 34 | 1.502 / 1.517 |
-| ff_hot | 13.84 / 13.48 | 3.14 / 3.30 | -14.6 / -15.4 | 2.02 / 2.25 | 31 / 35 | 1.502 / 1.520 |
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) | Crossing current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.15 / 14.77 | 2.55 / 2.70 | -13.4 / -14.0 | 1.76 / 1.96 | 35 / 37 | 1.507 / 1.503 | 1.5073 / 1.5072 |
+| ss_cold | 15.72 / 15.39 | 2.13 / 2.26 | -12.4 / -12.8 | 1.60 / 1.77 | 40 / 43 | 1.497 / 1.501 | 1.5053 / 1.5052 |
+| ss_hot | 13.80 / 13.44 | 3.09 / 3.26 | -15.9 / -16.4 | 1.93 / 2.15 | 38 / 40 | 1.501 / 1.500 | 1.5070 / 1.5070 |
+| ff_cold | 16.04 / 15.67 | 2.16 / 2.29 | -11.6 / -12.2 | 1.70 / 1.89 | 30 / 33 | 1.502 / 1.507 | 1.5090 / 1.5087 |
+| ff_hot | 13.67 / 13.29 | 3.14 / 3.31 | -14.7 / -15.4 | 2.11 / 2.33 | 31 / 34 | 1.502 / 1.510 | 1.5107 / 1.5106 |
 
-At tt and ff_hot, rc lies 0.35 dB below c in S21 (aim within 0.5 dB) and
-0.15 to 0.16 dB above it in NF (aim within 0.3 dB). With resistance the
-search ends 3 to 4 codes higher and the core current reads about 1% more,
-a shift whose cause has not been isolated. `tools/net_resistance.py` gives
+At tt and ff_hot, rc lies 0.38 dB below c in S21 (aim within 0.5 dB) and
+0.15 to 0.17 dB above it in NF (aim within 0.3 dB). The crossing current is
+the core current interpolated to REP = REF between the trim code and its
+neighbour. With resistance the search still ends 2 or 3 codes higher, but the
+crossing currents of the two extractions agree within 0.02% at every corner
+(aim 0.2%), because Rref and Rrep are joined alike and the replica's S2R and
+S2RD wiring is wide (`doc/failures.rst`). `tools/net_resistance.py` gives
 the effective resistance of each path on the same rc netlist, with the device
 terminals of each end tied:
 
@@ -140,40 +143,96 @@ terminals of each end tied:
 |---|---|---|
 | G1 pin to M1's gates, C2 to M1's gates | 1.08, 1.28 | 1.5 |
 | C4 to M2's gates (g2) | 1.25 | 1.5 |
-| S1, D1, S2 and D2 pins to their devices | 0.63, 0.60, 0.33, 0.39 | 1 |
-| C4 to M1's drains, C5 to M2's drains, C3 to M2's sources, C5 to C6 | 0.74, 0.49, 0.31, 0.16 | 1 |
+| S1, D1, S2 and D2 pins to their devices | 0.64, 0.60, 0.33, 0.39 | 1 |
+| C4 to M1's drains, C5 to M2's drains, C3 to M2's sources, C5 to C6 | 0.74, 0.48, 0.31, 0.16 | 1 |
 | RFIN and PADG pins to C0, RFOUT pin to C5 and C6 | 0.00, 0.09, 0.04 | 1 |
-| VSS pin to the worst MIM plate, to M1's ties, to M2's ties | 0.18, 0.18, 0.24 | 0.5 |
+| VSS pin to the worst MIM plate, to M1's ties, to M2's ties | 0.20, 0.36, 0.26 | 0.5 |
+| Sense wiring in series with Rref and with Rrep | 36.04, 36.01 | equal |
+| RDR to M2r's sources (S2R), RDR to M1r's drains (S2RD) | 3.01, 3.08 | |
 
 ### Run time
 
-CPU-minutes of each bench at one corner (tt), measured with `/usr/bin/time`
-on `signoff sim signoff/lorikeet_rx.toml BENCH --corner tt --samples 0`,
-before and after the RF layout and the package bench:
+The host is an 8-core AMD EPYC virtual machine (`lscpu` gives no more
+detail). CPU time is user plus system from `/usr/bin/time`. Each bench was
+run at tt with `signoff sim signoff/lorikeet_rx.toml BENCH --corner tt
+--samples 0`, two benches at a time, on the design before these changes
+(`6468192`) and on this design, with other runs on the machine both times:
 
-| Bench | Before | After | Note |
+| Bench | Before (CPU-s) | After (CPU-s) | After / before | Runs in CI |
+|---|---|---|---|---|
+| `startup` | 354.5 | 105.9 | 30% | 15 |
+| `dac_ramp` | 253.9 | 37.5 | 15% | 15 |
+| `sp` | 35.6 | 28.1 | 79% | 10 (5 and the VB2 fault's 5) |
+| `noise` | 60.2 | 26.8 | 45% | 5 |
+| `sp_package` | 106.5 | 87.5 | 82% | 15 (three Ls values at 5 corners) |
+| `model` | 65.1 | 51.3 | 79% | 10 (5 and the L1 fault's 5) |
+| `comparator` | 6.5 | 5.6 | 86% | 15 |
+
+Three changes make the difference. The VDDRF decoupling is two devices of
+20 fingers, so the extraction holds 240 devices, not 640 (`doc/layout.rst`).
+The start-up transient steps at up to 5 ns, where a 1 ns cap gave the same
+code, currents and gain at tt, and its tone lasts 36 ns, not 100 ns (the gain
+is read over the last 49 cycles). `dac_ramp` is one DC sweep of the code in
+Gray order, not 65 fresh operating points. The noise post script is linear
+in the number of sources (`doc/rc_check.rst`).
+
+The whole CI (`.ci/run` on a clean clone with an empty HOME, CI=true) took
+210.6 CPU-minutes and 49.5 minutes before these changes, on this host with
+three other jobs running, and ended in SIGNOFF FAIL, because 10 of the 15
+`startup` runs stopped at the bench's 10-minute time-out (so the figure
+undercounts). `make signoff` on this design took 75.2 CPU-minutes and 13.6
+minutes on the same host, with both configurations SIGNOFF PASS, and the
+whole CI run on a clean clone took the figures given at the end of this
+section.
+
+Each bench's `minutes` in `signoff/lorikeet_rx.toml` is at least three times
+its longest wall time in that `make signoff` run, with eight runs at once,
+and the comment beside it records that wall time. A whole-circuit transient
+gets at least 20 minutes.
+
+Every row at tt before and after, from the CI run before these changes (the
+start-up rows, which timed out there, from the `startup` run of the table
+above) and from `make signoff` on this design:
+
+| Row | Before | After | Change |
 |---|---|---|---|
-| `sp` | 0.41 | 0.76 |  |
-| `noise` | 0.43 | 1.23 |  |
-| `sp_package` | not present | 2.42 | three runs: Ls at 3.0, 2.55 and 3.45 nH |
-| `startup` | 3.32 | 7.08 |  |
-| `dac_ramp` | 3.33 | 5.20 |  |
-| `comparator` | 0.13 | 0.12 |  |
-| `model` | 0.87 | 1.50 |  |
-| `layout_rules` | 0.03 | 0.02 | once, no corner |
-| `layout_antenna` | not present | 0.11 | once, no corner |
-| `sar_tb` | 0.02 | 0.02 | once, no corner |
+| `s21` | 15.290 dB | 15.153 dB | -0.137 dB |
+| `nf` | 2.551 dB | 2.547 dB | -0.004 dB |
+| `s11` | -13.421 dB | -13.408 dB | +0.013 dB |
+| `rollett_k` | 1.703 | 1.763 | +0.060 |
+| `cal_cycles` | 23.502 | 23.502 | 0 |
+| `bias_error` | +0.4431% | +0.4434% | +0.0003% |
+| `bias_error_precal` | -1.5458% | -1.5456% | +0.0002% |
+| `power` | 2.4111 mW | 2.4111 mW | 0 |
+| `function_tt`, `function` (tone gain) | 14.594 dB | 14.571 dB | -0.023 dB |
+| `final_code` | 35 | 35 | 0 |
+| `model_s21` | -0.161 dB | -0.064 dB | +0.097 dB |
+| `model_gain` | 15.130 dB | 15.089 dB | -0.041 dB |
+| `nf_stretch` | 2.551 dB | 2.547 dB | -0.004 dB |
+| `dac_monotonic`, `comparator_errors` | 1, 0 | 1, 0 | 0 |
+| `rollett_k_package` | 1.4995 | 1.4904 | -0.009 |
+| `s21_package` | 15.454 dB | 15.382 dB | -0.072 dB |
+| `s11_package` | -16.321 dB | -15.637 dB | +0.684 dB |
+| `rollett_k_package_ls_low` | 1.5504 | 1.5515 | +0.001 |
+| `rollett_k_package_ls_high` | 1.4452 | 1.4294 | -0.016 |
+| `bias_error_mismatch` (10 samples) | -3.08% to +2.81% | -0.72% to +3.44% | new draws |
+| `final_code_mismatch` (10 samples) | 27 to 40 | 31 to 42 | new draws |
+| logic, layout and antenna rows | as before | as before | 0 |
 
-The "before" column was measured one bench at a time on an idle machine
-with the core drawn before the RF layout. The "after" column was measured on
-this design with all ten benches started at once on eight cores beside a
-two-tone run, which inflates CPU time; `sp` read 0.41 and 0.76 CPU-minutes
-in the two conditions. `startup` at 7.0 CPU-minutes and `dac_ramp` at 5.2
-are above the 3-minute budget of a `startup` run, partly from the load and
-partly from the 88 NMOS decoupling units and the larger extracted netlist,
-which were not measured apart (`doc/failures.rst`). `sar_flow` was not
-timed. The last landed CI run took 1212 s on 8 cores; `make signoff` on this
-design took about 33 minutes with one core taken by `make iip3`.
+The trim code, the cycle count, the currents, the power, NF and the tone's
+gain hold within their aims (0.05 dB, 0.1%). S21, K and the package bench's
+S11 move further, because the decoupling now carries its gate and channel
+resistance (`rfmode=1`, 0.35 ohm at 2.44 GHz), which the 88 units as
+simulated before did not: on the old layout, `rfmode=1` alone moved S21 by
+-0.05 dB and K by +0.025, and the redrawn devices by -0.11 dB and +0.068.
+The wider replica wiring adds 45 fF to the extraction and takes a further
+0.03 dB of S21. The model leaves the decoupling ideal, so `model_s21` moves
+by the transistors' change. The mismatch samples are new draws, because the kit gives a device
+without `rfmode` other mismatch values for the same seed, and the
+decoupling's devices changed, so the two columns are not a comparison. The
+"before" mismatch figures are those of the landed run of the earlier README,
+because five of the ten samples timed out in the CI run before these
+changes.
 
 ### Runs outside CI
 
@@ -182,9 +241,10 @@ core drawn before the RF layout and were not rerun on the redrawn one.
 
 | Run | Result | Record |
 |---|---|---|
-| `make rc-check` | every RF row met with wire resistance at five corners, table above | `doc/layout.rst` | the core's floorplan, wiring, matching, density, antennas and current density |
-| `doc/rc_check.rst` |
-| `make ground-sweep` | earlier core: load on the board's ground, K at least 1 up to 0.4 nH in VSS at five corners, 0.3 nH kept as the limit | `doc/ground.rst` |
+| `make rc-check` | every RF row met with wire resistance at five corners, crossing currents of c and rc within 0.02%, table above; 56.8 CPU-minutes | `doc/rc_check.rst` |
+| `make decap-ac` | VDDRF decoupling 42.1 pF and 0.36 ohm at 0.55 GHz, 40.3 pF and 0.35 ohm at 2.44 GHz (c), 0.47 ohm at 2.44 GHz (rc) | `doc/layout.rst` |
+| `make ground-sweep` | load on the board's ground: K at least 1.059 up to 0.5 nH in VSS at five corners, 0.3 nH kept as the limit (S22 -11.4 dB); 38.7 CPU-minutes | `doc/ground.rst` |
+| `make draw-ss-hot-1304` | the start-up draw that stopped now runs through: -1.04%, code 40, 23.5 cycles | `doc/failures.rst` |
 | `make iip3` | earlier core: IIP3 -14.20 dBm at tt, IM3 slope 3.05 (stretch limit -15 dBm) | `doc/iip3.rst` |
 | `make mismatch-ss-cold` | earlier core: 10 samples at ss_cold, -2.52% to +4.58%, codes 35 to 52 | this page |
 | `make mismatch-ff-hot` | earlier core: 10 samples at ff_hot, -2.57% to +3.48%, codes 27 to 40 | this page |
@@ -195,6 +255,21 @@ core drawn before the RF layout and were not rerun on the redrawn one.
 | `make crossings` | earlier core: every limit met at nine crossings | `doc/crossings.rst` |
 | `make input-network` | earlier core: built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
 | `make iref-late` | earlier core: RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
+
+Beyond CI's ten samples at tt, these start-up draws were run on this design
+(extracted core, search co-simulated). `make draw-ss-hot-1304` runs the
+ss_hot draw with ngspice seed 1304, which stopped before M1r and M2r lost
+`rfmode` (`doc/failures.rst`), and `signoff sim signoff/lorikeet_rx.toml
+startup --corner ss_hot,ff_cold --samples 3 --seed 13 -j 4` the others:
+
+| Corner | Seed | Core current error | Code | Cycles |
+|---|---|---|---|---|
+| ss_hot | 1304 | -1.04% | 40 | 23.5 |
+| ss_hot | 130001, 130002, 130003 | -1.89%, +0.54%, +1.53% | 30, 44, 44 | 23.5 |
+| ff_cold | 130001, 130002, 130003 | -2.65%, +0.51%, +1.45% | 20, 37, 37 | 23.5 |
+
+Every draw ran through. On the branch that mended the stop, before the
+decoupling was redrawn, seeds 11 and 12 at ss_hot gave +4.24% and -1.55%.
 
 The two mismatch runs were made with `signoff sim signoff/lorikeet_rx.toml
 startup --corner ss_cold --samples 10 -j 2 --out build/mismatch-ss-cold`,
@@ -211,7 +286,7 @@ earlier core), so every RF row is judged on the extraction.
 
 ![S21, S11 and S22 of the extracted core at the five corners](doc/sparams.png)
 
-The plot is made by `make plots` from the CI run above (extracted core,
+The plot is made by `make plots` from the `make signoff` run above (extracted core,
 bench `sp`). The datasheet holds the other curves.
 
 The one row that CI does not judge is the stretch row `iip3`, whose
@@ -321,6 +396,9 @@ Results.
 | `tools/antenna.py` | the kit's antenna deck on GDS cells, markers counted by rule (`make layout-antenna`, bench `layout_antenna`) |
 | `tools/net_resistance.py` | effective resistance of each RF path of the core from an rc netlist (`make rc-check`) |
 | `tools/rc_compare.py` | the capacitance-only and rc runs of the core side by side (`make rc-check`) |
+| `signoff/offline/decap_ac.toml`, `decap_ac_rc.toml` | the VDDRF decoupling's impedance on the extracted core, c and rc (`make decap-ac`, bench `benches/decap_ac.sp`) |
+| `tools/draw.py` | one start-up mismatch draw from signoff's own sample deck with another ngspice seed (`make draw-ss-hot-1304`) |
+| `tools/plot_firing.py` | REP and S2R around a comparator firing from two start-up records (`doc/firing_ss_hot_1304.png`) |
 | `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |
 | `doc/datasheet.md` | the datasheet |

@@ -106,9 +106,9 @@ Use a bumped ground, or down-bonds of 0.5 nH or less, of which three give
 
 | Load returned on | VSS to the board | Ls | Least K from 0.1 to 10 GHz | Worst S22 in band | Run |
 |---|---|---|---|---|---|
-| the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.37 (ss_cold) to 1.76 (ff_hot), 1.50 at tt | -11.1 dB (ss_cold) | row `rollett_k_package`, redrawn core |
-| the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.83 (ff_hot) | -11.6 dB (ss_cold) | row `rollett_k_package_ls_low`, redrawn core |
-| the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.33 (ss_cold) to 1.69 (ff_hot) | -10.7 dB (ss_cold) | row `rollett_k_package_ls_high`, redrawn core |
+| the macro's VSS | 1 nH, 0.5 ohm | 3.0 nH | 1.36 (ss_cold) to 1.75 (ff_hot), 1.49 at tt | -11.2 dB (ss_cold) | row `rollett_k_package`, redrawn core |
+| the macro's VSS | 1 nH, 0.5 ohm | 2.55 nH | 1.42 (ss_cold) to 1.83 (ff_hot) | -11.7 dB (ss_cold) | row `rollett_k_package_ls_low`, redrawn core |
+| the macro's VSS | 1 nH, 0.5 ohm | 3.45 nH | 1.31 (ss_cold) to 1.68 (ff_hot) | -10.7 dB (ss_cold) | row `rollett_k_package_ls_high`, redrawn core |
 | the board's ground | 0.1 nH, 0.05 ohm | 3.0 nH | 1.40 (ss_cold) | -13.2 dB (ss_cold) | `make ground-sweep` |
 | the board's ground | 0.3 nH, 0.15 ohm | 3.0 nH | 1.14 (ss_cold) | -11.4 dB (ff_hot) | `make ground-sweep` |
 | the board's ground | 0.5 nH, 0.25 ohm | 3.0 nH | 1.06 (ss_cold) | -9.5 dB (ff_hot) | `make ground-sweep` |
@@ -128,8 +128,7 @@ VDDRF decoupling must stay at 30 pF or more for these figures to hold
 
 The table is written by `tools/datasheet_table.py` from the values of the
 run `signoff run signoff/lorikeet_rx.toml` made by `make signoff` on this
-design, with the `model` rows from `signoff sim signoff/lorikeet_rx.toml
-model` at the five corners. Min and max
+design (SIGNOFF PASS). Min and max
 are taken over the five corners, or over the mismatch samples where the row
 has them. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.08 V, 85 C), with the
@@ -141,37 +140,37 @@ schematic", because some of its blocks are schematics.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 13.84 | 15.29 | 16.2 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.128 | 2.551 | 3.141 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.97 | -13.42 | -11.56 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.552 | 1.703 | 2.024 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.68 | 15.15 | 16.05 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.123 | 2.547 | 3.139 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.92 | -13.41 | -11.58 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.6 | 1.763 | 2.107 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0337 | 0.4431 | 0.4431 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -3.082 |  | 2.812 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0336 | 0.4434 | 0.4434 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.7236 |  | 3.442 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
 | Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
 | Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.59 | 14.59 | 14.59 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.59 | 15.55 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.305 | -0.161 | -0.078 | dB | `model`, 5 runs | model against extracted core | met |
+| Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.57 | 14.57 | 14.57 | dB | `startup`, tt | extracted core, search co-simulated | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.15 | 14.57 | 15.53 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.187 | -0.064 | -0.003 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
 | Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
 | Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.551 | 2.551 | 2.551 | dB | `noise`, tt | extracted core | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.547 | 2.547 | 2.547 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
 | Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 27 |  | 40 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.373 | 1.5 | 1.764 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| S21 at 2.44 GHz after calibration with the package model | at least 11 | 14.01 | 15.45 | 16.47 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -19.72 | -16.32 | -13.67 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.417 |  | 1.829 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.327 |  | 1.694 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.53 | 15.13 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 31 |  | 42 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.363 | 1.49 | 1.755 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.92 | 15.38 | 16.39 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.94 | -15.64 | -13.05 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.416 |  | 1.833 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.313 |  | 1.675 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.49 | 15.09 | 15.88 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
@@ -218,10 +217,10 @@ Without a clock the search holds its reset code, 32.
 
 ![Calibration at tt](calibration.png)
 
-The start-up transient above is the `startup` bench at tt from the CI run
+The start-up transient above is the `startup` bench at tt from the `make signoff` run of the results table
 (extracted core, search co-simulated, made by `make plots`). The supplies
 ramp in 2 us, RST_N is released at 2.1 us, and a -40 dBm tone is applied for
-the last 100 ns.
+the last 36 ns.
 
 `make clock-range` runs the same bench at tt with the clock at 8, 4 and
 2 MHz. It was run on the extracted core drawn before the RF layout and was
@@ -301,17 +300,22 @@ wire resistance too and judges the RF rows on that netlist at five corners
 (`signoff/offline/lna_core_rc.toml`, SIGNOFF PASS). Each cell gives the
 capacitance-only figure, then the rc figure:
 
-| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) |
-|---|---|---|---|---|---|---|
-| tt | 15.29 / 14.94 | 2.55 / 2.70 | -13.4 / -14.0 | 1.70 / 1.89 | 35 / 38 | 1.507 / 1.513 |
-| ss_cold | 15.85 / 15.54 | 2.13 / 2.26 | -12.5 / -12.9 | 1.55 / 1.72 | 40 / 44 | 1.497 / 1.511 |
-| ss_hot | 13.93 / 13.59 | 3.09 / 3.25 | -16.0 / -16.4 | 1.87 / 2.08 | 38 / 41 | 1.501 / 1.510 |
-| ff_cold | 16.20 / 15.86 | 2.16 / 2.29 | -11.6 / -12.2 | 1.64 / 1.82 | 30 / 34 | 1.502 / 1.517 |
-| ff_hot | 13.84 / 13.48 | 3.14 / 3.30 | -14.6 / -15.4 | 2.02 / 2.25 | 31 / 35 | 1.502 / 1.520 |
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) | Crossing current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.15 / 14.77 | 2.55 / 2.70 | -13.4 / -14.0 | 1.76 / 1.96 | 35 / 37 | 1.507 / 1.503 | 1.5073 / 1.5072 |
+| ss_cold | 15.72 / 15.39 | 2.13 / 2.26 | -12.4 / -12.8 | 1.60 / 1.77 | 40 / 43 | 1.497 / 1.501 | 1.5053 / 1.5052 |
+| ss_hot | 13.80 / 13.44 | 3.09 / 3.26 | -15.9 / -16.4 | 1.93 / 2.15 | 38 / 40 | 1.501 / 1.500 | 1.5070 / 1.5070 |
+| ff_cold | 16.04 / 15.67 | 2.16 / 2.29 | -11.6 / -12.2 | 1.70 / 1.89 | 30 / 33 | 1.502 / 1.507 | 1.5090 / 1.5087 |
+| ff_hot | 13.67 / 13.29 | 3.14 / 3.31 | -14.7 / -15.4 | 2.11 / 2.33 | 31 / 34 | 1.502 / 1.510 | 1.5107 / 1.5106 |
+
+The crossing current is the core current interpolated to REP = REF between
+the trim code and its neighbour. The two extractions agree on it within
+0.02% at every corner, so wire resistance does not move the calibrated
+current (`doc/rc_check.rst`).
 
 The effective resistance from a pin to its devices, all tied, is 1.08 ohm on
 G1 and 1.25 ohm from C4 to M2's gates, at most 0.74 ohm on every other RF
-path, and at most 0.24 ohm from the VSS pin to any MIM plate or tie ring
+path, and at most 0.36 ohm from the VSS pin to any MIM plate or tie ring
 (`tools/net_resistance.py` on the same rc netlist). Every DC path carries
 half of the kit's current limit at 105 C or less (`doc/layout.rst`).
 
@@ -323,21 +327,21 @@ block.
 
 | Layer | Density on the core | Maximum |
 |---|---|---|
-| Metal1 to Metal4 | 3.5% to 5.3% | 60% |
-| Metal5 | 58.9% | 60% |
-| TopMetal1 | 56.0% | 70% |
-| TopMetal2 | 0% | 70% |
-| Activ | 5.5% | 55% |
+| Metal1 to Metal4 | 1.8% to 7.7% | 60% |
+| Metal5 | 59.2% | 60% |
+| TopMetal1 | 56.3% | 70% |
+| TopMetal2 | 2.5% | 70% |
+| Activ | 4.5% | 55% |
 
-Metal5 has 1.1 points of margin, so do not route the chip's Metal5 over the
+Metal5 has 0.8 points of margin, so do not route the chip's Metal5 over the
 core.
 
 ## Area and logic
 
 | Item | Figure | Source |
 |---|---|---|
-| Drawn core `lna_core` | 272.7 um x 261.2 um, 71,229 um2 | `layout/lna_core.py`, `make layout`, area from signoff's LVS |
-| Core wiring capacitance | 1,590 fF | capacitance-only extraction by signoff (CI run) |
+| Drawn core `lna_core` | 272.7 um x 260.5 um, 71,038 um2 | `layout/lna_core.py`, `make layout`, area from signoff's LVS |
+| Core wiring capacitance | 1,312 fF | capacitance-only extraction by signoff (`make signoff`) |
 | Calibration logic, cells | 141 cells, 2,235 um2 of cell area | `make flow` (routed) |
 | Calibration logic, block | 135 um x 135 um, set by the kit's power ring | `make flow` |
 | Logic power at 4 MHz during a calibration | 7.6 uW | `make flow`, typical Liberty, 0.15 toggles a cycle on every net |
