@@ -181,9 +181,14 @@ The whole CI (`.ci/run` on a clean clone with an empty HOME, CI=true) took
 three other jobs running, and ended in SIGNOFF FAIL, because 10 of the 15
 `startup` runs stopped at the bench's 10-minute time-out (so the figure
 undercounts). `make signoff` on this design took 75.2 CPU-minutes and 13.6
-minutes on the same host, with both configurations SIGNOFF PASS, and the
-whole CI run on a clean clone took the figures given at the end of this
-section.
+minutes on the same host, with both configurations SIGNOFF PASS. The whole
+CI run on a clean clone of this design (`.ci/run` of commit `05554ae`,
+empty HOME, CI=true, the machine otherwise idle) took 72.9 CPU-minutes
+(4,322 s user and 55 s system) and 14.5 minutes on 8 cores, with 328 tests
+passed and SIGNOFF PASS for `signoff/lna_core.toml` and
+`signoff/lorikeet_rx.toml`: 35% of the run before, and under the 150
+CPU-minutes that keep CI within two hours on a 2-core host. Its figures
+equal those of the `make signoff` run behind the tables of this page.
 
 Each bench's `minutes` in `signoff/lorikeet_rx.toml` is at least three times
 its longest wall time in that `make signoff` run, with eight runs at once,
