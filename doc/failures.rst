@@ -623,3 +623,26 @@ the redrawn decoupling it failed the first operating point there. The bench
 sweeps without KLU, in Gray order so that each step flips one bit. Best
 after the fix: 37 CPU-seconds at tt, every corner solved, and 341 s of wall
 time at ff_cold against 389 s in binary order.
+
+Tone start seen late at ff_hot
+------------------------------
+
+The first cut of the start-up transient carried a 32 ns tone. At ff_hot one
+5 ns step crossed the tone's start, because the sine source sets no
+breakpoint there, so the post script found the start 3.1 ns late and
+refused the gain window as too short, and every start-up row at ff_hot gave
+no value. The tone now runs 36 ns, which leaves room for one whole step of
+lag before the 49-cycle window. Best after the fix: every start-up row met
+at the five corners (``make signoff``, tone gain 13.15 to 15.53 dB).
+
+Planted VB2 fault no longer caught
+----------------------------------
+
+With the crossing current added to the ``sp`` post script, the planted
+short of the VB2 resistor drove the search to code 0, where REP stays below
+REF at codes 0 and 1. The post script then stopped on a bracket without a
+crossing and printed no S21, so the fault's row gave no value and signoff
+counted no catch. A search pinned at code 0 or 63 on the side where the trim
+range has run out now prints its S-parameters and no crossing current, and
+any other bracket without a crossing still fails. Best after the fix: the
+fault is caught by row ``s21`` (``make signoff`` and the CI run).
