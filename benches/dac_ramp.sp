@@ -14,6 +14,7 @@ rsource rfin 0 50
 rload rfout 0 50
 vclk clk 0 0
 ven en 0 0
+vhold hold 0 0
 
 * code as one swept source, 0 to 63
 vcode code 0 0
@@ -29,7 +30,8 @@ bcode3 code3 0 v = v(vdd)*abs((floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(cod
 bcode4 code4 0 v = v(vdd)*abs((floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32)) - (floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64)))
 bcode5 code5 0 v = v(vdd)*(floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
 
-x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 lorikeet_rx_afe
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 hold
++ lorikeet_rx_afe
 
 .save v(vdd) v(code) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vvddrf)
 + v(x1.rep) v(x1.vb1) v(x1.vb2) v(x1.s2) v(x1.ref)

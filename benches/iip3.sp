@@ -31,6 +31,9 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 
+* sense supply on for the search, off after it as with TRACK low
+vhold hold 0 0
+
 * two tones of -45 dBm available each, in series behind 50 ohm, 50 ohm load
 vtone1 rf_source tone_mid sin(0 3.5566m 2.44g 0 0 0)
 vtone2 tone_mid 0 sin(0 3.5566m 2.441g 0 0 0)
@@ -43,7 +46,7 @@ rload rfout 0 50
 * halves the time of each step.
 .option method=trap klu
 
-x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 hold
 + lorikeet_rx_afe
 
 .control
@@ -80,6 +83,12 @@ op
 echo "code = $code"
 let core_ma = -1000 * i(vvddrf)
 print core_ma
+
+* sense supply off, as after calibration with TRACK low
+alter vhold dc = $supply
+op
+let hold_core_ma = -1000 * i(vvddrf)
+print hold_core_ma
 
 * -45 dBm, then -35 dBm
 * At -40 and -30 dBm the tones lost 0.5 dB to compression at the higher

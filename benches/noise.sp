@@ -31,6 +31,9 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 
+* sense supply on for the search, off after it as with TRACK low
+vhold hold 0 0
+
 * 50 ohm source and load, both noiseless
 * The source's own noise at 290 K is added below from the gain, because
 * ngspice 45 adds TNOM (27 C) to a resistor's temp parameter in .noise, so
@@ -39,7 +42,7 @@ vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 hold
 + lorikeet_rx_afe
 
 .control
@@ -77,6 +80,12 @@ echo "code = $code"
 let core_ma = -1000 * i(vvddrf)
 let vs2 = v(x1.s2)
 print core_ma vs2
+
+* sense supply off, as after calibration with TRACK low
+alter vhold dc = $supply
+op
+let hold_core_ma = -1000 * i(vvddrf)
+print hold_core_ma
 
 * output noise power in a 1 MHz band at 2.44 GHz, each source apart
 set sqrnoise

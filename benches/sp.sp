@@ -31,11 +31,14 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 
+* sense supply on for the search, off after it as with TRACK low
+vhold hold 0 0
+
 * RF ports, 50 ohm
 vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50
 vport2 rfout 0 dc 0 portnum=2 z0=50
 
-x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf 0 0 rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 hold
 + lorikeet_rx_afe
 
 .control
@@ -93,6 +96,12 @@ let core_ma = -1000 * i(vvddrf)
 let sense_mv = 1000 * (v(x1.rep) - v(x1.ref))
 let vs2 = v(x1.s2)
 print core_ma sense_mv vs2
+
+* sense supply off, as after calibration with TRACK low
+alter vhold dc = $supply
+op
+let hold_core_ma = -1000 * i(vvddrf)
+print hold_core_ma
 
 * S-parameters from 0.1 to 10 GHz in 10 MHz steps
 sp lin 991 0.1e9 10e9 0

@@ -50,6 +50,9 @@ vcode3 code3 vss 0
 vcode4 code4 vss 0
 vcode5 code5 vss 0
 
+* sense supply on for the search, off after it as with TRACK low
+vhold hold vss 0
+
 * RF ports, 50 ohm, the source on the board and the load as a mixer on the chip
 vport1 rfin_source 0 dc 0 ac 1 portnum=1 z0=50
 lrfin rfin_source rfin_wire {wire_l}
@@ -62,7 +65,7 @@ vport2 rfout load_return dc 0 portnum=2 z0=50
 rreturn_macro load_return vss {1m + 1g * load_on_board}
 rreturn_board load_return 0 {1m + 1g * (1 - load_on_board)}
 
-x1 vdd vddrf vss vssls rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5
+x1 vdd vddrf vss vssls rfin rfout iref clk en dec code0 code1 code2 code3 code4 code5 hold
 + lorikeet_rx_afe lg_wire={wire_l} ls_wire={wire_l * ls_scale} ls_scale={ls_scale} pad_c={pad_c}
 
 .control
@@ -121,6 +124,12 @@ let sense_mv = 1000 * (v(x1.rep) - v(x1.ref))
 let vs2 = v(x1.s2) - v(vss)
 let vss_mv = 1000 * v(vss)
 print core_ma sense_mv vs2 vss_mv
+
+* sense supply off, as after calibration with TRACK low
+alter vhold dc = $supply
+op
+let hold_core_ma = -1000 * i(vvddrf)
+print hold_core_ma
 
 * coils as ngspice built them, to show that the instance parameters arrive
 let lg_coil_nh = 1e9 * @l.x1.xind.llg[inductance]

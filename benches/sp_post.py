@@ -58,21 +58,23 @@ def read_trim(path):
     neighbour = last_value(text, "neighbour_code", path, int)
     neighbour_current = last_value(text, "neighbour_core_ma", path)
     neighbour_sense = last_value(text, "neighbour_sense_mv", path)
+    hold_current = last_value(text, "hold_core_ma", path)
     for value in (code, neighbour):
         if value not in CODES:
             raise rfmeas.MeasurementError(f"{path}: code {value} is outside 0 to 63")
-    for value in (current, neighbour_current):
+    for value in (current, neighbour_current, hold_current):
         if value <= 0:
             raise rfmeas.MeasurementError(f"{path}: core current {value} mA is not positive")
     # a search pinned at an end of the trim range has no crossing to interpolate
     if range_ran_out(code, sense, neighbour_sense):
         print(f"sp_post: the trim range ran out at code {code} (REP - REF {sense:g} mV), "
               "so no crossing current is printed", file=sys.stderr)
-        return dict(code=code, current=current, crossing_code=None, crossing_current=None)
+        return dict(code=code, current=current, hold_current=hold_current,
+                    crossing_code=None, crossing_current=None)
     crossing_code, crossing_current = crossing(code, current, sense, neighbour,
                                                neighbour_current, neighbour_sense)
-    return dict(code=code, current=current, crossing_code=crossing_code,
-                crossing_current=crossing_current)
+    return dict(code=code, current=current, hold_current=hold_current,
+                crossing_code=crossing_code, crossing_current=crossing_current)
 
 
 def range_ran_out(code, sense, neighbour_sense):
@@ -116,6 +118,7 @@ def main(argv):
     if trim is not None:
         print(f"trim_code = {trim['code']}")
         print(f"core_current_ma = {trim['current']:.4f}")
+        print(f"hold_current_ma = {trim['hold_current']:.4f}")
         if trim["crossing_current"] is not None:
             print(f"crossing_code = {trim['crossing_code']:.3f}")
             print(f"crossing_current_ma = {trim['crossing_current']:.4f}")

@@ -24,15 +24,19 @@ rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 rrst rst_source rst_n 100
 
+* tracking off
+vtrack track_source 0 0
+rtrack track_source track 100
+
 * -40 dBm at 2.44 GHz from 50 ohm for the last 36 ns, 50 ohm load
 vrf rf_source 0 sin(0 6.32m 2.44g {tone_start} 0 0)
 rrf rf_source rfin 50
 rload rfout 0 50
 
-x1 vdd vddrf 0 0 rfin rfout iref clk rst_n done lorikeet_rx
+x1 vdd vddrf 0 0 rfin rfout iref clk rst_n track done cal_fail lorikeet_rx
 
 * measured nodes only
-.save v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
+.save v(done) v(cal_fail) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
 + v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 
@@ -58,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup.dat v(done) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
+wrdata startup.dat v(done) v(cal_fail) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
 + v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 .endc

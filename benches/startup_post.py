@@ -18,6 +18,7 @@ SAMPLES_PER_CYCLE = 64
 
 # windows, after DONE and before the tone or the first firing
 SETTLE_AFTER_DONE = 250e-9
+SEARCH_TAIL = 500e-9
 GUARD_BEFORE_TONE = 25e-9
 PRECAL_WINDOW = 500e-9
 GUARD_BEFORE_FIRING = 10e-9
@@ -182,12 +183,18 @@ def measure(waves, clock_period=CLOCK_PERIOD, iref=IREF):
     figures["iref_pin_peak_v"] = float(np.max(iref_pin))
     figures["iref_pin_v"] = window_mean(time, iref_pin, start, stop)
 
-    # final code and replica headroom
+    # final code, failure flag and replica headroom
     figures["code"] = code_at(waves, supply, stop)
+    figures["cal_fail"] = int(np.interp(stop, time, column(waves, "v(cal_fail)")) > supply / 2)
+
+    # Read the replica's headroom at the end of the search, because the
+    # sense supply is off after DONE while TRACK is low.
+    tail_start = done_time - SEARCH_TAIL
+    tail_stop = done_time - GUARD_BEFORE_FIRING
     difference = column(waves, "v(x1.xafe.s2)") - column(waves, "v(x1.xafe.xcore.s2r)")
-    figures["vs2_minus_vs2r_mv"] = 1e3 * window_mean(time, difference, start, stop)
+    figures["vs2_minus_vs2r_mv"] = 1e3 * window_mean(time, difference, tail_start, tail_stop)
     drain = column(waves, "v(x1.xafe.rep)") - column(waves, "v(x1.xafe.xcore.s2r)")
-    figures["m2r_vds_mv"] = 1e3 * window_mean(time, drain, start, stop)
+    figures["m2r_vds_mv"] = 1e3 * window_mean(time, drain, tail_start, tail_stop)
     return figures
 
 
@@ -211,7 +218,7 @@ def main():
         return 1
 
     for name, value in figures.items():
-        if name == "code":
+        if name in ("code", "cal_fail"):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.4f}")

@@ -6,9 +6,12 @@ module sar_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       dec,
+  input  logic       track,
   output logic [5:0] code,
   output logic       en,
-  output logic       done
+  output logic       done,
+  output logic       hold,
+  output logic       cal_fail
 );
 
   localparam int unsigned SettleCycles = 4;
@@ -52,6 +55,8 @@ module sar_cal (
       code         <= ResetCode;
       en           <= 1'b0;
       done         <= 1'b0;
+      hold         <= 1'b0;
+      cal_fail     <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
@@ -77,8 +82,10 @@ module sar_cal (
               phase           <= 2'd0;
               code[bit_index] <= dec;
               if (bit_index == 3'd0) begin
-                state <= FINISHED;
-                done  <= 1'b1;
+                state    <= FINISHED;
+                done     <= 1'b1;
+                hold     <= ~track;
+                cal_fail <= ({code[5:1], dec} == 6'd0) || ({code[5:1], dec} == 6'd63);
               end else begin
                 code[bit_index - 3'd1] <= 1'b1;
                 bit_index              <= bit_index - 3'd1;
@@ -87,7 +94,7 @@ module sar_cal (
           endcase
         end
 
-        default: ;
+        default: hold <= ~track;
       endcase
     end
   end

@@ -1,6 +1,6 @@
 * bias_dac: reference mirror, 6-bit trim DAC, VB1 and VB2
 
-.subckt bias_dac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS
+.subckt bias_dac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 HOLD VSENSE VDD VSS
 
 * reference input and its 1:1 copy to REF
 XMN0 N0 IREF VSS VSS sg13_lv_nmos w=24u l=4u ng=12 $ VGS near 0.6 V at 150 uA, sigma(MNa/MN0) about 0.3%
@@ -81,6 +81,11 @@ XPV VB2 PG VDD VDD sg13_lv_pmos w=104u l=2u ng=52 $ 52 units, 25 uA
 XMD2 VB2 VB2 SD VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ M2 unit
 XRS2 SD VSS VSS rppd w=1u l=52u b=0 $ about 14 kohm, 0.35 V at 25 uA
 
+* sense supply for Rrep and Rref, off while HOLD is high
+* Both resistors hang from this one node, so its drop cancels in the
+* comparison and only lowers REP and REF by a few millivolts.
+XPH VSENSE HOLD VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 $ about 15 ohm, 5 mV at 0.3 mA
+
 * estimated wire loads
 XWPG PG VSS cparasitic c=60f
 XWN0 N0 VSS cparasitic c=10f
@@ -93,4 +98,5 @@ XWD4 D4 VSS cparasitic c=10f
 XWD5 D5 VSS cparasitic c=15f
 XWSD SD VSS cparasitic c=5f
 XWMBD MBD VSS cparasitic c=5f
+XWVS VSENSE VSS cparasitic c=20f
 .ends bias_dac

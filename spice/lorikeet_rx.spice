@@ -6,10 +6,11 @@
 * The package bench sets the four parameters. Every other bench keeps the
 * defaults, which leave the coils whole and the pads out.
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 lg_wire=0 ls_wire=0 ls_scale=1 pad_c=0
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD lg_wire=0 ls_wire=0 ls_scale=1 pad_c=0
 
 * amplifier, replica and its sense resistors
-xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VDD VSS lna_core
+* The core's VDD pin feeds only Rrep and Rref, so it takes the sense supply.
+xcore RFIN PADG G1 S1 D1 S2 D2 RFOUT VB1 VB2 REP REF VDDRF VSENSE VSS lna_core
 
 * off-core inductors
 * Ls returns on its own ground pin, VSSLS, so the input loop closes on the
@@ -25,7 +26,7 @@ cpad_s1 S1 VSS {pad_c}
 cpad_vssls VSSLS VSS {pad_c}
 
 * bias and trim
-xdac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 VDD VSS bias_dac
+xdac IREF REF VB1 VB2 B0 B1 B2 B3 B4 B5 BN0 BN1 BN2 BN3 BN4 BN5 HOLDB VSENSE VDD VSS bias_dac
 
 * replica sense
 xcmp REP REF CLKB ENB DEC VDD VSS sa_comparator
@@ -48,6 +49,9 @@ xinv5 BN5 CODE5 VDD VSS sg13g2_inv_2
 xbufclk CLKB CLK VDD VSS sg13g2_buf_2
 xbufen ENB EN VDD VSS sg13g2_buf_2
 
+* sense supply gate
+xbufhold HOLDB HOLD VDD VSS sg13g2_buf_2
+
 * estimated routing from the logic corner to the DAC and comparator
 xwb0 B0 VSS cparasitic c=20f
 xwb1 B1 VSS cparasitic c=20f
@@ -63,6 +67,7 @@ xwn4 BN4 VSS cparasitic c=20f
 xwn5 BN5 VSS cparasitic c=20f
 xwclk CLKB VSS cparasitic c=30f
 xwen ENB VSS cparasitic c=30f
+xwhold HOLDB VSS cparasitic c=30f
 xwrep REP VSS cparasitic c=15f
 xwref REF VSS cparasitic c=15f
 xwvb1 VB1 VSS cparasitic c=40f
@@ -70,13 +75,14 @@ xwvb2 VB2 VSS cparasitic c=40f
 .ends lorikeet_rx_afe
 
 * the macro, with the search co-simulated
-.subckt lorikeet_rx VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK RST_N DONE
-xafe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+.subckt lorikeet_rx VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK RST_N TRACK DONE CAL_FAIL
+xafe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 + lorikeet_rx_afe
-xcal CLK RST_N DECL DONEL EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 sar_cal_cosim
+xcal CLK RST_N TRACK DECL DONEL FAILL HOLD EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 sar_cal_cosim
 
 * DEC's receiver, the logic's input cell, and its route
 xbufdec DECL DEC VDD VSS sg13g2_buf_1
 xwdec DEC VSS cparasitic c=20f
 xbufdone DONE DONEL VDD VSS sg13g2_buf_2
+xbuffail CAL_FAIL FAILL VDD VSS sg13g2_buf_2
 .ends lorikeet_rx

@@ -35,13 +35,13 @@ def figures(text):
 
 
 def trim_log(code=34, current=1.5, sense=0.5, neighbour=35, neighbour_current=1.52,
-             neighbour_sense=-0.5, neighbour_first=True):
+             neighbour_sense=-0.5, neighbour_first=True, hold_current=1.512):
     """The lines that the deck prints after its search."""
     final = [f"code = {code}", f"core_ma = {current}", f"sense_mv = {sense}", "vs2 = 3.56e-01"]
     beside = [f"neighbour_code = {neighbour}", f"neighbour_core_ma = {neighbour_current}",
               f"neighbour_sense_mv = {neighbour_sense}"]
     lines = beside + final if neighbour_first else final + beside
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + [f"hold_core_ma = {hold_current}"]) + "\n"
 
 
 def test_known_code_and_current(tmp_path):
@@ -53,6 +53,7 @@ def test_known_code_and_current(tmp_path):
     # +0.5 mV at 34 and -1.5 mV at 35: a quarter of the way, 1.5063 + 0.0098 / 4
     assert values["crossing_code"] == pytest.approx(34.25, abs=1e-3)
     assert values["crossing_current_ma"] == pytest.approx(1.50876, abs=1e-4)
+    assert values["hold_current_ma"] == pytest.approx(1.5197, abs=1e-4)
     assert values["s21_db"] == pytest.approx(-3.0, abs=0.01)
 
 
@@ -117,7 +118,7 @@ def test_missing_log_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["code", "core_ma", "sense_mv", "neighbour_code",
-                                  "neighbour_core_ma", "neighbour_sense_mv"])
+                                  "neighbour_core_ma", "neighbour_sense_mv", "hold_core_ma"])
 def test_missing_line_fails(tmp_path, name):
     text = "".join(line + "\n" for line in trim_log().splitlines()
                    if not line.startswith(name + " = "))

@@ -22,7 +22,7 @@ STOP = 8.586e-6
 EMF = 6.32e-3
 
 
-def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3, stop=STOP):
+def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3, stop=STOP, failed=False):
     """Synthetic start-up record: 1 ns steps, 5 ps steps under the tone."""
     time = np.concatenate((np.arange(8550) * 1e-9, np.linspace(TONE_START, stop, int(round((stop - TONE_START) / 5e-12)) + 1)))
     ramp = np.clip(time / 2e-6, 0, 1)
@@ -41,6 +41,7 @@ def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3, stop=STO
     waves = {
         "time": time,
         "v(done)": done,
+        "v(cal_fail)": done if failed else np.zeros_like(time),
         "v(x1.en)": enable,
         "v(vdd)": SUPPLY * ramp,
         "v(vddrf)": SUPPLY * ramp,
@@ -53,9 +54,11 @@ def waveforms(done_rises=True, final_code=37, output_amplitude=15.8e-3, stop=STO
     for bit in range(6):
         value = np.where(after_decision, (final_code >> bit) & 1, (32 >> bit) & 1)
         waves[f"v(x1.code{bit})"] = SUPPLY * value * ramp
+    # replica on until DONE, then off with the sense supply
+    searching = time < DONE_TIME
     waves["v(x1.xafe.s2)"] = np.full_like(time, 0.352)
-    waves["v(x1.xafe.xcore.s2r)"] = np.full_like(time, 0.340)
-    waves["v(x1.xafe.rep)"] = np.full_like(time, 0.650)
+    waves["v(x1.xafe.xcore.s2r)"] = np.where(searching, 0.340, 0.0)
+    waves["v(x1.xafe.rep)"] = np.where(searching, 0.650, 0.0)
     return waves
 
 
@@ -83,11 +86,26 @@ def test_known_answers(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.2 * 2.06 + 0.55 * 0.15, abs=0.005)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.02)
     assert figures["code"] == 37
+    assert figures["cal_fail"] == 0
     assert figures["vs2_minus_vs2r_mv"] == pytest.approx(12.0, abs=0.01)
     assert figures["m2r_vds_mv"] == pytest.approx(310.0, abs=0.01)
     assert figures["iref_pin_v"] == pytest.approx(0.55, abs=1e-4)
     # the bump of 0.35 V sits where the ramp has reached 0.4125 V
     assert figures["iref_pin_peak_v"] == pytest.approx(0.4125 + 0.35, abs=0.002)
+
+
+def test_failure_flag(tmp_path):
+    result, figures = run(write(tmp_path / "startup.dat", waveforms(failed=True)))
+    assert result.returncode == 0, result.stderr
+    assert figures["cal_fail"] == 1
+
+
+def test_missing_failure_flag_fails(tmp_path):
+    waves = waveforms()
+    del waves["v(cal_fail)"]
+    result, figures = run(write(tmp_path / "startup.dat", waves))
+    assert result.returncode != 0
+    assert "cal_fail" in result.stderr
 
 
 def test_gain_scales_with_output(tmp_path):

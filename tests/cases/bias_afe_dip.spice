@@ -1,7 +1,7 @@
 * stand-in front end with a dip from code 31 to 32
 
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 * the MSB is worth 30 steps instead of 32, so code 32 sits one step under code 31
 bcore VDDRF VSS i = 1.2m + 10u*(v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4) + 30*v(CODE5))/v(VDD)
 * replica at a tenth of the core, through Rrep

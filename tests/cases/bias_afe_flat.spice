@@ -1,7 +1,7 @@
 * stand-in front end whose code bits reach nothing
 
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 * 1.5 mA and 150 uA at every code
 bcore VDDRF VSS i = 1.5m
 breplica REP VSS i = 0.15m

@@ -1,7 +1,7 @@
 * stand-in front end with no operating point
 
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 * two sources that disagree on one node, so every op fails
 vloop1 NLOOP VSS 1
 vloop2 NLOOP VSS 2

@@ -1,7 +1,7 @@
 * stand-in front end, core linear in the code, replica with a dip
 
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 * 1.2 mA at code 0 and 10 uA a step, so 1.52 mA at code 32
 bcore VDDRF VSS i = 1.2m + 10u*(v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4) + 32*v(CODE5))/v(VDD)
 * replica at a tenth of the core, but its MSB is worth 30 steps, so it dips

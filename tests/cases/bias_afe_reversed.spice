@@ -1,7 +1,7 @@
 * stand-in front end whose current falls with the code
 
 .subckt lorikeet_rx_afe VDD VDDRF VSS VSSLS RFIN RFOUT IREF CLK EN DEC
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HOLD
 bcore VDDRF VSS i = 1.83m - 10u*(v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4) + 32*v(CODE5))/v(VDD)
 * replica at a tenth of the core, through Rrep
 breplica REP VSS i = 0.1*(1.83m - 10u*(v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4) + 32*v(CODE5))/v(VDD))
