@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/lorikeet_rx.toml
 
 .PHONY: all setup rtl gmid tests signoff check startup sp noise plots layout layout-png layout-rules
-.PHONY: iref-late mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
+.PHONY: iref-late tracking mismatch-ss-cold mismatch-ff-hot crossings input-network clock-range iref-accuracy clean
 .PHONY: model-iip3 model-calibration rc-check layout-antenna ground-sweep decap-ac draw-ss-hot-1304
 
 all: rtl
@@ -52,6 +52,13 @@ plots:
 # runs outside CI, whose results are recorded in doc/design_review.rst
 iref-late: rtl layout
 	signoff sim $(CONFIG) startup_iref_late --corner tt --samples 0
+
+# calibration at 1.08 V, then a step to 1.32 V with TRACK high and with it low
+TRACKING_JOBS ?= 2
+
+tracking: setup rtl layout
+	signoff sim $(CONFIG) tracking tracking_frozen --corner tt,ss_cold --at vdd=1.08 --samples 0 \
+	  -j $(TRACKING_JOBS) --out build/tracking
 
 mismatch-ss-cold: rtl layout
 	signoff sim $(CONFIG) startup --corner ss_cold --samples 10 -j 4 --out build/mismatch-ss-cold

@@ -5,13 +5,17 @@
 .include $ROOT/benches/host_iref.spice
 
 * supplies ramp in 2 us from a low source resistance
-vvdd vdd_source 0 pwl(0 0 2u {vdd})
+* A tracking deck steps them to supply_final in 1 us from step_start. The
+* default step comes after every run's end.
+.param supply_final={vdd}
+.param step_start=1
+vvdd vdd_source 0 pwl(0 0 2u {vdd} {step_start} {vdd} {step_start + 1u} {supply_final})
 rvdd vdd_source vdd 0.5
-vvddrf vddrf_source 0 pwl(0 0 2u {vdd})
+vvddrf vddrf_source 0 pwl(0 0 2u {vdd} {step_start} {vdd} {step_start + 1u} {supply_final})
 rvddrf vddrf_source vddrf 0.5
 
 * host supply for the reference source, ramped with VDD
-vhost host_source 0 pwl(0 0 2u {vdd})
+vhost host_source 0 pwl(0 0 2u {vdd} {step_start} {vdd} {step_start + 1u} {supply_final})
 rhost host_source vhost 0.5
 
 * clock period and tone start, set by make clock-range
@@ -24,8 +28,11 @@ rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 rrst rst_source rst_n 100
 
-* tracking off
-vtrack track_source 0 0
+* TRACK from the host, high from track_start to track_stop
+* By default it never rises within a run.
+.param track_start=1
+.param track_stop=2
+vtrack track_source 0 pwl(0 0 {track_start} 0 {track_start + 1n} {vdd} {track_stop} {vdd} {track_stop + 1n} 0)
 rtrack track_source track 100
 
 * -40 dBm at 2.44 GHz from 50 ohm for the last 36 ns, 50 ohm load
@@ -36,7 +43,7 @@ rload rfout 0 50
 x1 vdd vddrf 0 0 rfin rfout iref clk rst_n track done cal_fail lorikeet_rx
 
 * measured nodes only
-.save v(done) v(cal_fail) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
+.save v(done) v(cal_fail) v(track) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
 + v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 
@@ -62,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup.dat v(done) v(cal_fail) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
+wrdata startup.dat v(done) v(cal_fail) v(track) v(x1.hold) v(x1.en) v(vdd) v(vddrf) i(vvdd) i(vvddrf) v(iref) v(rf_source) v(rfout)
 + v(x1.code0) v(x1.code1) v(x1.code2) v(x1.code3) v(x1.code4) v(x1.code5)
 + v(x1.xafe.s2) v(x1.xafe.xcore.s2r) v(x1.xafe.rep) v(x1.xafe.ref)
 .endc
