@@ -24,10 +24,21 @@ def test_design_passes(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert "TRACK falls met a trial code" in result.stdout
 
 
-@pytest.mark.parametrize("patch", ["sar_bug_inverted_dec.patch", "sar_bug_firing_edge.patch"])
-def test_planted_bug_is_caught(tmp_path, patch):
+# each bug with a word that its failures must name
+BUGS = [
+    ("sar_bug_inverted_dec.patch", "expected"),
+    ("sar_bug_firing_edge.patch", "expected"),
+    ("sar_bug_no_cal_fail.patch", "cal_fail 0"),
+    ("sar_bug_frozen_trial.patch", "frozen at"),
+    ("sar_bug_no_wake.patch", "after HOLD fell"),
+]
+
+
+@pytest.mark.parametrize("patch, symptom", BUGS)
+def test_planted_bug_is_caught(tmp_path, patch, symptom):
     patch_file = CASES / patch
     assert patch_file.read_text().startswith("deliberate test bug")
 
@@ -40,6 +51,16 @@ def test_planted_bug_is_caught(tmp_path, patch):
     result, figures = run_runner("--rtl", str(buggy), "--build", str(tmp_path / "build"))
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0
+    assert figures["unknown_outputs"] == 0
+    assert symptom in result.stdout
+
+
+@pytest.mark.parametrize("patch", [bug for bug, _ in BUGS])
+def test_planted_bug_applies_to_the_tree(patch):
+    with (CASES / patch).open() as stream:
+        result = subprocess.run(["patch", "--dry-run", "-p1", "-d", str(ROOT)],
+                                stdin=stream, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_missing_design_fails(tmp_path):
@@ -54,3 +75,4 @@ def test_garbled_design_fails(tmp_path):
     result, figures = run_runner("--rtl", str(garbled), "--build", str(tmp_path / "build"))
     assert result.returncode != 0
     assert "failures" not in figures
+
