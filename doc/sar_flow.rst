@@ -1,9 +1,9 @@
 Calibration logic through OpenROAD
 ==================================
 
-The calibration search (``rtl/sar_cal.sv``) is synthesised, placed and routed
-on sg13g2_stdcell by the kit's stock OpenROAD-flow-scripts (ORFS, platform
-ihp-sg13g2). ``flow/run_flow.py`` runs ORFS from synthesis to the final
+The calibration logic (``rtl/sar_cal.sv``, the search and the tracking loop)
+is synthesised, placed and routed on sg13g2_stdcell by the kit's stock
+OpenROAD-flow-scripts (ORFS, platform ihp-sg13g2). ``flow/run_flow.py`` runs ORFS from synthesis to the final
 layout, then times the routed design with each Liberty corner loaded alone and
 prints the figures that sign-off judges. You run it with::
 
@@ -56,9 +56,12 @@ Flow settings
      - 0.2 ns
      - leaves room for the difference between the flow's two-corner session
        and the single-corner sign-off timing
-   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
-     - 8, 100 um
-     - the Liberty fanout limit of 8 binds the clock tree's leaves and root
+   * - ``CTS_ARGS``
+     - sink clustering of 8, 100 um between buffers, clock net repair,
+       ``-dont_use_dummy_load``
+     - the Liberty fanout limit of 8 binds the clock tree's leaves and root.
+       Dummy loads leave floating nets without parasitics, which every
+       report refuses
    * - ``MAKE_TRACKS``
      - 0.48 um in x, 0.42 um in y on Metal1 to Metal5
      - the platform's tracks miss the cells' grid
@@ -76,7 +79,7 @@ Flow settings
    * - ``DIE_AREA``, ``CORE_AREA``
      - 135 um square, 100 um core
      - the platform's power ring and 75.6 um TopMetal stripes need a core of
-       about 100 um, although the cells fill about a fifth of it
+       about 100 um, although the cells fill less than half of it
    * - ``SYNTH_HDL_FRONTEND``
      - slang
      - reads the SystemVerilog as written
@@ -111,6 +114,11 @@ and a clock uncertainty of 0.5 ns for setup and 50 ps for hold.
      - 10 ns to the synchroniser, no hold check
      - sg13g2_buf_4
      - released at any time and synchronised in two stages
+   * - TRACK
+     - 10 ns to the synchroniser, no hold check
+     - sg13g2_buf_4
+     - changed by the host at any time and synchronised in two stages. A
+       zero input delay only makes the synchroniser's D pin a timed endpoint
    * - CODE[5:0]
      - settled 10 ns before the rising edge
      - 20 fF
@@ -120,10 +128,14 @@ and a clock uncertainty of 0.5 ns for setup and 50 ps for hold.
      - 10 fF
      - feeds the comparator's clock gate through an sg13g2_buf_2, so it must
        never change while CLK is high
-   * - DONE
+   * - DONE, CAL_FAIL
      - settled 10 ns before the rising edge
      - 10 fF
      - an sg13g2_buf_2 toward the host
+   * - HOLD
+     - settled 10 ns before the rising edge
+     - 10 fF
+     - an sg13g2_buf_2 that drives the sense supply's PMOS header
 
 Reports
 -------
@@ -152,57 +164,71 @@ requires every driver to carry parasitics.
      - ``report_power`` at the typical Liberty (1.2 V, 25 C) with the clock at
        4 MHz and an activity of 0.15 toggles per cycle on every net and input
 
-The activity is the search's own during a calibration. An Icarus run of the
-RTL with random decisions (a hand run outside sign-off) counted 57 register
-toggles over the 23 cycles of a calibration on 19 registers, 0.13 per register
-and cycle, which is rounded up to 0.15. After DONE, only the clock tree and
-the registers' clock pins switch, so the power drops toward the clock's part.
+The activity is an upper bound for both calibration and tracking. An Icarus
+run of the RTL (a hand run outside sign-off) counted 71 register toggles over
+the 24 cycles of a calibration with random decisions on 33 registers, 0.09 per
+register and cycle, and 0.08 while tracking a fixed target. With TRACK low
+after DONE, only the clock tree and the registers' clock pins switch, so the
+power drops toward the clock's part.
 
 Results
 -------
 
-The last run was ``signoff sim signoff/lorikeet_rx.toml sar_flow --out
-build/flow/s`` with an empty ``HOME``, on 2 cores, in 2 minutes 15 s of wall
-time. The figures are from the routed layout.
+The last run was ``signoff sim signoff/lorikeet_rx.toml sar_flow --corner tt
+--out build/flow3`` with an empty ``HOME``, on 2 cores, in 2 minutes 11 s of
+wall time (145 CPU-seconds). The figures are from the routed layout. The
+column for the search alone is the same flow on the RTL before tracking was
+added, rerun with the same figures as its earlier record.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Search and tracking
+     - Search alone
      - Specification's limit
    * - Routing and antenna violations
      - 0
+     - 0
      - at most 0
    * - Worst setup slack, slow and fast
+     - 9.640 ns (slow, the RST_N bound)
      - 9.634 ns (slow, the RST_N bound)
      - at least 0
    * - Worst hold slack, slow and fast
+     - 0.207 ns (fast)
      - 0.193 ns (fast)
      - at least 0
    * - Cells
+     - 336
      - 141
      -
    * - Cell area
+     - 4518 um2
      - 2235 um2
      -
    * - Block outline
      - 135 um by 135 um
+     - 135 um by 135 um
      -
-   * - Power at 4 MHz, typical, during calibration
+   * - Power at 4 MHz, typical, activity 0.15
+     - 13.47 uW
      - 7.62 uW
      -
 
-At the slow corner the setup slack is 9.634 ns and the hold slack 0.528 ns,
-at the fast corner 9.851 ns and 0.193 ns. The setup figure is the RST_N bound
-of 10 ns. The tightest path from DEC has 36.4 ns of setup slack at the slow
-corner, and the outputs have 51.2 ns. The hold figure is a register's loop
-back to itself at the fast corner. EN changes 0.25 ns after the falling edge
-at the CLK pin at the fast corner, which is the margin of the clock gate.
+At the slow corner the setup slack is 9.640 ns and the hold slack 0.572 ns,
+at the fast corner 9.854 ns and 0.207 ns. The setup figure is the RST_N bound
+of 10 ns, and TRACK's bound has 9.71 ns. The tightest path from DEC has
+34.4 ns of setup slack at the slow corner, and the outputs have 51.1 ns. The
+hold figure is a path between two bits of the shared counter at the fast
+corner. EN changes 0.26 ns after the falling edge at the CLK pin at the fast
+corner, which is the margin of the clock gate.
 
-The 141 cells are 20 registers, 20 clock inverters cloned beside them,
-5 clock buffers, 37 buffers of timing repair (port buffers and hold
-delays), 8 inverters and 51 other logic cells.
+The 336 cells are 33 registers, 33 clock inverters cloned beside them,
+9 clock buffers, 52 buffers of timing repair (13 port buffers, 19 hold delays
+and 20 buffers placed by the resizer), 14 inverters and 195 other logic cells.
+The growth from 141 cells is the tracking loop, the TRACK synchroniser and
+the trim register that is kept apart from the code.
 
 Power in the circuit simulations
 --------------------------------

@@ -32,8 +32,10 @@ export MAKE_TRACKS = $(FLOW_SOURCES)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 
 # clock tree within the Liberty fanout of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The tree gets no dummy loads. Their outputs float, so they carry no
+# parasitics and would fail the reports' annotation check.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -dont_use_dummy_load
 
 # timing repair after the tree, with port budgets read again
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -22,8 +22,9 @@ LIBERTY = {
 }
 
 # Toggles per clock cycle on every net and input. An Icarus run of the RTL
-# with random decisions counted 57 register toggles over the 23 cycles of a
-# calibration on 19 registers (0.13), rounded up here.
+# counted 0.09 toggles per register and cycle over a calibration with random
+# decisions (71 toggles on 33 registers in 24 cycles) and 0.08 while tracking
+# a fixed target, so 0.15 stays an upper bound.
 ACTIVITY = 0.15
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"

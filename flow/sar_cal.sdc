@@ -21,7 +21,7 @@ set_timing_derate -late 1.05
 
 # drivers
 # DEC arrives through the sg13g2_buf_1 that receives it beside the logic.
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n track}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports dec]
 
 # loads
@@ -29,8 +29,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports dec]
 # and a route to the DAC's drivers, taken as 12 fF.
 set_load 0.020 [get_ports {code[*]}]
 
-# EN and DONE each feed one sg13g2_buf_2 (2.5 fF) and a short route.
-set_load 0.010 [get_ports {en done}]
+# EN, DONE, HOLD and CAL_FAIL each feed one sg13g2_buf_2 (2.5 fF) and a short route.
+set_load 0.010 [get_ports {en done hold cal_fail}]
 
 # comparator decision
 # DEC is launched by the comparator on the rising edge at the CLK pin, which
@@ -46,11 +46,21 @@ set_input_delay -clock clk -min 0.0 [get_ports dec]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# tracking request
+# TRACK comes from the host at any time and passes its own two-stage
+# synchroniser, so it is bounded like RST_N. Its input delay only ties the
+# synchroniser's D pin to the clock, so that it counts as a timed endpoint.
+# The 10 ns bound sets the requirement.
+set_input_delay -clock clk 0.0 [get_ports track]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports track]
+set_false_path -hold -from [get_ports track]
+
 # outputs to the analog blocks and the host
-# EN, the code and DONE change on the falling edge and must settle 10 ns ahead
-# of the next rising edge, which fires the comparator on the settled code.
-set_output_delay -clock clk -max 10.0 [get_ports {code[*] en done}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*] en done}]
+# Every output changes on the falling edge and must settle 10 ns ahead of the
+# next rising edge, which fires the comparator on the settled code and sense
+# supply.
+set_output_delay -clock clk -max 10.0 [get_ports {code[*] en done hold cal_fail}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] en done hold cal_fail}]
 
 # EN must never change before CLK has fallen at the comparator's clock gate.
 set_output_delay -clock clk -clock_fall -min 0.0 -add_delay [get_ports en]
