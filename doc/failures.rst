@@ -646,3 +646,29 @@ counted no catch. A search pinned at code 0 or 63 on the side where the trim
 range has run out now prints its S-parameters and no crossing current, and
 any other bracket without a crossing still fails. Best after the fix: the
 fault is caught by row ``s21`` (``make signoff`` and the CI run).
+
+Dummy loads in the clock tree
+-----------------------------
+
+With the tracking logic the design grew from 141 to 336 cells, and clock-tree
+synthesis inserted five dummy load cells with floating outputs and no
+parasitics. Every timing report then refused the design as unannotated. The
+flow now passes ``-dont_use_dummy_load`` to clock-tree synthesis through
+``CTS_ARGS`` in ``flow/config.mk``. Best after the fix: no unannotated
+driver, hold slack 0.207 ns at the fast corner (``sar_flow``).
+
+TRACK seen as an unconstrained endpoint
+---------------------------------------
+
+TRACK first carried only a maximum-delay bound, which left the D pin of its
+synchroniser unclocked in the setup check. It now has a zero input delay
+against CLK as well, and the 10 ns bound stays. Best after the fix: 9.71 ns
+of slack on that bound (``sar_flow``).
+
+Upward tracking at half speed
+-----------------------------
+
+In the first cut of the tracking logic a trial code that held became the
+trim, but the next trial waited for another decision, so the code rose by
+one LSB every 8 cycles. A held trial now starts the next trial at once.
+Best after the fix: 4 cycles a step in both directions (``sar_tb``).
