@@ -10,31 +10,46 @@ XMNA NA IREF VSS VSS sg13_lv_nmos w=24u l=4u ng=12 $ same as MN0
 XMC0 IREF VB2 N0 VSS sg13_lv_nmos w=36u l=1u ng=12 $ long, so REF's swing barely moves N0
 XMCA REF VB2 NA VSS sg13_lv_nmos w=36u l=1u ng=12 $ same as MC0
 
-* DAC and VB2 feed, 12.5 uA
-* Left without a cascode on purpose: a VB2-gated cascode here would close a
-* self-biased loop with a zero-current state.
-XMNB PG IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ one finger of MN0, IREF/12
+* VB2 feed, from IREF alone
+* VB2 gates the DAC feed's cascode below, so it must not come from the DAC
+* feed's own PMOS diode: that loop would have a zero-current state.
+XMNV PV IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ one finger of MN0, IREF/12
+XMPV PV PV VDD VDD sg13_lv_pmos w=52u l=1u ng=26 $ l=1u for a lower VSDsat than the DAC's l=2u units
+XPV VB2 PV VDD VDD sg13_lv_pmos w=104u l=1u ng=52 $ 25 uA, VSD only 0.15 V at ss and 1.08 V
 
-* PMOS reference diode
-XMPR PG PG VDD VDD sg13_lv_pmos w=52u l=2u ng=26 $ 26 units, near weak inversion for a low VSDsat
+* VB2 generator: 25 uA into one M2 unit over an rppd resistor
+* V(S2) = VB2 - VGS(M2) equals the drop on RS2 because the diode runs at M2's
+* density with its source lifted like M2's.
+XMD2 VB2 VB2 SD VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ M2 unit
+XRS2 SD VSS VSS rppd w=1u l=52u b=0 $ about 14 kohm, 0.35 V at 25 uA
 
-* base current, 110 units, always to VB1
-* The core's current moves about 0.86 times as far as MB's, because S2 drops
-* as the stack's current rises, so the DAC spans -22.5% to +21.8% of its own
-* current to give the core its +/-18%.
-XPB0 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11 $ 11 units a device
-XPB1 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB2 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB3 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB4 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB5 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB6 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB7 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB8 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
-XPB9 VB1 PG VDD VDD sg13_lv_pmos w=22u l=2u ng=11
+* DAC feed, 12.5 uA
+XMNB NB IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ one finger of MN0, IREF/12
+XMCN PG VB2 NB VSS sg13_lv_nmos w=3u l=1u ng=1 $ one finger of MC0, so NB sits at N0 and not at PG
+
+* PMOS reference diode with a low-voltage cascode
+XMPR PRD PG VDD VDD sg13_lv_pmos w=52u l=2u ng=26 $ 26 units, near weak inversion for a low VSDsat
+XMPRC PG VCP PRD VDD sg13_lv_pmos w=40u l=0.3u ng=4 $ weak inversion, VSDsat 0.10 to 0.14 V
+
+* cascode gate: one VSG of MPRC and one resistor drop below VDD
+* Every mirror device then sees the drop on RC as its VSD, 0.17 to 0.21 V
+* against 0.12 to 0.16 V of VSDsat, at any VDD. MPC's bulk is on VDD like MPRC's.
+XMNP VCP IREF VSS VSS sg13_lv_nmos w=2u l=4u ng=1 $ one finger of MN0, IREF/12
+XRC VDD PCS VSS rppd w=1u l=57u $ about 15 kohm, 0.19 V at 12.5 uA
+XMPC VCP VCP PCS VDD sg13_lv_pmos w=40u l=0.3u ng=4 $ same as MPRC
+
+* base current, 128 units, always to XC
+XPB0 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16 $ 16 units a device
+XPB1 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB2 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB3 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB4 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB5 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB6 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
+XPB7 XC PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
 
 * binary units, one fingered instance a bit
-* Unit finger w=2u l=2u at 0.57 uA (LSB 0.7% of MB's current), sigma about 2.5%
+* Unit finger w=2u l=2u at 0.48 uA (LSB 0.65% of MB's current), sigma about 2.5%
 * a finger. The kit draws threshold mismatch by instance area, so a bit of 2^k
 * fingers gets the same sigma as 2^k separate units, and the length draw is
 * 0.1% at l=2u. One instance a bit keeps the start-up transient short.
@@ -45,41 +60,43 @@ XU3 D3 PG VDD VDD sg13_lv_pmos w=16u l=2u ng=8
 XU4 D4 PG VDD VDD sg13_lv_pmos w=32u l=2u ng=16
 XU5 D5 PG VDD VDD sg13_lv_pmos w=64u l=2u ng=32
 
-* steering switches: BNk low sends bit k to VB1, Bk low dumps it to VSS
+* steering switches: BNk low sends bit k to XC, Bk low dumps it to VSS
 * Widths follow the bit weight so every bit node sits at the same voltage.
-XS0 VB1 BN0 D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
+XS0 XC BN0 D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ unit switch
 XD0 VSS B0 D0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XS1 VB1 BN1 D1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XS1 XC BN1 D1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XD1 VSS B1 D1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XS2 VB1 BN2 D2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XS2 XC BN2 D2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XD2 VSS B2 D2 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XS3 VB1 BN3 D3 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XS3 XC BN3 D3 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XD3 VSS B3 D3 VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XS4 VB1 BN4 D4 VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XS4 XC BN4 D4 VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XD4 VSS B4 D4 VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XS5 VB1 BN5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XS5 XC BN5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XD5 VSS B5 D5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
+* output cascode
+XMPX X VCP XC VDD sg13_lv_pmos w=260u l=0.3u ng=26 $ 6.5 MPRCs, at MPRC's density near code 32
+
+* level shift: X sits about 0.2 V above VB1
+* It lets MCB run saturated like M2, so MB's drain follows S2 over temperature.
+* Its sink is small because its drain is VB1, 0.33 V at ff and 85 C, where it
+* leaves saturation. CLS damps the loop that RLS opens to CB1 in the core.
+XMNS VB1 IREF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ about 3 uA, a quarter finger of MN0
+XRLS X VB1 VSS rppd w=0.5u l=150u $ about 70 kohm
+XCLS X VB1 cap_cmim w=11.5u l=11.5u $ 0.2 pF, damping factor near 1 with CB1's 2 pF
+
 * MB, the VB1 diode: 5 separate M1 units, cascoded to M1's drain voltage
-* M1 runs at 0.31 to 0.35 V of VDS and MB as a plain diode at 0.6 V, which
-* made the untrimmed core current spread from -9% to +5% over the corners.
-* MCB pulls MB's drain down near M1's drain voltage and RSB lifts its source
-* like Ls lifts M1's. VB1 is only 30 to 180 mV above V(S2), so MCB is a
-* triode drop at tt and the fast corners and a cascode only at ss_cold.
+* MCB runs at M2's density with its gate on VB2, so V(MBD) = VB2 - VGS(M2) = V(S2)
+* and MB sees M1's VDS within a few mV at every corner and temperature. RSB lifts
+* MB's source like Ls lifts M1's.
 XMB1 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB2 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB3 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB4 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB5 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
-XMCB VB1 VB2 MBD VSS sg13_lv_nmos w=6u l=0.35u ng=3 $ 3 fingers of the M2 unit, M2's density at 75 uA
+XMCB X VB2 MBD VSS sg13_lv_nmos w=6u l=0.35u ng=3 $ 3 fingers of the M2 unit, M2's density at 75 uA
 XRSB MBS VSS VSS rppd w=2u l=0.5u $ about 100 ohm, the drop of Ls with the replica's current on it
-
-* VB2 generator: 25 uA into one M2 unit over an rppd resistor
-* V(S2) = VB2 - VGS(M2) equals the drop on RS2 because the diode runs at M2's
-* density with its source lifted like M2's.
-XPV VB2 PG VDD VDD sg13_lv_pmos w=104u l=2u ng=52 $ 52 units, 25 uA
-XMD2 VB2 VB2 SD VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ M2 unit
-XRS2 SD VSS VSS rppd w=1u l=52u b=0 $ about 14 kohm, 0.35 V at 25 uA
 
 * sense supply for Rrep and Rref, off while HOLD is high
 * Both resistors hang from this one node, so its drop cancels in the
@@ -88,8 +105,14 @@ XPH VSENSE HOLD VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 $ about 15 ohm, 5 mV a
 
 * estimated wire loads
 XWPG PG VSS cparasitic c=60f
+XWPV PV VSS cparasitic c=30f
+XWPRD PRD VSS cparasitic c=10f
+XWVCP VCP VSS cparasitic c=30f
+XWXC XC VSS cparasitic c=40f
+XWX X VSS cparasitic c=40f
 XWN0 N0 VSS cparasitic c=10f
 XWNA NA VSS cparasitic c=10f
+XWNB NB VSS cparasitic c=5f
 XWD0 D0 VSS cparasitic c=5f
 XWD1 D1 VSS cparasitic c=5f
 XWD2 D2 VSS cparasitic c=5f
