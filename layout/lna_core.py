@@ -466,7 +466,7 @@ def r_sense(kit, core, ox, oy):
     heads, each on Metal2 of the same width and length with two Via1 cuts a
     head. VDD, REP and REF leave each resistor through the same pad, so both
     resistors have the same wiring in series."""
-    segments = [(1.0, 5.0), (1.0, 5.0), (1.0, 4.995), (1.0, 4.995), (1.0, 5.0), (1.0, 5.0)]
+    segments = [(1.0, 5.0), (1.0, 5.0), (1.0, 5.05), (1.0, 5.05), (1.0, 5.0), (1.0, 5.0)]
     spacing = 2.4
     heads = []
     for k, (w, l) in enumerate(segments):

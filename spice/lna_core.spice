@@ -207,13 +207,14 @@ xm1r9 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 xm1r10 S2RD VB1 S1 VSS sg13_lv_nmos w=2u l=0.3u ng=1
 
 * replica and reference sense resistors, two segments each, interdigitated in layout
-* Rref 2.71 kohm drops the IREF copy by about 0.4 V. Rrep is shorter by 5 nm a
-* segment, 0.1% less: half an LSB, so the search rounds, less the 0.2% by
-* which the core reads above ten replicas at the corners.
+* Rref 2.72 kohm drops the IREF copy by about 0.4 V. Rrep is longer by 50 nm a
+* segment, 0.95% more, so that the held core current centres on 1.5 mA at tt:
+* the search's crossing then sits half an LSB above 1.5 mA, less the 0.9% that
+* the core gains when HOLD takes the replica's current off Ls.
 xrref1 VDD REFM VSS rppd w=1u l=5u
 xrref2 REFM REF VSS rppd w=1u l=5u
-xrrep1 VDD REPM VSS rppd w=1u l=4.995u
-xrrep2 REPM REP VSS rppd w=1u l=4.995u
+xrrep1 VDD REPM VSS rppd w=1u l=5.05u
+xrrep2 REPM REP VSS rppd w=1u l=5.05u
 * 1 pF filters, 2.7 ns against the resistors, to soak up comparator kickback
 xcrep REP VSS cap_cmim w=25.8u l=25.8u
 xcref REF VSS cap_cmim w=25.8u l=25.8u
