@@ -83,12 +83,12 @@ XMPX X VCP XC VDD sg13_lv_pmos w=260u l=0.3u ng=26 $ 6.5 MPRCs, at MPRC's densit
 * Its sink is small because its drain is VB1, 0.33 V at ff and 85 C, where it
 * leaves saturation. CLS damps the loop that RLS opens to CB1 in the core.
 XMNS VB1 IREF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 $ about 3 uA, a quarter finger of MN0
-XRLS X VB1 VSS rppd w=0.5u l=150u $ about 70 kohm
+XRLS X VB1 VSS rppd w=0.5u l=150u $ about 77 kohm
 XCLS X VB1 cap_cmim w=11.5u l=11.5u $ 0.2 pF, damping factor near 1 with CB1's 2 pF
 
 * MB, the VB1 diode: 5 separate M1 units, cascoded to M1's drain voltage
 * MCB runs at M2's density with its gate on VB2, so V(MBD) = VB2 - VGS(M2) = V(S2)
-* and MB sees M1's VDS within a few mV at every corner and temperature. RSB lifts
+* and MB sees M1's VDS within 10 mV at every corner and temperature. RSB lifts
 * MB's source like Ls lifts M1's.
 XMB1 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
 XMB2 MBD VB1 MBS VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ M1 unit
