@@ -413,6 +413,36 @@ capacitance, against capacitance only) unless the row says otherwise.
        and replica wiring, mended under R44.
      - Rows ``bias_error`` and ``bias_error_mismatch``; ``make rc-check``
        prints the trim code and the core current with both extractions.
+   * - R48
+     - The calibration held only where it was made. With the code held,
+       -20 C and 1.08 V to 85 C and 1.32 V moved the core current by up to
+       +6.3%, about 16% per volt through MNB and the PMOS mirrors. The
+       ``drift`` bench measured 5.8 to 7.8% jointly, 5.0 to 5.3% for the
+       supply and 2.2 to 4.2% for temperature.
+     - medium
+     - VB2 is fed from its own IREF branch, MNB is cascoded to N0, the PMOS
+       mirror is cascoded at a low voltage (VCP one VSG of MPRC and a
+       15 kohm drop below VDD), and a 0.2 V level shift lets MCB run
+       saturated at M2's density, so MB's drain follows V(S2). Rrep is
+       lengthened so the held current centres on 1.5 mA. TRACK lets the
+       code follow drift on request (``doc/tracking.rst``).
+     - ``drift`` at five corners: joint 1.07 to 1.96%, temperature -0.58 to
+       +1.33%, supply +1.07 to +1.33%. Row ``drift_joint`` at 3%, stretch
+       rows ``drift_temperature`` and ``drift_supply`` at 2%;
+       ``tests/test_drift_bench.py``; ``make tracking`` at tt and ss_cold.
+   * - R49
+     - A failed search was silent. With RST_N released before IREF the
+       search ended at code 63 with DONE high (``startup_iref_late``, tt,
+       -30.9%), and nothing told the host.
+     - medium
+     - CAL_FAIL, a register set with DONE, is high while the trim sits at
+       code 0 or 63, after the search or during tracking, and reset clears
+       it.
+     - Row ``cal_fail_iref_late`` (at least 1, tt), rows
+       ``cal_fail_startup`` and ``cal_fail_startup_mismatch`` (at most 0);
+       ``sar_tb`` checks the flag at both ends and low elsewhere. The planted
+       bug ``sar_bug_no_cal_fail.patch`` is caught by
+       ``cal_fail_iref_late`` and by ``sar_tb``.
 
 Review of the package bench
 ---------------------------

@@ -672,3 +672,68 @@ In the first cut of the tracking logic a trial code that held became the
 trim, but the next trial waited for another decision, so the code rose by
 one LSB every 8 cycles. A held trial now starts the next trial at once.
 Best after the fix: 4 cycles a step in both directions (``sar_tb``).
+
+Calibration drifted with the code held
+--------------------------------------
+
+With the code held after calibration, the core current moved 5.8 to 7.8%
+from one end of supply and temperature to the other (``drift``, joint
+figure, extracted core). At tt and code 35, 1.2 to 1.32 V on VDD raised
+MNB's current by 0.96%, because its drain PG moved one for one with VDD,
+and the uncascoded PMOS copies by another 0.40%. From 27 to 85 C the ratio
+of the core to MB rose 1.12% (2.7% at ff and 1.32 V), because MCB was a
+triode drop, so MB's drain fell 12 mV while M1's rose 7 mV. ``bias_dac`` now
+feeds VB2 from its own IREF branch, cascodes MNB to N0 with a VB2-gated finger
+of MC0, cascodes the PMOS mirror at a low voltage, and shifts the DAC's
+output 0.2 V above VB1 so that MCB runs saturated at M2's density. Best after
+the fix: joint figure 1.07 to 1.96% at the five corners (``drift``).
+
+Level-shift sink out of saturation
+----------------------------------
+
+The first level shift sank IREF/12 from VB1, which is only 0.355 V at ff and
+85 C. The sink left saturation there, its current fell 1.9% from -20 to 85 C,
+and MB's current rose 0.35%. The sink is now IREF/48 (w = 0.5 um) with
+77 kohm for the same 0.2 V. Best after the fix: MB's current moves 0.15%
+over temperature at ff (an operating point by hand, extracted core).
+
+Cascode gate from a strong-inversion diode
+------------------------------------------
+
+An 8/2 um diode for the PMOS cascode gate VCP barely moved with temperature,
+while the VSG of the cascode MPRC fell 64 mV. The mirrors' VSD grew from 0.17
+to 0.21 V at ss, and the output cascode MPX sat 4 mV below VSDsat at 85 C and
+code 63. VCP is now a copy of MPRC under a 15 kohm drop. Best after the fix:
+the mirrors at 0.19 to 0.20 V at both ends, MPX 12 mV above VSDsat at code 32
+and 3 mV below it at code 63 (ss, 1.08 V, 85 C), a code the search does not
+reach at ss.
+
+Drift bench's temperature proof with the wrong sign
+---------------------------------------------------
+
+The first cut of the ``drift`` deck proved that its temperature setting took
+effect by a fall of the IREF pin's voltage. The pin rises with temperature
+(580.7 to 633.6 mV at tt), so the deck stopped with an error at tt. A
+weak-inversion NMOS in the bench now serves as the thermometer. Best after
+the fix: it falls 89 mV from -20 to 85 C at every corner.
+
+Control vectors shadowed by node names
+--------------------------------------
+
+In ngspice 45 a ``let`` vector named like a node of the circuit, such as
+``held`` or ``supply``, took the node's 4-point vector from the last DC sweep
+and stopped the ``drift`` deck with "upper limit 4 should be 3". Vectors made
+after an analysis also vanished at ``destroy all``. The deck's vectors are
+now named apart from every node and made before the first analysis. Best
+after the fix: the deck's tests pass on their stand-in front ends.
+
+Held core current above its target
+----------------------------------
+
+With HOLD high the replica's 150 uA leaves Ls, S1 falls 0.69 mV and the core
+current rises 0.89% at the same code (``sp``, tt). The search had centred the
+current with the sense on, so the held current, the one a packet sees, read
+1.520 mA at tt and the ``startup`` figure was +1.52%. Rrep's two segments
+are now 5.05 um instead of 4.995 um, which moves the crossing down by about
+1%. Best after the fix: 1.4972 mA held at tt (``sp``) and ``bias_error``
++0.04% (``startup``, tt).

@@ -18,6 +18,8 @@ SOURCES = {
     "noise": "extracted core",
     "sp_package": "extracted core, package model",
     "startup": "extracted core, search co-simulated",
+    "startup_iref_late": "extracted core, search co-simulated",
+    "drift": "schematic DAC, extracted core",
     "dac_ramp": "schematic DAC, extracted core",
     "comparator": "schematic",
     "model": "model against extracted core",

@@ -6,7 +6,11 @@ M2, are stacked on one DC current of 1.5 mA, so the second stage costs no
 extra current. At power-up the macro calibrates its own bias. A 1:10 replica
 of the stack is compared against a reference current from the host, and a
 successive-approximation search sets a 6-bit current DAC, so that gain and
-noise figure hold across process, supply and temperature.
+noise figure hold across process, supply and temperature. After calibration
+the code is held with the replica switched off, and the cascoded bias chain
+keeps the current within 2% of its target over the whole supply and
+temperature range. On request (TRACK) the search keeps following drift one
+LSB at a time, and CAL_FAIL tells the host when the trim range has run out.
 
 ```
               VDDRF                                        VDD
@@ -61,37 +65,44 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 13.68 | 15.15 | 16.05 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.123 | 2.547 | 3.139 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.92 | -13.41 | -11.58 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.6 | 1.763 | 2.107 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.71 | 15.15 | 16.09 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.17 | 2.595 | 3.18 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.79 | -13.29 | -11.37 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.597 | 1.76 | 2.093 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0336 | 0.4434 | 0.4434 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.7236 |  | 3.442 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
-| Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | 0.0418 | 0.0418 | 0.6693 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.5633 |  | 2.949 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -1.846 | -1.062 | -1.057 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.079 | 2.079 | 2.079 | mW | `startup`, tt | extracted core, search co-simulated | met |
 | Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.57 | 14.57 | 14.57 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.15 | 14.57 | 15.53 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.187 | -0.064 | -0.003 | dB | `model`, 5 runs | model against extracted core | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.57 | 15.57 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.202 | -0.067 | 0.004 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.547 | 2.547 | 2.547 | dB | `noise`, tt | extracted core | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.64 | 9.64 | 9.64 | ns | `sar_flow`, once | routed logic | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.2066 | 0.2066 | 0.2066 | ns | `sar_flow`, once | routed logic | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.595 | 2.595 | 2.595 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
-| Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 31 |  | 42 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.363 | 1.49 | 1.755 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.92 | 15.38 | 16.39 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.94 | -15.64 | -13.05 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.416 |  | 1.833 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.313 |  | 1.675 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.49 | 15.09 | 15.88 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration | at least 1, at most 62 | 32 | 32 | 33 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 25 |  | 38 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| CAL_FAIL after a normal start-up | at most 0 | 0 | 0 | 0 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| CAL_FAIL after a normal start-up, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| CAL_FAIL with RST_N released before IREF | at least 1 | 1 | 1 | 1 |  | `startup_iref_late`, tt | extracted core, search co-simulated | met |
+| Supply power after calibration with TRACK low, replica and reference copy off | at most 2.1 | 2.079 | 2.079 | 2.079 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Core current error, code found at one end of temperature and supply, held at the opposite end | at least -3, at most 3 | 1.071 | 1.071 | 1.96 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current error, code held, temperature moved to the other end at the same supply | at least -2, at most 2 (stretch) | -0.5798 | 0.4358 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current error, code held, supply moved to the other end at the same temperature | at least -2, at most 2 (stretch) | 1.071 | 1.071 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.335 | 1.464 | 1.721 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.94 | 15.39 | 16.43 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.81 | -15.36 | -12.68 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.395 |  | 1.809 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.279 |  | 1.638 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.51 | 15.09 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
@@ -316,13 +327,15 @@ earlier core (aim 0.3 dB).
 | IREF | input | 150 uA sourced into a diode at 0.54 to 0.68 V | calibration and DAC reference |
 | CLK | input | 4 MHz CMOS | search and comparator clock |
 | RST_N | input | CMOS, active low | asynchronous reset |
+| TRACK | input | CMOS, asynchronous | high after DONE: the code follows drift; low: the code is frozen and the sense is off |
 | DONE | output | CMOS | high once the bias is calibrated |
+| CAL_FAIL | output | CMOS | high after DONE while the trim code sits at 0 or 63 |
 
 The host must apply IREF no earlier than VDD, and must release RST_N only
 after both the supply and IREF have settled. The search cannot see IREF, and
-a search run without it ends near code 0 or 63 with DONE high, which leaves
-the core current far from its target until the next reset (`make
-iref-late`). The IREF pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot), so
+a search run without it ends near code 0 or 63, which leaves the core
+current far from its target until the next reset. CAL_FAIL then rises with
+DONE (row `cal_fail_iref_late` on the bench `startup_iref_late`). The IREF pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot), so
 the host's source needs a compliance of at least VDD - 0.4 V. The benches
 feed it from a cascoded PMOS mirror on the host's supply
 (`benches/host_iref.spice`), which holds 150 uA within 0.2% up to 0.70 V at
@@ -341,10 +354,18 @@ cycles for the bias network. It then decides one bit in every 3 cycles, from
 the MSB down. The trial code is applied 2.5 cycles before a rising CLK edge
 fires the comparator with EN high, and DEC is read on the falling edge that
 follows. REP above REF means that the replica current is low, so the trial
-bit stays. Rrep is shorter than Rref by half an LSB less the replica's
-systematic 0.2%, so the search rounds to the nearest code. DONE then rises,
-EN stays low and the comparator is never clocked again. Without a clock the
-search holds code 32.
+bit stays. DONE then rises and EN stays low. With TRACK low, HOLD rises with
+DONE and switches off the sense supply of Rrep and Rref, so the replica and
+the reference copy draw nothing and the comparator is not clocked. Rrep is
+about 1% longer than Rref, because the core draws 0.9% more with the
+replica off, so the held current lands within half an LSB of 1.5 mA.
+Without a clock the search holds code 32.
+
+While TRACK is high after DONE, the sense is on and the logic compares once
+every 4 cycles, moving the code by one LSB at a time (about 1 LSB/us at
+4 MHz). When TRACK falls, the code freezes within 3 cycles. The sequence and
+the logic's checks are in `doc/tracking.rst`, and the drift with the code
+held, with advice on when to recalibrate, in `doc/drift.rst`.
 
 ## Using the project
 
@@ -381,12 +402,12 @@ Results.
 | Path | Contents |
 |---|---|
 | `spice/lna_core.spice` | M1, M2, the input, interstage and output networks, the VDDRF decoupling, the replica, Rrep and Rref |
-| `spice/bias_dac.spice` | IREF mirror, 6-bit steering DAC, MB (VB1) and the VB2 generator |
+| `spice/bias_dac.spice` | IREF mirror, cascoded 6-bit steering DAC, level shift, MB (VB1), the VB2 generator and the sense supply switch |
 | `spice/sa_comparator.spice` | clock gate, StrongARM latch, SR latch and output buffer |
 | `spice/inductors.spice` | lumped Lg, Ls, L1 and Ld |
 | `spice/lorikeet_rx.spice` | the top level, with the std-cell drivers and receivers between logic and analog |
 | `spice/sar_cal_cosim.spice` | the search in d_cosim, with its bridges |
-| `rtl/sar_cal.sv` | the calibration search |
+| `rtl/sar_cal.sv` | the calibration search, tracking and the failure flag |
 | `layout/lna_core.py`, `layout/pcells.py` | the core's layout script and the kit PCells it places |
 | `benches/` | ngspice testbenches, the start-up harness, the host's IREF source and the post-processing scripts |
 | `model/` | the Verilog-A model (`lorikeet_rx.va`), its command bench and parameter extraction, and the model's two records |
@@ -410,6 +431,8 @@ Results.
 | `doc/model.rst` | the model's equations, parameters and use |
 | `doc/sar_flow.rst` | the logic's flow, constraints and figures |
 | `doc/iip3.rst` | the two-tone IIP3 run |
+| `doc/drift.rst` | the bias with the code held, the `drift` bench and when to recalibrate |
+| `doc/tracking.rst` | tracking, HOLD and CAL_FAIL for the host, and the logic's checks |
 | `doc/layout.rst` | the core's floorplan, wiring, matching, density, antennas and current density |
 | `doc/rc_check.rst` | the core judged with wire resistance, and how to run it |
 | `doc/ground.rst` | the ground scheme, the package bench and the VSS sweep |

@@ -2,7 +2,7 @@
 
 lorikeet-rx is a 2.4 GHz low-noise amplifier hard macro for IHP SG13G2. It
 amplifies the antenna filter's output for the mixer of a wearable telemetry
-receiver, with 50 ohm at both ports, a noise figure of 2.55 dB and 2.41 mW
+receiver, with 50 ohm at both ports, a noise figure of 2.60 dB and 2.08 mW
 from a 1.2 V supply at tt (`make signoff`, extracted core). Two common-source stages share one DC current of
 1.5 mA. At power-up the macro sets that current itself: a 1:10 replica of the
 amplifier's stack is compared with a reference current from the host, and a
@@ -35,9 +35,9 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 |---|---|
 | `lna_core` (drawn) | M1, M2, C0 to C6, the 42 pF VDDRF decoupling (20 pF MIM, 22 pF thin-oxide NMOS), the replica M1r and M2r, Rrep and Rref |
 | off-core coils | Lg 4.05 nH and Ls 3.0 nH, each counting its 1 nH bond wire (RFIN's, VSSLS's), L1 7.1 nH, Ld 4.55 nH, each coil with a Q of 10 at 2.44 GHz |
-| `bias_dac` | IREF mirror, 6-bit binary-weighted PMOS DAC, the M1 mirror diode (VB1), the VB2 generator |
+| `bias_dac` | IREF mirror, cascoded 6-bit binary-weighted PMOS DAC, the M1 mirror diode (VB1) behind a level shift, the VB2 generator, the sense supply switch for Rrep and Rref |
 | `sa_comparator` | clock gate, StrongARM latch, SR latch and output buffer |
-| `sar_cal` | the calibration search, synthesisable SystemVerilog on sg13g2_stdcell |
+| `sar_cal` | the calibration search and tracking, synthesisable SystemVerilog on sg13g2_stdcell |
 
 ## Ports
 
@@ -52,7 +52,9 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | IREF | input | 150 uA sourced into the pin, which sits at 0.54 to 0.68 V | calibration and DAC reference |
 | CLK | input | CMOS, 2 to 8 MHz (4 MHz nominal) | search and comparator clock |
 | RST_N | input | CMOS, active low | asynchronous reset of the search |
+| TRACK | input | CMOS, asynchronous | high after DONE lets the code follow supply and temperature; low freezes it and turns the sense off |
 | DONE | output | CMOS | high once the bias is calibrated |
+| CAL_FAIL | output | CMOS | high after DONE while the trim code sits at 0 or 63, where the trim range has run out |
 
 ## Operating conditions
 
@@ -72,8 +74,10 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 
 You must apply IREF no earlier than VDD, and release RST_N only after both
 the supply and IREF have settled. The search cannot see IREF. A search that
-runs without it ends near code 0 or 63 with DONE high, and the core current
-stays far from its target until the next reset (`make iref-late`). The IREF
+runs without it ends near code 0 or 63, and the core current stays far from
+its target until the next reset. CAL_FAIL then rises with DONE, so you can
+reset and calibrate again (bench `startup_iref_late` at tt in the CI run,
+extracted core: code 63, CAL_FAIL high). The IREF
 pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot) after calibration (`startup`
 in the CI run, extracted core), so your source needs a
 compliance of at least VDD - 0.4 V. The testbenches feed it from a cascoded
@@ -140,37 +144,44 @@ schematic", because some of its blocks are schematics.
 <!-- results table: written by tools/datasheet_table.py from a signoff run; do not edit by hand -->
 | Figure | Limit | Min | Typ (tt) | Max | Unit | Run | Simulated | Status |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz after calibration | at least 11 | 13.68 | 15.15 | 16.05 | dB | `sp`, 5 runs | extracted core | met |
-| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.123 | 2.547 | 3.139 | dB | `noise`, 5 runs | extracted core | met |
-| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.92 | -13.41 | -11.58 | dB | `sp`, 5 runs | extracted core | met |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.6 | 1.763 | 2.107 |  | `sp`, 5 runs | extracted core | met |
+| S21 at 2.44 GHz after calibration | at least 11 | 13.71 | 15.15 | 16.09 | dB | `sp`, 5 runs | extracted core | met |
+| Noise figure at 2.44 GHz, 50 ohm source | at most 4.5 | 2.17 | 2.595 | 3.18 | dB | `noise`, 5 runs | extracted core | met |
+| Worst S11 from 2.40 to 2.4835 GHz | at most -10 | -15.79 | -13.29 | -11.37 | dB | `sp`, 5 runs | extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 1.597 | 1.76 | 2.093 |  | `sp`, 5 runs | extracted core | met |
 | 4 MHz clock cycles from the end of the 2 us supply ramp to calibration done | at most 40 | 23.5 | 23.5 | 23.5 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error against 1.5 mA after calibration | at least -8, at most 8 | -0.0336 | 0.4434 | 0.4434 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.7236 |  | 3.442 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Core current error at the reset code, before calibration | printed (stretch) | -5.523 | -1.546 | 1.495 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
-| Supply power after calibration | at most 4 | 2.411 | 2.411 | 2.411 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Core current error against 1.5 mA after calibration | at least -8, at most 8 | 0.0418 | 0.0418 | 0.6693 | % | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Core current error after calibration, fixed-seed mismatch samples | at least -8, at most 8 | -0.5633 |  | 2.949 | % | `startup`, 10 runs | extracted core, search co-simulated | met |
+| Core current error at the reset code, before calibration | printed (stretch) | -1.846 | -1.062 | -1.057 | % | `startup`, 5 runs | extracted core, search co-simulated | printed |
+| Supply power after calibration | at most 4 | 2.079 | 2.079 | 2.079 | mW | `startup`, tt | extracted core, search co-simulated | met |
 | Transducer gain of a 2.44 GHz tone after start-up, typical corner | at least 11 | 14.57 | 14.57 | 14.57 | dB | `startup`, tt | extracted core, search co-simulated | met |
-| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.15 | 14.57 | 15.53 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.187 | -0.064 | -0.003 | dB | `model`, 5 runs | model against extracted core | met |
+| Transducer gain of a 2.44 GHz tone after start-up | at least 11 | 13.17 | 14.57 | 15.57 | dB | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Model S21 minus transistor S21 at 2.44 GHz | at least -0.5, at most 0.5 | -0.202 | -0.067 | 0.004 | dB | `model`, 5 runs | model against extracted core | met |
 | Failures of the self-checking calibration logic bench | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | `sar_tb`, once | RTL in Icarus | met |
 | Routing and antenna violations of the calibration logic | at most 0 | 0 | 0 | 0 |  | `sar_flow`, once | routed logic | met |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.634 | 9.634 | 9.634 | ns | `sar_flow`, once | routed logic | met |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1926 | 0.1926 | 0.1926 | ns | `sar_flow`, once | routed logic | met |
-| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.547 | 2.547 | 2.547 | dB | `noise`, tt | extracted core | met |
+| Worst setup slack over the slow and fast corners, 5% derate | at least 0 | 9.64 | 9.64 | 9.64 | ns | `sar_flow`, once | routed logic | met |
+| Worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.2066 | 0.2066 | 0.2066 | ns | `sar_flow`, once | routed logic | met |
+| Noise figure at 2.44 GHz, typical corner | at most 3.5 (stretch) | 2.595 | 2.595 | 2.595 | dB | `noise`, tt | extracted core | met |
 | IIP3 from a two-tone transient on the core, typical corner | at least -15 (stretch) | | | | dBm | `iip3` | | not run |
 | Replica current rises at every step of the code from 0 to 63 | at least 1 | 1 | 1 | 1 |  | `dac_ramp`, 5 runs | schematic DAC, extracted core | met |
 | Replica current rises at every code step, fixed-seed mismatch samples | at least 1 | 1 |  | 1 |  | `dac_ramp`, 10 runs | schematic DAC, extracted core | met |
 | Wrong decisions of the comparator at +/-1 mV, both orders | at most 0 | 0 | 0 | 0 |  | `comparator`, 5 runs | schematic | met |
 | Wrong decisions of the comparator at +/-1 mV, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `comparator`, 10 runs | schematic | met |
-| Trim code after calibration | at least 1, at most 62 | 30 | 35 | 40 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
-| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 31 |  | 42 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.363 | 1.49 | 1.755 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.92 | 15.38 | 16.39 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.94 | -15.64 | -13.05 | dB | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.416 |  | 1.833 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.313 |  | 1.675 |  | `sp_package`, 5 runs | extracted core, package model | met |
-| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.49 | 15.09 | 15.88 | dB | `model`, 5 runs | model against extracted core | met |
+| Trim code after calibration | at least 1, at most 62 | 32 | 32 | 33 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| Trim code after calibration, fixed-seed mismatch samples | at least 1, at most 62 | 25 |  | 38 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| CAL_FAIL after a normal start-up | at most 0 | 0 | 0 | 0 |  | `startup`, 5 runs | extracted core, search co-simulated | met |
+| CAL_FAIL after a normal start-up, fixed-seed mismatch samples | at most 0 | 0 |  | 0 |  | `startup`, 10 runs | extracted core, search co-simulated | met |
+| CAL_FAIL with RST_N released before IREF | at least 1 | 1 | 1 | 1 |  | `startup_iref_late`, tt | extracted core, search co-simulated | met |
+| Supply power after calibration with TRACK low, replica and reference copy off | at most 2.1 | 2.079 | 2.079 | 2.079 | mW | `startup`, tt | extracted core, search co-simulated | met |
+| Core current error, code found at one end of temperature and supply, held at the opposite end | at least -3, at most 3 | 1.071 | 1.071 | 1.96 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current error, code held, temperature moved to the other end at the same supply | at least -2, at most 2 (stretch) | -0.5798 | 0.4358 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current error, code held, supply moved to the other end at the same temperature | at least -2, at most 2 (stretch) | 1.071 | 1.071 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.335 | 1.464 | 1.721 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.94 | 15.39 | 16.43 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.81 | -15.36 | -12.68 | dB | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 2.55 nH | at least 1 | 1.395 |  | 1.809 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Least Rollett K from 0.1 to 10 GHz with the package model, Ls at 3.45 nH | at least 1 | 1.279 |  | 1.638 |  | `sp_package`, 5 runs | extracted core, package model | met |
+| Model S21 at 2.44 GHz, parameters from block runs, held to the specification's 11 dB | at least 11 | 13.51 | 15.09 | 15.92 | dB | `model`, 5 runs | model against extracted core | met |
 | N+ areas outside NWell with a part beyond 20 um of a substrate tie (LU.b), own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.22 um beside a line wider than 0.3 um over a run above 1 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
 | Metal1 gaps under 0.6 um beside a line wider than 10 um over a run above 10 um, own script | at most 0 | 0 | 0 | 0 |  | `layout_rules`, once | drawn core | met |
@@ -194,7 +205,10 @@ Notes on the table:
   core drawn before the RF layout (see Linearity).
 - ngspice has no periodic noise analysis, so the noise figure is that of the
   calibrated amplifier with its clock stopped. After DONE the comparator is
-  never clocked again.
+  clocked again only while TRACK is high.
+- The RF benches search with the sense on and then measure with it off
+  (HOLD high), as a packet is received. The `startup` rows after DONE are
+  taken with TRACK low, so with the sense off.
 
 ## Calibration sequence and timing
 
@@ -203,10 +217,13 @@ After RST_N rises, `sar_cal` synchronises the reset for 2 cycles and waits
 3 cycles, from the MSB down. The trial code is applied 2.5 cycles before a
 rising CLK edge fires the comparator with EN high, and DEC is read on the
 falling edge that follows. REP above REF means that the replica current is
-low, so the trial bit stays. Rrep is shorter than Rref by half an LSB less
-the replica's systematic 0.2%, so the search rounds to the nearest code.
-DONE then rises, EN stays low and the comparator is never clocked again.
-Without a clock the search holds its reset code, 32.
+low, so the trial bit stays. DONE then rises and EN stays low. With TRACK
+low, HOLD rises with DONE and switches off the sense supply of Rrep and
+Rref, so the replica and the reference copy draw nothing while packets are
+received. The core current is then 0.9% higher than with the sense on,
+because the replica's 150 uA no longer flows in Ls, and Rrep is about 1%
+longer than Rref, so the held current, not the sensed one, lands within half
+an LSB of 1.5 mA. Without a clock the search holds its reset code, 32.
 
 | Phase | Cycles |
 |---|---|
@@ -235,6 +252,66 @@ not rerun on the redrawn core:
 The search settles on the same code at all three rates. RST_N is released
 100 ns after the ramp at every rate, which at 8 MHz misses one falling edge,
 so the count there is one cycle longer.
+
+## Drift, tracking and power after calibration
+
+With TRACK low the code is held, and the bias chain from IREF to VB1 gives
+the same current for a given code at any supply and temperature. The
+`drift` bench finds the code at each end of temperature (-20 and 85 C) and
+supply (1.08 and 1.32 V) with the corner's process, holds it with the sense
+off, and runs it at the other ends. Each figure is the worst error of the
+held core current against 1.5 mA, quantization included (CI run, extracted
+core):
+
+| Corners (process) | Codes found (-20 C 1.08 V, -20 C 1.32 V, 85 C 1.08 V, 85 C 1.32 V) | Temperature alone | Supply alone | Joint | Joint before the cascoded bias |
+|---|---|---|---|---|---|
+| tt | 33, 32, 33, 32 | +0.44% | +1.07% | +1.07% | +6.46% |
+| ss_cold, ss_hot (ss) | 32, 31, 33, 31 | -0.58% | +1.22% | +1.51% | +5.82% |
+| ff_cold, ff_hot (ff) | 34, 33, 33, 32 | +1.33% | +1.33% | +1.96% | +7.77% |
+
+The bench sets supply and temperature itself, so the two corners of one
+process give the same figures. The last column is the same bench on the
+bias chain before its mirrors were cascoded.
+
+The row `drift_joint` holds the joint figure within 3% at every corner. A
+code found anywhere in the range therefore keeps the current within 2% of
+1.5 mA everywhere else in it, and you need not recalibrate for drift. To
+hold it within 1% of what the search found, recalibrate (RST_N low for one
+clock period) after the supply has moved by more than 0.1 V or the
+temperature by more than 50 C, or hold TRACK high between packets. The
+causes and the headroom are in `doc/drift.rst`.
+
+While TRACK is high after DONE, the logic switches the sense on, waits
+7.5 cycles for the replica, compares once every 4 cycles and moves the code
+by one LSB at a time, about 1 LSB/us at 4 MHz in either direction. It tries
+the code above its trim for one comparison in five, so while tracking the
+current sits on the trim code or one LSB above it. When TRACK falls, the code
+returns to the trim and freezes within 3 cycles, so leave 3 cycles before a
+packet starts. The sequence is in `doc/tracking.rst`.
+
+`make tracking` (outside CI, extracted core, search co-simulated)
+calibrates at 1.08 V, raises TRACK at 9 us, steps VDD, VDDRF and the host's
+supply to 1.32 V in 1 us at 13 us, drops TRACK at 26 us and reads the held
+current after that. `tracking_frozen` does the same with TRACK low:
+
+| Run | Corner | Code at DONE | Code at the end | Held error before the step | Held error after the step | Code steps with TRACK low |
+|---|---|---|---|---|---|---|
+| `tracking` | tt | 33 | 32 | -0.01% | +0.29% | 0 |
+| `tracking` | ss_cold | 32 | 31 | +0.06% | +0.25% | 0 |
+| `tracking_frozen` | tt | 33 | 33 | -0.05% | +0.91% | 0 |
+| `tracking_frozen` | ss_cold | 32 | 32 | -0.06% | +0.87% | 0 |
+
+With TRACK high the current ends within 0.3% of 1.5 mA, inside the 1% aim.
+When the sense came back on at 1.08 V, the code moved by one LSB at most
+(`restore_shift_lsb`, the trial of the code above) and returned to its
+trim. Each run took about 4 CPU-minutes.
+
+With the sense off after calibration, the macro draws 2.079 mW at tt
+and 1.2 V (row `power_hold`, at most 2.1 mW, from `startup` in the CI run).
+The replica and the reference copy drew about 0.30 mA from VDD before they
+could be switched off, when the same row read 2.41 mW. CAL_FAIL stays
+low in every normal start-up at the five corners and in the ten mismatch
+samples (rows `cal_fail_startup` and `cal_fail_startup_mismatch`).
 
 ## IREF accuracy
 
