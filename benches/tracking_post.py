@@ -86,10 +86,12 @@ def measure(waves, clock_period=CLOCK_PERIOD):
     figures["steps_frozen"] = int(np.count_nonzero(~tracking))
     figures["steps_tracking"] = int(np.count_nonzero(tracking))
 
-    # code after the sense comes back on, before the step
+    # Take the trim as the code held longest after the sense comes back
+    # on, because tracking tries the code above it for one comparison in five.
     if track_rise is not None and track_rise < step_start:
-        before = (grid > track_rise) & (grid < step_start)
-        figures["restore_shift_lsb"] = int(np.max(np.abs(codes[before] - calibrated)))
+        before = codes[(grid > track_rise) & (grid < step_start)]
+        values, counts = np.unique(before, return_counts=True)
+        figures["restore_shift_lsb"] = int(abs(values[np.argmax(counts)] - calibrated))
 
     # held core current before the step and at the end
     core = -column(waves, "i(vvddrf)")

@@ -585,3 +585,87 @@ with wire resistance, and six fresh mismatch draws at ss_hot.
      - None yet. A shorter L1 costs K and NF (``doc/failures.rst``), so the
        margin is kept for a study with the gain-step mode.
      - ``sp`` at tt.
+
+Review of the bias and tracking change
+--------------------------------------
+
+The cascoded bias chain, the sense supply switch with HOLD, the tracking
+logic and CAL_FAIL were reviewed by a reader with no part in them, on the
+extracted core with hand decks (HOLD edges, code steps, operating points at
+the ends of the code and of IREF), the ``tracking`` and ``drift`` benches,
+the logic bench and an 8 MHz start-up at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R50
+     - Each edge of HOLD kicks VB2 by 55 to 83 mV and S2 by 41 to 56 mV,
+       mostly through the channel charge of MCA when REF falls to ground,
+       and the core current settles within 0.1% only after 0.41 to 0.46 us.
+       The packet rule of 3 cycles after TRACK fell let a packet start on
+       the kick.
+     - medium
+     - The packet rule is 3 cycles and then 0.6 us after TRACK falls
+       (``doc/tracking.rst``, datasheet). The kick itself is not reduced,
+       because a smaller MCA or a clamp on REF would cut into the reference
+       copy's headroom (R53).
+     - Bench ``hold_edge`` at every corner, row ``hold_settling``: the core
+       current 0.6 us after HOLD rises within 0.1% of its held value. It
+       prints the VB2 and S2 kicks.
+   * - R51
+     - The tracking benches were neither gated nor recorded, and cover an
+       upward supply step at tt and ss_cold only.
+     - medium
+     - ``make tracking`` is recorded in ``doc/tracking.rst`` and the
+       datasheet. A downward step, a temperature ramp and the fast corners
+       are not run, and the pages say so.
+     - ``make tracking``, outside CI, about 3.5 CPU-minutes a run.
+   * - R52
+     - ``restore_shift_lsb`` counted the first trial code after the wake as
+       a shift, so a healthy wake read 1 like a dropped trim.
+     - low
+     - The figure now takes the code held longest between the wake and the
+       supply step as the trim.
+     - ``tests/test_tracking_post.py`` (a trial reads 0, a dropped trim 2);
+       ``make tracking`` reads 0 at tt and ss_cold.
+   * - R53
+     - MCA runs 13 mV below VDSsat at ss, 85 C and 1.08 V (35 mV at
+       154.5 uA) and MC0 9 mV below at ff, -20 C and 1.32 V, so the ratio of
+       the reference copy moves by 0.37% over the corners.
+     - low
+     - Recorded in ``doc/drift.rst``. The spread is inside the calibration's
+       budget, and MCA keeps its size.
+     - Rows ``bias_error`` and ``bias_error_mismatch`` at every corner.
+   * - R54
+     - With IREF at 154.5 uA the IREF pin reaches 0.684 V at ss_hot, above
+       the datasheet's compliance of VDD - 0.4 V, and MPX and MCN sit 3 and
+       21 mV below VSDsat.
+     - low
+     - The datasheet asks for VDD - 0.39 V of compliance, and
+       ``doc/drift.rst`` gives the headroom at 154.5 uA.
+     - Operating points outside sign-off, recorded in ``doc/drift.rst``.
+   * - R55
+     - The held current is centred through Ls's modelled DC resistance of
+       4.6 ohm. With 0.5 ohm it would sit about 0.8% lower.
+     - low
+     - Stated in ``doc/drift.rst`` as a condition of the centring.
+     - None beyond ``drift`` with the modelled coil.
+   * - R56
+     - The drift bench is DC only, visits the four ends only, moves VDD and
+       VDDRF together, and holds IREF constant.
+     - info
+     - Stated in ``doc/drift.rst``.
+     - ``drift``; ``hold_edge`` for the edges.
+   * - R57
+     - The 8 MHz record predates the new bias chain, and
+       ``bias_error_precal`` depends on the clock.
+     - info
+     - The datasheet gives the 8 MHz start-up at ss_hot on this design
+       (code 33, +0.23%) and the dependence.
+     - ``startup`` at ss_hot with ``clock_period=125n``, outside CI.

@@ -162,6 +162,20 @@ If TRACK is high when DONE rises, HOLD stays low and the sense stays on. The
 current then sits about 0.9% below the held value, because the replica's
 150 uA still flows in Ls.
 
+What the bench does not cover
+-----------------------------
+
+The bench is DC only, so it sees no edge of HOLD (``hold_edge`` does). It
+visits the four ends of the range and no point between them, moves VDD and
+VDDRF together, draws no mismatch sample and decides REP against REF
+ideally. IREF is held at 150 uA at every temperature, and any drift of the
+host's reference passes one for one to the held current.
+
+The centring of the held current relies on the DC resistance of Ls, 4.6 ohm
+in the coil's model, because the 0.9% step when HOLD rises is the replica's
+150 uA leaving Ls. With a coil of 0.5 ohm the step would be about 0.1%, and
+the held current would sit about 0.8% below the figures above.
+
 Running the bench
 -----------------
 
@@ -235,7 +249,16 @@ schematic DAC, extracted core).
      - 203 / 213
      - 203 / 213
 
-Every output is saturated at the code the search finds. At 85 C MPX leaves
+The reference copy's cascode MCA, which the table leaves out, runs 13 mV
+below VDSsat at ss, 85 C and 1.08 V (35 mV with IREF at 154.5 uA), and MC0
+9 mV below it at ff, -20 C and 1.32 V. The ratio of MNa to MN0 then moves by
+0.37% over the corners, about 0.6 LSB of the calibration target. With IREF at
+its maximum of 154.5 uA at ss, 85 C and 1.08 V, MPX is 3 mV below VSDsat at
+code 32 and MCN 21 mV below, which moves their currents by less than 0.1%.
+These figures are from operating points outside sign-off.
+
+Every output is saturated at the code the search finds with IREF at
+150 uA. At 85 C MPX leaves
 saturation by 3 mV at code 63, which the search does not reach at ss, and
 MCN, a cascode, runs 10 mV below VSDsat, which moves MNB's drain by a few
 millivolts and its current by less than 0.2%.

@@ -737,3 +737,16 @@ current with the sense on, so the held current, the one a packet sees, read
 are now 5.05 um instead of 4.995 um, which moves the crossing down by about
 1%. Best after the fix: 1.4972 mA held at tt (``sp``) and ``bias_error``
 +0.04% (``startup``, tt).
+
+Noise of the rc extraction with the sense supply off
+----------------------------------------------------
+
+With HOLD high, ``make rc-check`` gave no NF at ss_cold, because ngspice 45
+printed -nan for the integrated noise of one wire resistor of Magic's VSS
+mesh (Rw8100, 8.75 kohm between two fragments of the VSS label), and the
+noise post script refuses a -nan line. The same deck with HOLD left low gives
+a finite total, and the capacitance-only extraction and the other four rc
+corners are not affected. The cause inside ngspice was not found. The row is
+listed in ``signoff/pending``. Best figure: NF 2.17 dB at ss_cold on the
+capacitance-only extraction, 2.73 to 3.34 dB with resistance at the other
+corners.

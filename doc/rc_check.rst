@@ -138,6 +138,16 @@ crossing currents again with their difference in per cent.
 Results
 -------
 
+On the current design, with the cascoded bias chain, the sense supply switch
+and Rrep at 5.05 um, ``make rc-check RC_JOBS=4`` ended with SIGNOFF FAIL for
+``signoff/offline/lna_core_rc.toml`` on one figure: NF at ss_cold gave no
+value, because ngspice printed -nan for the integrated noise of one VSS wire
+resistor with HOLD high (``doc/failures.rst``, ``signoff/pending``). Every
+other RF row was met at the five corners, and the crossing currents of c and
+rc agree within 0.02%. ``tools/rc_compare.py`` stops on the missing NF, so
+its table was not written. The figures of that run are in the README. The
+rest of this section is the run before that change.
+
 ``make rc-check RC_JOBS=3`` ended with SIGNOFF PASS for
 ``signoff/offline/lna_core_rc.toml``: DRC, LVS and the rc extraction pass,
 and ``core_s21``, ``nf``, ``s11`` and ``rollett_k`` are met at the five

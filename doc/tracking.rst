@@ -65,9 +65,16 @@ counts at 4 MHz are the following.
      - 2 to 3
      - 0.5 to 0.75 us
 
-You must therefore leave 3 CLK cycles after TRACK falls before a packet
-starts. A comparison that is under way when the freeze takes effect is
-dropped.
+A comparison that is under way when the freeze takes effect is dropped.
+
+Each edge of HOLD kicks VB2 and S2. When the sense supply goes off, REF falls
+to ground and the channel charge of MCA, the reference copy's cascode, is
+drawn from VB2, which dips by 61 mV at tt and 65 mV at ff_cold, and the core
+current takes about 0.45 us to settle within 0.1% (bench ``hold_edge``, CI
+run, extracted core). You must therefore leave 3 CLK cycles and then 0.6 us
+after TRACK falls before a packet starts. Row ``hold_settling`` holds the
+core current 0.6 us after HOLD rises within 0.1% of its held value at every
+corner.
 
 The code falls by one LSB at each comparison that finds it high, so a supply
 step that raises the current is followed at 1 LSB/us. When the current falls,
@@ -101,6 +108,20 @@ CAL_FAIL follows the trim after DONE, so tracking that reaches code 0 or 63
 raises it too, and it falls again when tracking brings the trim back inside
 the range. It changes only with the trim, so it stays still while TRACK is
 low.
+
+Tracking on the transistors
+---------------------------
+
+``make tracking`` runs the whole circuit outside CI (extracted core, search
+co-simulated): it calibrates at 1.08 V, raises TRACK at 9 us, steps VDD,
+VDDRF and the host's supply to 1.32 V in 1 us at 13 us, drops TRACK at 26 us
+and reads the held current after that. ``tracking_frozen`` does the same with
+TRACK low. The figures are in the datasheet. At tt and ss_cold the held
+current ended at +0.29% and +0.25% of 1.5 mA after tracking, against +0.91%
+and +0.87% with the code frozen, and the trim did not move when the sense came
+back on at 1.08 V (``restore_shift_lsb`` 0). The runs cover an upward supply
+step at tt and ss_cold only. A downward step, a temperature ramp and the fast
+corners are not run.
 
 Verification
 ------------

@@ -66,10 +66,18 @@ def test_known_answers(tmp_path):
     assert figures["final_code"] == 37
     assert figures["steps_tracking"] == 4
     assert figures["steps_frozen"] == 0
-    assert figures["restore_shift_lsb"] == 1
+    # one trial of the code above, 1 us long, is no shift of the trim
+    assert figures["restore_shift_lsb"] == 0
     assert figures["cal_error_pct"] == pytest.approx(1.30, abs=0.01)
     assert figures["final_error_pct"] == pytest.approx(0.40, abs=0.01)
     assert figures["final_supply_v"] == pytest.approx(FINAL, abs=1e-3)
+
+
+def test_trim_dropped_after_wake(tmp_path):
+    steps = ((10e-6, 33), (11e-6, 34), (12e-6, 33), (15e-6, 35))
+    result, figures = run(write(tmp_path / "startup.dat", waveforms(code_steps=steps)))
+    assert result.returncode == 0, result.stderr
+    assert figures["restore_shift_lsb"] == 2
 
 
 def test_step_after_track_falls_is_frozen(tmp_path):

@@ -20,6 +20,7 @@ SOURCES = {
     "startup": "extracted core, search co-simulated",
     "startup_iref_late": "extracted core, search co-simulated",
     "drift": "schematic DAC, extracted core",
+    "hold_edge": "schematic DAC, extracted core",
     "dac_ramp": "schematic DAC, extracted core",
     "comparator": "schematic",
     "model": "model against extracted core",

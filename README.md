@@ -113,32 +113,36 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 <!-- end of results table -->
 
 `signoff run signoff/lna_core.toml` in the same run passes the drawn core:
-DRC clean, LVS match, core_s21 from 13.68 dB (ff_hot) to 16.05 dB (ff_cold)
+DRC clean, LVS match, core_s21 from 13.71 dB (ff_hot) to 16.09 dB (ff_cold)
 with its own trim search, and the planted layout fault caught. The core is
 272.7 x 260.5 um (71,038 um2) with 1,312 fF of extracted wiring capacitance,
 and the kit's antenna deck finds no marker on it (row `layout_antenna`). The planted faults
 of `signoff/lorikeet_rx.toml` are caught as well: the VB2 resistor a tenth
-long (row `s21`), L1 typed in pH (row `model_gain`, on the model's S21) and
-the inverted decision in the logic (row `logic_bench`).
+long (row `s21`), L1 typed in pH (row `model_gain`, on the model's S21),
+the inverted decision in the logic (row `logic_bench`) and CAL_FAIL tied low
+(row `cal_fail_iref_late`).
 
 ### Wire resistance
 
 CI extracts the core with capacitance only. `make rc-check` (outside CI,
 `doc/rc_check.rst`) extracts it with wire resistance as well, judges the
 specification's RF rows on that netlist at the five corners with
-`signoff run signoff/offline/lna_core_rc.toml` (SIGNOFF PASS), and compares
-it with the capacitance-only run. Each cell gives c / rc (extracted core; the
-DAC, the comparator, the std cells and the coils as schematics). The run was
-made on this layout before M1r and M2r lost `rfmode`, which leaves their DC
-model unchanged (`doc/rc_check.rst`):
+`signoff run signoff/offline/lna_core_rc.toml`, and compares it with the
+capacitance-only run. Each cell gives c / rc (extracted core; the DAC, the
+comparator, the std cells and the coils as schematics), from `make rc-check`
+on this design. That run ended SIGNOFF FAIL on one figure: NF at ss_cold
+gave no value with wire resistance, because ngspice printed -nan for the
+integrated noise of one extracted VSS wire resistor with the sense supply
+off (`doc/failures.rst`, listed in `signoff/pending`). Every other RF row was
+met. The held current is the core current with HOLD high:
 
-| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) | Crossing current (mA) |
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Held current (mA) | Crossing current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.15 / 14.77 | 2.55 / 2.70 | -13.4 / -14.0 | 1.76 / 1.96 | 35 / 37 | 1.507 / 1.503 | 1.5073 / 1.5072 |
-| ss_cold | 15.72 / 15.39 | 2.13 / 2.26 | -12.4 / -12.8 | 1.60 / 1.77 | 40 / 43 | 1.497 / 1.501 | 1.5053 / 1.5052 |
-| ss_hot | 13.80 / 13.44 | 3.09 / 3.26 | -15.9 / -16.4 | 1.93 / 2.15 | 38 / 40 | 1.501 / 1.500 | 1.5070 / 1.5070 |
-| ff_cold | 16.04 / 15.67 | 2.16 / 2.29 | -11.6 / -12.2 | 1.70 / 1.89 | 30 / 33 | 1.502 / 1.507 | 1.5090 / 1.5087 |
-| ff_hot | 13.67 / 13.29 | 3.14 / 3.31 | -14.7 / -15.4 | 2.11 / 2.33 | 31 / 34 | 1.502 / 1.510 | 1.5107 / 1.5106 |
+| tt | 15.16 / 14.80 | 2.60 / 2.73 | -13.3 / -13.8 | 1.76 / 1.94 | 32 / 35 | 1.497 / 1.504 | 1.4921 / 1.4920 |
+| ss_cold | 15.75 / 15.41 | 2.17 / no value | -12.3 / -12.6 | 1.60 / 1.76 | 32 / 35 | 1.498 / 1.504 | 1.4900 / 1.4900 |
+| ss_hot | 13.83 / 13.47 | 3.13 / 3.29 | -15.8 / -16.2 | 1.93 / 2.13 | 33 / 35 | 1.501 / 1.501 | 1.4918 / 1.4919 |
+| ff_cold | 16.09 / 15.69 | 2.20 / 2.32 | -11.4 / -12.0 | 1.70 / 1.87 | 33 / 35 | 1.508 / 1.503 | 1.4939 / 1.4937 |
+| ff_hot | 13.71 / 13.33 | 3.18 / 3.34 | -14.5 / -15.2 | 2.09 / 2.31 | 33 / 36 | 1.500 / 1.508 | 1.4954 / 1.4954 |
 
 At tt and ff_hot, rc lies 0.38 dB below c in S21 (aim within 0.5 dB) and
 0.15 to 0.17 dB above it in NF (aim within 0.3 dB). The crossing current is
@@ -166,89 +170,71 @@ terminals of each end tied:
 The host is an 8-core AMD EPYC virtual machine (`lscpu` gives no more
 detail). CPU time is user plus system from `/usr/bin/time`. Each bench was
 run at tt with `signoff sim signoff/lorikeet_rx.toml BENCH --corner tt
---samples 0`, two benches at a time, on the design before these changes
-(`6468192`) and on this design, with other runs on the machine both times:
+--samples 0`, two benches at a time, on this design and on the design before
+the cascoded bias chain and the sense supply switch (`05554ae`):
 
-| Bench | Before (CPU-s) | After (CPU-s) | After / before | Runs in CI |
-|---|---|---|---|---|
-| `startup` | 354.5 | 105.9 | 30% | 15 |
-| `dac_ramp` | 253.9 | 37.5 | 15% | 15 |
-| `sp` | 35.6 | 28.1 | 79% | 10 (5 and the VB2 fault's 5) |
-| `noise` | 60.2 | 26.8 | 45% | 5 |
-| `sp_package` | 106.5 | 87.5 | 82% | 15 (three Ls values at 5 corners) |
-| `model` | 65.1 | 51.3 | 79% | 10 (5 and the L1 fault's 5) |
-| `comparator` | 6.5 | 5.6 | 86% | 15 |
+| Bench | Before (CPU-s) | This design (CPU-s) | Runs in CI |
+|---|---|---|---|
+| `startup` | 105.9 | 101.8 | 15 (5 corners and 10 samples) |
+| `startup_iref_late` | not in CI | 98.0 | 2 (tt, and the CAL_FAIL fault at tt) |
+| `drift` | new | 31.5 | 5 |
+| `hold_edge` | new | 32.9 | 5 |
+| `dac_ramp` | 37.5 | 88.1 | 15 |
+| `sp` | 28.1 | 30.7 | 10 (5 and the VB2 fault's 5) |
+| `noise` | 26.8 | 26.3 | 5 |
+| `sp_package` | 87.5 | 97.2 | 15 (three Ls values at 5 corners) |
+| `model` | 51.3 | 53.7 | 10 (5 and the L1 fault's 5) |
+| `comparator` | 5.6 | 5.8 | 15 |
+| `sar_flow` | not measured | 145 | 1 |
 
-Three changes make the difference. The VDDRF decoupling is two devices of
-20 fingers, so the extraction holds 240 devices, not 640 (`doc/layout.rst`).
-The start-up transient steps at up to 5 ns, where a 1 ns cap gave the same
-code, currents and gain at tt, and its tone lasts 36 ns, not 100 ns (the gain
-is read over the last 49 cycles). `dac_ramp` is one DC sweep of the code in
-Gray order, not 65 fresh operating points. The noise post script is linear
-in the number of sources (`doc/rc_check.rst`).
+`dac_ramp` takes more than twice as long, because the cascoded DAC adds
+nodes that the DC sweep must settle at every code. `drift` and `hold_edge`
+add about 5.4 CPU-minutes at five corners, and the IREF-late bench and its
+fault about 3.3. `make tracking` (outside CI) takes about 3.5 CPU-minutes a
+run.
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME, CI=true) took
-210.6 CPU-minutes and 49.5 minutes before these changes, on this host with
-three other jobs running, and ended in SIGNOFF FAIL, because 10 of the 15
-`startup` runs stopped at the bench's 10-minute time-out (so the figure
-undercounts). `make signoff` on this design took 75.2 CPU-minutes and 13.6
-minutes on the same host, with both configurations SIGNOFF PASS. The whole
-CI run on a clean clone of this design (`.ci/run` of commit `05554ae`,
-empty HOME, CI=true, the machine otherwise idle) took 72.9 CPU-minutes
-(4,322 s user and 55 s system) and 14.5 minutes on 8 cores, with 328 tests
-passed and SIGNOFF PASS for `signoff/lna_core.toml` and
-`signoff/lorikeet_rx.toml`: 35% of the run before, and under the 150
-CPU-minutes that keep CI within two hours on a 2-core host. Its figures
-equal those of the `make signoff` run behind the tables of this page.
+`make signoff` on this design took 100.4 CPU-minutes and 16.1 minutes of
+wall time on this host, with both configurations SIGNOFF PASS (75.2 and
+13.6 before). CI_FIGURES
 
 Each bench's `minutes` in `signoff/lorikeet_rx.toml` is at least three times
 its longest wall time in that `make signoff` run, with eight runs at once,
 and the comment beside it records that wall time. A whole-circuit transient
 gets at least 20 minutes.
 
-Every row at tt before and after, from the CI run before these changes (the
-start-up rows, which timed out there, from the `startup` run of the table
-above) and from `make signoff` on this design:
+Every row at tt before and after, from the `make signoff` runs of the two
+designs:
 
 | Row | Before | After | Change |
 |---|---|---|---|
-| `s21` | 15.290 dB | 15.153 dB | -0.137 dB |
-| `nf` | 2.551 dB | 2.547 dB | -0.004 dB |
-| `s11` | -13.421 dB | -13.408 dB | +0.013 dB |
-| `rollett_k` | 1.703 | 1.763 | +0.060 |
+| `s21` | 15.153 dB | 15.155 dB | +0.002 dB |
+| `nf` | 2.547 dB | 2.595 dB | +0.048 dB |
+| `s11` | -13.408 dB | -13.289 dB | +0.119 dB |
+| `rollett_k` | 1.763 | 1.760 | -0.003 |
 | `cal_cycles` | 23.502 | 23.502 | 0 |
-| `bias_error` | +0.4431% | +0.4434% | +0.0003% |
-| `bias_error_precal` | -1.5458% | -1.5456% | +0.0002% |
-| `power` | 2.4111 mW | 2.4111 mW | 0 |
-| `function_tt`, `function` (tone gain) | 14.594 dB | 14.571 dB | -0.023 dB |
-| `final_code` | 35 | 35 | 0 |
-| `model_s21` | -0.161 dB | -0.064 dB | +0.097 dB |
-| `model_gain` | 15.130 dB | 15.089 dB | -0.041 dB |
-| `nf_stretch` | 2.551 dB | 2.547 dB | -0.004 dB |
-| `dac_monotonic`, `comparator_errors` | 1, 0 | 1, 0 | 0 |
-| `rollett_k_package` | 1.4995 | 1.4904 | -0.009 |
-| `s21_package` | 15.454 dB | 15.382 dB | -0.072 dB |
-| `s11_package` | -16.321 dB | -15.637 dB | +0.684 dB |
-| `rollett_k_package_ls_low` | 1.5504 | 1.5515 | +0.001 |
-| `rollett_k_package_ls_high` | 1.4452 | 1.4294 | -0.016 |
-| `bias_error_mismatch` (10 samples) | -3.08% to +2.81% | -0.72% to +3.44% | new draws |
-| `final_code_mismatch` (10 samples) | 27 to 40 | 31 to 42 | new draws |
+| `bias_error` | +0.4434% | +0.0418% | -0.40% |
+| `bias_error_precal` | -1.5456% | -1.0617% | +0.48% |
+| `power` | 2.4111 mW | 2.0789 mW | -0.332 mW |
+| `function_tt`, `function` (tone gain) | 14.571 dB | 14.573 dB | +0.002 dB |
+| `final_code` | 35 | 32 | -3 |
+| `model_s21` | -0.064 dB | -0.067 dB | -0.003 dB |
+| `model_gain` | 15.089 dB | 15.088 dB | -0.001 dB |
+| `rollett_k_package` | 1.4904 | 1.4643 | -0.026 |
+| `s21_package` | 15.382 dB | 15.387 dB | +0.005 dB |
+| `s11_package` | -15.637 dB | -15.359 dB | +0.278 dB |
+| `bias_error_mismatch` (10 samples) | -0.72% to +3.44% | -0.56% to +2.95% | same seeds |
+| `final_code_mismatch` (10 samples) | 31 to 42 | 25 to 38 | same seeds |
+| `drift_joint` | +6.46% | +1.07% | -5.39% |
+| new rows | | `cal_fail_startup` 0, `cal_fail_iref_late` 1, `power_hold` 2.079 mW, `hold_settling` in the table above | |
 | logic, layout and antenna rows | as before | as before | 0 |
 
-The trim code, the cycle count, the currents, the power, NF and the tone's
-gain hold within their aims (0.05 dB, 0.1%). S21, K and the package bench's
-S11 move further, because the decoupling now carries its gate and channel
-resistance (`rfmode=1`, 0.35 ohm at 2.44 GHz), which the 88 units as
-simulated before did not: on the old layout, `rfmode=1` alone moved S21 by
--0.05 dB and K by +0.025, and the redrawn devices by -0.11 dB and +0.068.
-The wider replica wiring adds 45 fF to the extraction and takes a further
-0.03 dB of S21. The model leaves the decoupling ideal, so `model_s21` moves
-by the transistors' change. The mismatch samples are new draws, because the kit gives a device
-without `rfmode` other mismatch values for the same seed, and the
-decoupling's devices changed, so the two columns are not a comparison. The
-"before" mismatch figures are those of the landed run of the earlier README,
-because five of the ten samples timed out in the CI run before these
-changes.
+The RF rows are now measured with the sense off, as a packet is received.
+The core then carries 0.9% more current than with the sense on at the same
+code, and Rrep is about 1% longer so that the held current is centred. NF
+rises by 0.05 dB and S11 by 0.12 dB; their cause was not isolated. The base current
+of the DAC is 128 units instead of 110, so the code lands at 32 or 33 at
+every corner instead of 30 to 40. The "before" drift figure is the `drift`
+bench on the earlier bias chain.
 
 ### Runs outside CI
 
@@ -257,7 +243,7 @@ core drawn before the RF layout and were not rerun on the redrawn one.
 
 | Run | Result | Record |
 |---|---|---|
-| `make rc-check` | every RF row met with wire resistance at five corners, crossing currents of c and rc within 0.02%, table above; 56.8 CPU-minutes | `doc/rc_check.rst` |
+| `make rc-check` | every RF row met with wire resistance except NF at ss_cold, which gave no value (-nan, listed in `signoff/pending`); crossing currents of c and rc within 0.02%, table above; 54.5 CPU-minutes | `doc/rc_check.rst`, this page |
 | `make decap-ac` | VDDRF decoupling 42.1 pF and 0.36 ohm at 0.55 GHz, 40.3 pF and 0.35 ohm at 2.44 GHz (c), 0.47 ohm at 2.44 GHz (rc) | `doc/layout.rst` |
 | `make ground-sweep` | load on the board's ground: K at least 1.059 up to 0.5 nH in VSS at five corners, 0.3 nH kept as the limit (S22 -11.4 dB); 38.7 CPU-minutes | `doc/ground.rst` |
 | `make draw-ss-hot-1304` | the start-up draw that stopped now runs through: -1.04%, code 40, 23.5 cycles | `doc/failures.rst` |
@@ -270,7 +256,7 @@ core drawn before the RF layout and were not rerun on the redrawn one.
 | `make model-calibration` | earlier core: model, 10,000 draws at tt, sigma 2.69%, 0.30% outside 8% | `doc/model.rst` |
 | `make crossings` | earlier core: every limit met at nine crossings | `doc/crossings.rst` |
 | `make input-network` | earlier core: built network within 0.03 dB NF of the conventional one | `doc/input_network.rst` |
-| `make iref-late` | earlier core: RST_N released before IREF ends near code 0 or 63 | `doc/design_review.rst` |
+| `make tracking` | calibrated at 1.08 V, then 1.32 V: +0.29% (tt) and +0.25% (ss_cold) held after tracking, +0.91% and +0.87% with TRACK low and the code unmoved; 3.5 CPU-minutes a run | `doc/datasheet.md` |
 
 Beyond CI's ten samples at tt, these start-up draws were run on this design
 (extracted core, search co-simulated). `make draw-ss-hot-1304` runs the
@@ -335,8 +321,9 @@ The host must apply IREF no earlier than VDD, and must release RST_N only
 after both the supply and IREF have settled. The search cannot see IREF, and
 a search run without it ends near code 0 or 63, which leaves the core
 current far from its target until the next reset. CAL_FAIL then rises with
-DONE (row `cal_fail_iref_late` on the bench `startup_iref_late`). The IREF pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot), so
-the host's source needs a compliance of at least VDD - 0.4 V. The benches
+DONE (row `cal_fail_iref_late` on the bench `startup_iref_late`). The IREF
+pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot), 0.684 V with IREF at
+154.5 uA, so the host's source needs a compliance of at least VDD - 0.39 V. The benches
 feed it from a cascoded PMOS mirror on the host's supply
 (`benches/host_iref.spice`), which holds 150 uA within 0.2% up to 0.70 V at
 1.08 V.
@@ -363,7 +350,9 @@ Without a clock the search holds code 32.
 
 While TRACK is high after DONE, the sense is on and the logic compares once
 every 4 cycles, moving the code by one LSB at a time (about 1 LSB/us at
-4 MHz). When TRACK falls, the code freezes within 3 cycles. The sequence and
+4 MHz). When TRACK falls, the code freezes within 3 cycles, and the core
+current settles within 0.1% 0.6 us after that (row `hold_settling`), so a
+packet may start 3 cycles and 0.6 us after TRACK falls. The sequence and
 the logic's checks are in `doc/tracking.rst`, and the drift with the code
 held, with advice on when to recalibrate, in `doc/drift.rst`.
 

@@ -63,7 +63,7 @@ RFIN --C0--+--Lg--+-- G1     D2 --C5--+-- RFOUT     Rrep         Rref        bia
 | Supply VDD = VDDRF | 1.08 V | 1.2 V | 1.32 V |
 | Temperature | -20 C | 27 C | 85 C |
 | IREF | 145.5 uA | 150 uA | 154.5 uA |
-| IREF source compliance | VDD - 0.4 V | | |
+| IREF source compliance | VDD - 0.39 V | | |
 | CLK frequency | 2 MHz | 4 MHz | 8 MHz |
 | Source and load impedance | | 50 ohm | |
 | Inductance of VSS to the board, load on VSS | | | 1 nH, 0.5 ohm |
@@ -79,8 +79,9 @@ its target until the next reset. CAL_FAIL then rises with DONE, so you can
 reset and calibrate again (bench `startup_iref_late` at tt in the CI run,
 extracted core: code 63, CAL_FAIL high). The IREF
 pin sits at 0.54 V (ff_cold) to 0.68 V (ss_hot) after calibration (`startup`
-in the CI run, extracted core), so your source needs a
-compliance of at least VDD - 0.4 V. The testbenches feed it from a cascoded
+in the CI run, extracted core), and to 0.684 V at ss_hot with IREF at
+154.5 uA (an operating point outside sign-off), so your source needs a
+compliance of at least VDD - 0.39 V. The testbenches feed it from a cascoded
 PMOS mirror on the host's supply (`benches/host_iref.spice`).
 
 ## Ground and package
@@ -199,7 +200,7 @@ Notes on the table:
 - The transient gain of `startup` reads about 0.4 dB below S21, because gear
   integration damps the tone at about 30 steps a period.
 - The supply power excludes the calibration logic, which draws no current in
-  ngspice's co-simulation. The routed logic draws 7.6 uW at 4 MHz during a
+  ngspice's co-simulation. The routed logic draws 13.5 uW at 4 MHz during a
   calibration (see Area and logic).
 - The IIP3 row is not run in CI. `make iip3` gave -14.20 dBm at tt on the
   core drawn before the RF layout (see Linearity).
@@ -249,7 +250,11 @@ not rerun on the redrawn core:
 | 4 MHz | 23.5 | 34 | -0.19% |
 | 2 MHz | 23.5 | 34 | -0.20% |
 
-The search settles on the same code at all three rates. RST_N is released
+The search settles on the same code at all three rates. On the current
+bias chain, `startup` at ss_hot with an 8 MHz clock gave code 33 and
++0.23%, against code 33 and +0.16% at 4 MHz (extracted core, a run outside
+CI). `bias_error_precal` depends on the clock, because its window comes
+sooner after the ramp at 8 MHz (-4.15% against -1.43% there). RST_N is released
 100 ns after the ramp at every rate, which at 8 MHz misses one falling edge,
 so the count there is one cycle longer.
 
@@ -286,8 +291,11 @@ While TRACK is high after DONE, the logic switches the sense on, waits
 by one LSB at a time, about 1 LSB/us at 4 MHz in either direction. It tries
 the code above its trim for one comparison in five, so while tracking the
 current sits on the trim code or one LSB above it. When TRACK falls, the code
-returns to the trim and freezes within 3 cycles, so leave 3 cycles before a
-packet starts. The sequence is in `doc/tracking.rst`.
+returns to the trim and freezes within 3 cycles. Each edge of HOLD kicks VB2
+by about 60 mV through the reference copy's cascode, and the core current
+settles within 0.1% about 0.45 us after HOLD rises (row `hold_settling`,
+bench `hold_edge`, CI run). Leave 3 cycles and then 0.6 us after TRACK falls
+before a packet starts. The sequence is in `doc/tracking.rst`.
 
 `make tracking` (outside CI, extracted core, search co-simulated)
 calibrates at 1.08 V, raises TRACK at 9 us, steps VDD, VDDRF and the host's
@@ -302,9 +310,10 @@ current after that. `tracking_frozen` does the same with TRACK low:
 | `tracking_frozen` | ss_cold | 32 | 32 | -0.06% | +0.87% | 0 |
 
 With TRACK high the current ends within 0.3% of 1.5 mA, inside the 1% aim.
-When the sense came back on at 1.08 V, the code moved by one LSB at most
-(`restore_shift_lsb`, the trial of the code above) and returned to its
-trim. Each run took about 4 CPU-minutes.
+When the sense came back on at 1.08 V, the trim did not move
+(`restore_shift_lsb` 0, the code held longest before the step). Each run
+took about 3.5 CPU-minutes. A downward step, a temperature ramp and the fast
+corners were not run.
 
 With the sense off after calibration, the macro draws 2.079 mW at tt
 and 1.2 V (row `power_hold`, at most 2.1 mW, from `startup` in the CI run).
@@ -374,16 +383,19 @@ beside it, and REP and REF are sensed at the heads of Rrep and Rref.
 
 CI extracts the core with capacitance only. `make rc-check` extracts it with
 wire resistance too and judges the RF rows on that netlist at five corners
-(`signoff/offline/lna_core_rc.toml`, SIGNOFF PASS). Each cell gives the
-capacitance-only figure, then the rc figure:
+(`signoff/offline/lna_core_rc.toml`). On this design every RF row was met
+there except NF at ss_cold, which gave no value, because ngspice printed
+-nan for the integrated noise of one extracted VSS wire resistor with the
+sense supply off (SIGNOFF FAIL, listed in `signoff/pending`). Each cell gives
+the capacitance-only figure, then the rc figure:
 
-| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Core current (mA) | Crossing current (mA) |
+| Corner | S21 (dB) | NF (dB) | Worst S11 (dB) | Least K | Trim code | Held current (mA) | Crossing current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.15 / 14.77 | 2.55 / 2.70 | -13.4 / -14.0 | 1.76 / 1.96 | 35 / 37 | 1.507 / 1.503 | 1.5073 / 1.5072 |
-| ss_cold | 15.72 / 15.39 | 2.13 / 2.26 | -12.4 / -12.8 | 1.60 / 1.77 | 40 / 43 | 1.497 / 1.501 | 1.5053 / 1.5052 |
-| ss_hot | 13.80 / 13.44 | 3.09 / 3.26 | -15.9 / -16.4 | 1.93 / 2.15 | 38 / 40 | 1.501 / 1.500 | 1.5070 / 1.5070 |
-| ff_cold | 16.04 / 15.67 | 2.16 / 2.29 | -11.6 / -12.2 | 1.70 / 1.89 | 30 / 33 | 1.502 / 1.507 | 1.5090 / 1.5087 |
-| ff_hot | 13.67 / 13.29 | 3.14 / 3.31 | -14.7 / -15.4 | 2.11 / 2.33 | 31 / 34 | 1.502 / 1.510 | 1.5107 / 1.5106 |
+| tt | 15.16 / 14.80 | 2.60 / 2.73 | -13.3 / -13.8 | 1.76 / 1.94 | 32 / 35 | 1.497 / 1.504 | 1.4921 / 1.4920 |
+| ss_cold | 15.75 / 15.41 | 2.17 / no value | -12.3 / -12.6 | 1.60 / 1.76 | 32 / 35 | 1.498 / 1.504 | 1.4900 / 1.4900 |
+| ss_hot | 13.83 / 13.47 | 3.13 / 3.29 | -15.8 / -16.2 | 1.93 / 2.13 | 33 / 35 | 1.501 / 1.501 | 1.4918 / 1.4919 |
+| ff_cold | 16.09 / 15.69 | 2.20 / 2.32 | -11.4 / -12.0 | 1.70 / 1.87 | 33 / 35 | 1.508 / 1.503 | 1.4939 / 1.4937 |
+| ff_hot | 13.71 / 13.33 | 3.18 / 3.34 | -14.5 / -15.2 | 2.09 / 2.31 | 33 / 36 | 1.500 / 1.508 | 1.4954 / 1.4954 |
 
 The crossing current is the core current interpolated to REP = REF between
 the trim code and its neighbour. The two extractions agree on it within
@@ -419,15 +431,15 @@ core.
 |---|---|---|
 | Drawn core `lna_core` | 272.7 um x 260.5 um, 71,038 um2 | `layout/lna_core.py`, `make layout`, area from signoff's LVS |
 | Core wiring capacitance | 1,312 fF | capacitance-only extraction by signoff (`make signoff`) |
-| Calibration logic, cells | 141 cells, 2,235 um2 of cell area | `make flow` (routed) |
+| Calibration logic, cells | 336 cells, 4,518 um2 of cell area | `make flow` (routed) |
 | Calibration logic, block | 135 um x 135 um, set by the kit's power ring | `make flow` |
-| Logic power at 4 MHz during a calibration | 7.6 uW | `make flow`, typical Liberty, 0.15 toggles a cycle on every net |
+| Logic power at 4 MHz during a calibration | 13.5 uW | `make flow`, typical Liberty, 0.15 toggles a cycle on every net |
 
 The coils Lg, Ls, L1 and Ld are off the core. The logic goes through the
 kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5%
 derate, constrained at 8 MHz. In the CI run (bench `sar_flow`, routed logic)
-it routes with no violation, with a worst setup slack of 9.63 ns and a worst
-hold slack of 0.193 ns (`doc/sar_flow.rst`).
+it routes with no violation, with a worst setup slack of 9.64 ns and a worst
+hold slack of 0.207 ns (`doc/sar_flow.rst`).
 
 ![The drawn core](lna_core_layout.png)
 
