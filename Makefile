@@ -59,6 +59,9 @@ TRACKING_JOBS ?= 2
 tracking: setup rtl layout
 	signoff sim $(CONFIG) tracking tracking_frozen --corner tt,ss_cold --at vdd=1.08 --samples 0 \
 	  -j $(TRACKING_JOBS) --out build/tracking
+	$(PYTHON) tools/plot_tracking.py --tracking build/tracking/spec/tracking/tt_vdd_1.08/startup.dat \
+	  --frozen build/tracking/spec/tracking_frozen/tt_vdd_1.08/startup.dat \
+	  --title "make tracking at tt, extracted core, search co-simulated" --out doc/tracking.png
 
 mismatch-ss-cold: rtl layout
 	signoff sim $(CONFIG) startup --corner ss_cold --samples 10 -j 4 --out build/mismatch-ss-cold

@@ -97,6 +97,7 @@ them. The datasheet (`doc/datasheet.md`) carries the same table.
 | Core current error, code found at one end of temperature and supply, held at the opposite end | at least -3, at most 3 | 1.071 | 1.071 | 1.96 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
 | Core current error, code held, temperature moved to the other end at the same supply | at least -2, at most 2 (stretch) | -0.5798 | 0.4358 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
 | Core current error, code held, supply moved to the other end at the same temperature | at least -2, at most 2 (stretch) | 1.071 | 1.071 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current 0.6 us after HOLD rises against its held value | at least -0.1, at most 0.1 | 0.01387 | 0.05864 | 0.0666 | % | `hold_edge`, 5 runs | schematic DAC, extracted core | met |
 | Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.335 | 1.464 | 1.721 |  | `sp_package`, 5 runs | extracted core, package model | met |
 | S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.94 | 15.39 | 16.43 | dB | `sp_package`, 5 runs | extracted core, package model | met |
 | Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.81 | -15.36 | -12.68 | dB | `sp_package`, 5 runs | extracted core, package model | met |
@@ -193,12 +194,12 @@ add about 5.4 CPU-minutes at five corners, and the IREF-late bench and its
 fault about 3.3. `make tracking` (outside CI) takes about 3.5 CPU-minutes a
 run.
 
-`make signoff` on this design took 100.4 CPU-minutes and 16.1 minutes of
+`make signoff` on this design took 90.5 CPU-minutes and 13.5 minutes of
 wall time on this host, with both configurations SIGNOFF PASS (75.2 and
-13.6 before). CI_FIGURES
+13.6 before). The tables of this page come from that run. CI_FIGURES
 
 Each bench's `minutes` in `signoff/lorikeet_rx.toml` is at least three times
-its longest wall time in that `make signoff` run, with eight runs at once,
+its longest wall time in the two `make signoff` runs on this design, with eight runs at once,
 and the comment beside it records that wall time. A whole-circuit transient
 gets at least 20 minutes.
 
@@ -248,7 +249,7 @@ core drawn before the RF layout and were not rerun on the redrawn one.
 | `make ground-sweep` | load on the board's ground: K at least 1.059 up to 0.5 nH in VSS at five corners, 0.3 nH kept as the limit (S22 -11.4 dB); 38.7 CPU-minutes | `doc/ground.rst` |
 | `make draw-ss-hot-1304` | the start-up draw that stopped now runs through: -1.04%, code 40, 23.5 cycles | `doc/failures.rst` |
 | `make iip3` | earlier core: IIP3 -14.20 dBm at tt, IM3 slope 3.05 (stretch limit -15 dBm) | `doc/iip3.rst` |
-| `make mismatch-ss-cold` | earlier core: 10 samples at ss_cold, -2.52% to +4.58%, codes 35 to 52 | this page |
+| `make mismatch-ss-cold` | this design: 10 samples at ss_cold, -0.90% to +2.98%, codes 24 to 38 (with `-j 2`) | this page |
 | `make mismatch-ff-hot` | earlier core: 10 samples at ff_hot, -2.57% to +3.48%, codes 27 to 40 | this page |
 | `make clock-range` | earlier core: same code 34 at 2, 4 and 8 MHz, 23.5 to 24.5 cycles | `doc/datasheet.md` |
 | `make iref-accuracy` | earlier core: -3.48% and +3.71% for IREF 3.5% low and high | `doc/datasheet.md` |
@@ -331,8 +332,9 @@ feed it from a cascoded PMOS mirror on the host's supply
 The calibration makes the core current ten times the replica's, and the
 replica follows IREF, so an error of IREF passes one for one to the core
 current. The core current must stay within 8% of 1.5 mA, and the calibrated
-error reached -2.57% to +4.58% over the mismatch runs above (earlier core), so IREF must be
-accurate to +/-3% (`doc/datasheet.md`).
+error reached -2.57% to +4.58% over the mismatch runs above (the ss_cold
+extreme on the earlier core; this design gave -0.90% to +2.98% there), so
+IREF must be accurate to +/-3% (`doc/datasheet.md`).
 
 ## Calibration
 
@@ -413,6 +415,7 @@ Results.
 | `tools/rc_compare.py` | the capacitance-only and rc runs of the core side by side (`make rc-check`) |
 | `signoff/offline/decap_ac.toml`, `decap_ac_rc.toml` | the VDDRF decoupling's impedance on the extracted core, c and rc (`make decap-ac`, bench `benches/decap_ac.sp`) |
 | `tools/draw.py` | one start-up mismatch draw from signoff's own sample deck with another ngspice seed (`make draw-ss-hot-1304`) |
+| `tools/plot_tracking.py` | the core current and code of `make tracking` at tt (`doc/tracking.png`) |
 | `tools/plot_firing.py` | REP and S2R around a comparator firing from two start-up records (`doc/firing_ss_hot_1304.png`) |
 | `tools/crossings.py` | block testbenches at the crossings of the corners, written to `doc/crossings.rst` (`make crossings`) |
 | `tests/` | unit tests, the search's testbench and their cases |

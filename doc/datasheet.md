@@ -177,6 +177,7 @@ schematic", because some of its blocks are schematics.
 | Core current error, code found at one end of temperature and supply, held at the opposite end | at least -3, at most 3 | 1.071 | 1.071 | 1.96 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
 | Core current error, code held, temperature moved to the other end at the same supply | at least -2, at most 2 (stretch) | -0.5798 | 0.4358 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
 | Core current error, code held, supply moved to the other end at the same temperature | at least -2, at most 2 (stretch) | 1.071 | 1.071 | 1.331 | % | `drift`, 5 runs | schematic DAC, extracted core | met |
+| Core current 0.6 us after HOLD rises against its held value | at least -0.1, at most 0.1 | 0.01387 | 0.05864 | 0.0666 | % | `hold_edge`, 5 runs | schematic DAC, extracted core | met |
 | Least Rollett K from 0.1 to 10 GHz with the package model | at least 1 | 1.335 | 1.464 | 1.721 |  | `sp_package`, 5 runs | extracted core, package model | met |
 | S21 at 2.44 GHz after calibration with the package model | at least 11 | 13.94 | 15.39 | 16.43 | dB | `sp_package`, 5 runs | extracted core, package model | met |
 | Worst S11 from 2.40 to 2.4835 GHz with the package model | at most -10 | -18.81 | -15.36 | -12.68 | dB | `sp_package`, 5 runs | extracted core, package model | met |
@@ -308,6 +309,12 @@ current after that. `tracking_frozen` does the same with TRACK low:
 | `tracking` | ss_cold | 32 | 31 | +0.06% | +0.25% | 0 |
 | `tracking_frozen` | tt | 33 | 33 | -0.05% | +0.91% | 0 |
 | `tracking_frozen` | ss_cold | 32 | 32 | -0.06% | +0.87% | 0 |
+
+![Tracking a supply step at tt](tracking.png)
+
+The plot is made by `make tracking` (`tools/plot_tracking.py`) from its tt
+runs, with the core current averaged over 100 ns. While TRACK is high the
+sense is on and the current sits 0.9% below its held value.
 
 With TRACK high the current ends within 0.3% of 1.5 mA, inside the 1% aim.
 When the sense came back on at 1.08 V, the trim did not move
