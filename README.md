@@ -302,7 +302,11 @@ bench `sp`). The datasheet holds the other curves.
 
 The one row that CI does not judge is the stretch row `iip3`, whose
 two-tone bench takes 23 CPU-minutes; it is listed in `signoff/pending` with
-its result from `make iip3`. These aims are not met and are recorded in
+its result from `make iip3`. `signoff/pending` also lists the parts not
+built yet (the gain-step mode, the `p1db` bench, the drawn DAC and
+comparator with their configurations and layout fault, and the assembled
+macro) and the NF at ss_cold that `make rc-check` could not measure. These
+aims are not met and are recorded in
 `doc/failures.rst`: the redrawn core's S21 sits 1.4 to 1.7 dB below the
 earlier core's, because the wide RF metal's capacitance pulls the
 interstage and output tanks below the band, and a shorter L1 that wins the
