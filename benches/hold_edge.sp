@@ -92,21 +92,17 @@ alter vhold_held dc = 0
 * the edge, with the sense on before it
 tran 1n 1.3u 0 5n
 
-* A failed measurement leaves these at zero, which fails the row.
-let packet_core_ma = 0
-let vb2_low = 0
-let s2_low = 0
 meas tran packet_core find i(vvddrf) at=700n
 meas tran vb2_min min v(x1.vb2) from=100n to=1.3u
 meas tran s2_min min v(x1.s2) from=100n to=1.3u
-let packet_core_ma = -1000 * packet_core
-let vb2_low = vb2_min
-let s2_low = s2_min
 
 * current 0.6 us after HOLD rises against the held value
+* A failed measurement leaves its vector undefined, so the print below fails
+* and the bench gives no figure at all.
+let packet_core_ma = -1000 * packet_core
 let settle_error_pct = 100 * (packet_core_ma / $held_core - 1)
-let vb2_kick_mv = 1000 * (vb2_low - $held_vb2)
-let s2_kick_mv = 1000 * (s2_low - $held_s2)
+let vb2_kick_mv = 1000 * (vb2_min - $held_vb2)
+let s2_kick_mv = 1000 * (s2_min - $held_s2)
 print packet_core_ma settle_error_pct vb2_kick_mv s2_kick_mv
 .endc
 

@@ -616,8 +616,10 @@ the logic bench and an 8 MHz start-up at ss_hot.
        because a smaller MCA or a clamp on REF would cut into the reference
        copy's headroom (R53).
      - Bench ``hold_edge`` at every corner, row ``hold_settling``: the core
-       current 0.6 us after HOLD rises within 0.1% of its held value. It
-       prints the VB2 and S2 kicks.
+       current 0.6 us after HOLD rises within 0.1% of its held value
+       (0.014 to 0.067%). It prints the VB2 and S2 kicks (-55 to -65 mV,
+       -37 to -49 mV). ``tests/test_hold_edge_bench.py`` runs the deck on a
+       stand-in front end with known settling.
    * - R51
      - The tracking benches were neither gated nor recorded, and cover an
        upward supply step at tt and ss_cold only.
