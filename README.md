@@ -197,9 +197,9 @@ run.
 `make signoff` on this design took 90.5 CPU-minutes and 13.5 minutes of
 wall time on this host, with both configurations SIGNOFF PASS (75.2 and
 13.6 before). The tables of this page come from that run. The whole CI run
-on a clean clone of this design (`.ci/run` of commit `002f674`, empty HOME,
-CI=true, the machine otherwise idle) took 91.0 CPU-minutes (5,405 s user
-and 56 s system) and 14.6 minutes on 8 cores, with 358 tests passed and
+on a clean clone of this design (`.ci/run` of commit `f610978`, empty HOME,
+CI=true, the machine otherwise idle) took 92.5 CPU-minutes (5,494 s user
+and 55 s system) and 14.7 minutes on 8 cores, with 364 tests passed and
 SIGNOFF PASS for `signoff/lna_core.toml` and `signoff/lorikeet_rx.toml`
 (41 of 41 rows, 4 of 4 faults). That is under the 150 CPU-minutes that keep
 CI within two hours on a 2-core host and under the 30-minute aim, and its
