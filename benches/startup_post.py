@@ -198,17 +198,27 @@ def measure(waves, clock_period=CLOCK_PERIOD, iref=IREF):
     return figures
 
 
-def main():
+def record_path():
+    """The record named on the command line, else startup.dat in signoff's run folder."""
     if len(sys.argv) > 1:
-        path = Path(sys.argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
-    else:
-        print("startup_post: no data file given and SIGNOFF_DIR not set", file=sys.stderr)
-        return 1
+        return Path(sys.argv[1])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
+    raise MeasureError("no data file given and SIGNOFF_DIR not set")
 
-    print(f"startup_post: reading {path}", flush=True)
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
+
+
+def main():
     try:
+        path = record_path()
+        print(f"startup_post: reading {path}", flush=True)
         clock_period = host_setting("clock_period", CLOCK_PERIOD)
         iref = host_setting("iref_final", IREF)
         print(f"startup_post: clock period {clock_period * 1e9:.4g} ns, IREF {iref * 1e6:.4g} uA", flush=True)
@@ -217,11 +227,7 @@ def main():
         print(f"startup_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if name in ("code", "cal_fail"):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 

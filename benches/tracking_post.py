@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
 """Tracking bench figures."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from startup_post import (CORE_TARGET, SETTLE_AFTER_DONE, GUARD_BEFORE_TONE, MeasureError,  # noqa: E402
-                          column, read_waveforms, rising_crossing, window_mean, CODE_COLUMNS)
+from startup_post import (CLOCK_PERIOD, CODE_COLUMNS, CORE_TARGET, GUARD_BEFORE_TONE,  # noqa: E402
+                          RAMP_END, SETTLE_AFTER_DONE, MeasureError, column, host_setting,
+                          print_figures, read_waveforms, record_path, rising_crossing, window_mean)
 
-RAMP_END = 2e-6
-CLOCK_PERIOD = 250e-9
 STEP_THRESHOLD = 0.02
 SETTLED_WITHIN = 0.005
 SETTLE_AFTER_STEP = 500e-9
@@ -109,26 +107,16 @@ def measure(waves, clock_period=CLOCK_PERIOD):
 
 
 def main():
-    if len(sys.argv) > 1:
-        path = Path(sys.argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
-    else:
-        print("tracking_post: no data file given and SIGNOFF_DIR not set", file=sys.stderr)
-        return 1
-
-    print(f"tracking_post: reading {path}", flush=True)
     try:
-        figures = measure(read_waveforms(path))
+        path = record_path()
+        print(f"tracking_post: reading {path}", flush=True)
+        clock_period = host_setting("clock_period", CLOCK_PERIOD)
+        figures = measure(read_waveforms(path), clock_period)
     except MeasureError as error:
         print(f"tracking_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    print_figures(figures)
     return 0
 
 
