@@ -208,8 +208,8 @@ figures equal those of the `make signoff` run. Before this design it took
 `a8cd25d`, whose only change is shared code in the two start-up post
 scripts, passed the same way with the same figures, in 114.3 CPU-minutes
 (6,792 s user and 68 s system) and 18.3 minutes. Nothing else of this
-project ran beside it, so the 24% more CPU is the host's speed at that
-time, which varies by up to two times between hosts of one kind.
+project ran beside it, so the 24% more CPU reflects the host's speed at that
+time, most likely, since it varies by up to two times between hosts of one kind.
 
 Each bench's `minutes` in `signoff/lorikeet_rx.toml` is at least three times
 its longest wall time in the two `make signoff` runs on this design, with eight runs at once,
